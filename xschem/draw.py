@@ -10,6 +10,7 @@ size after a semicolon:
     .port in  inp
     M1 sg13_hv_pmos d g s b w=10u l=5u ng=2 ; weak inversion, 1/f area
     R1 rppd p m bn w=0.5u l=76u b=0 ; unit resistor
+    RF rppd*31 out fb vss w=0.5u l=77u b=0 ; chain of 31 units, RF1 to RF31
 
 Each pin gets a net label, each port an ipin, opin or iopin, and each
 reason a text beside its device, so the drawing reads like the list.
@@ -59,6 +60,7 @@ def parse(path):
                 ports += [(words[1], name) for name in words[2:]]
                 continue
             name, model = words[0], words[1]
+            model, _, repeat = model.partition("*")
             if model not in DEVICES:
                 sys.exit(f"{path}: {name}: unknown device {model}")
             count = len(DEVICES[model][1].split()) + (model == "rppd")
@@ -66,6 +68,14 @@ def parse(path):
             values = words[2 + count:]
             if len(nets) != count or not all("=" in value for value in values):
                 sys.exit(f"{path}: {name}: expected {count} nets then key=value pairs")
+            if repeat:
+                # a series chain of identical units, NAME1 to NAMEn
+                count = int(repeat)
+                chain = [nets[0]] + [f"{name.lower()}_{index}" for index in range(1, count)] + [nets[1]]
+                for index in range(count):
+                    devices.append((f"{name}{index + 1}", model, [chain[index], chain[index + 1], *nets[2:]],
+                                    values, reason.strip() if index == 0 else ""))
+                continue
             devices.append((name, model, nets, values, reason.strip()))
     return ports, devices
 
