@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------------
+# trim.py    Offset trim code search and output nulling
+# ----------------------------------------------------------------------------
+"""Offset trim of the channel by its 6-bit offset-binary code.
+
+A higher code raises out - ref. The code search is MSB-first successive
+approximation on the sign of out - ref, then a comparison with the code
+across zero, which catches a DAC whose carry (31 to 32, say) steps by more
+than one LSB. The null is a bisection of an input (or any knob) that
+moves out - ref through zero; it needs only signs, so an output railed
+far from zero does not mislead it.
+"""
+
+import math
+from dataclasses import dataclass
+
+
+class NullError(Exception):
+    """No zero crossing to find, or a measurement gave NaN."""
+
+
+@dataclass(frozen=True)
+class TrimResult:
+    """Chosen code and residual, with the SAR code and its neighbour across zero.
+
+    neighbour_code and neighbour_residual are None when the SAR code is at
+    the end of the range and its neighbour across zero would be off it.
+    """
+
+    code: int
+    residual: float
+    sar_code: int
+    sar_residual: float
+    neighbour_code: int | None
+    neighbour_residual: float | None
+
+
+def bisect_null(function, low, high, iterations):
+    """The x in [low, high] where function(x) crosses zero, by bisection.
+
+    function may rise or fall; the direction comes from the end values. It
+    is called exactly iterations + 2 times. Returns the midpoint of the
+    last bracket, which is (high - low) / 2**(iterations + 1) from the
+    crossing at worst.
+    """
+    if int(iterations) != iterations or iterations < 1:
+        raise ValueError(f"iterations must be a whole number of at least 1, got {iterations}")
+    value_low = _measured(function, low)
+    value_high = _measured(function, high)
+    if (value_low < 0) == (value_high < 0):
+        raise NullError(f"no zero crossing between {low} ({value_low:g}) and {high} ({value_high:g})")
+    low_negative = value_low < 0
+    for _ in range(int(iterations)):
+        middle = (low + high) / 2
+        if (_measured(function, middle) < 0) == low_negative:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def search(sign, residual, bits=6):
+    """Trim code whose residual is smallest, by SAR and the code across zero.
+
+    sign(code) is the sign of out - ref at the code (zero counts as
+    positive); residual(code) is the signed input-referred offset there.
+    Neither is called twice for one code.
+    """
+    sign = _cached(sign)
+    residual = _cached(residual)
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if sign(trial) < 0:
+            code = trial
+    neighbour = code + 1 if sign(code) < 0 else code - 1
+    sar_residual = residual(code)
+    if not 0 <= neighbour < 1 << bits:
+        return TrimResult(code, sar_residual, code, sar_residual, None, None)
+    neighbour_residual = residual(neighbour)
+    if abs(neighbour_residual) < abs(sar_residual):
+        chosen, chosen_residual = neighbour, neighbour_residual
+    else:
+        chosen, chosen_residual = code, sar_residual
+    return TrimResult(chosen, chosen_residual, code, sar_residual, neighbour, neighbour_residual)
+
+
+def weights(null_at_code, bits=6):
+    """Span and bit weights of the trim DAC from nulled input offsets.
+
+    Measures the codes 0, all ones and each single bit. Returns
+    (span_low, span_high, bit_weights), the offsets at code 0 and at all
+    ones, and bit_weights[i] = offset(1 << i) - offset(0).
+    """
+    offset = _cached(null_at_code)
+    span_low = offset(0)
+    span_high = offset((1 << bits) - 1)
+    return span_low, span_high, [offset(1 << bit) - span_low for bit in range(bits)]
+
+
+def check_weights(bit_weights, tolerance=0.25):
+    """Problems with bit weights that should double in pin order, one sign.
+
+    Each weight i must be 2**i times weight 0 within the relative
+    tolerance. An empty list means the weights are right.
+    """
+    unit = bit_weights[0]
+    if not (math.isfinite(unit) and unit != 0):
+        return [f"bit 0 weight is {unit}, no unit to compare with"]
+    problems = []
+    for bit, weight in enumerate(bit_weights):
+        expected = unit * 2**bit
+        if not math.isfinite(weight):
+            problems.append(f"bit {bit} weight is {weight}")
+        elif (weight < 0) != (unit < 0):
+            problems.append(f"bit {bit} weight {weight:.4g} has the other sign from bit 0 ({unit:.4g})")
+        elif abs(weight - expected) > tolerance * abs(expected):
+            problems.append(f"bit {bit} weight {weight:.4g} is {weight / unit:.3g} units, not {2**bit}")
+    return problems
+
+
+def _measured(function, x):
+    value = function(x)
+    if math.isnan(value):
+        raise NullError(f"measurement at {x} gave NaN")
+    return value
+
+
+def _cached(function):
+    """function with one measurement a code, and NaN refused."""
+    values = {}
+
+    def once(code):
+        if code not in values:
+            values[code] = _measured(function, code)
+        return values[code]
+
+    return once

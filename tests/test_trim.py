@@ -1,0 +1,187 @@
+# ----------------------------------------------------------------------------
+# test_trim.py    Trim search, nulling and DAC weights on synthetic DACs
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from curdrop import trim
+
+LSB = 95e-6
+
+
+def carry_dac(offset):
+    """Residual of a DAC whose MSB is 0.5 LSB heavy, so 31 to 32 steps 1.5 LSB.
+
+    Offset binary with no zero code: 31 is -0.5 LSB and 32 is +1 LSB.
+    """
+
+    def residual(code):
+        return offset + LSB * (code - 31.5) + (0.5 * LSB if code & 32 else 0.0)
+
+    return residual
+
+
+def measured(residual):
+    """sign and residual functions that count calls by code."""
+    calls = []
+
+    def sign(code):
+        calls.append(("sign", code))
+        return -1 if residual(code) < 0 else 1
+
+    def counted(code):
+        calls.append(("residual", code))
+        return residual(code)
+
+    return sign, counted, calls
+
+
+def test_neighbour_better_than_sar_below_carry():
+    sign, residual, _ = measured(carry_dac(-70e-6))
+    result = trim.search(sign, residual)
+    assert (result.sar_code, result.neighbour_code) == (31, 32)
+    assert result.sar_residual == pytest.approx(-117.5e-6)
+    assert result.neighbour_residual == pytest.approx(25e-6)
+    assert abs(result.sar_residual) > LSB
+    assert result.code == 32
+    assert abs(result.residual) < 71e-6
+
+
+def test_neighbour_better_than_sar_above_carry():
+    sign, residual, _ = measured(carry_dac(70e-6))
+    result = trim.search(sign, residual)
+    assert (result.sar_code, result.neighbour_code) == (30, 31)
+    assert result.sar_residual == pytest.approx(-72.5e-6)
+    assert result.code == 31
+    assert result.residual == pytest.approx(22.5e-6)
+
+
+def test_sar_better_than_neighbour():
+    sign, residual, _ = measured(carry_dac(20e-6))
+    result = trim.search(sign, residual)
+    assert (result.sar_code, result.neighbour_code) == (31, 32)
+    assert result.code == 31
+    assert result.residual == pytest.approx(-27.5e-6)
+    assert result.neighbour_residual == pytest.approx(115e-6)
+
+
+def test_tie_keeps_sar_code():
+    def residual(code):
+        return LSB * (code - 31.5)
+
+    sign, counted, _ = measured(residual)
+    result = trim.search(sign, counted)
+    assert (result.sar_code, result.neighbour_code) == (31, 32)
+    assert result.code == 31
+
+
+@pytest.mark.parametrize("offset_lsb", [x / 8 for x in range(-24, 25)])
+def test_chosen_code_is_best_of_its_neighbours(offset_lsb):
+    dac = carry_dac(offset_lsb * LSB)
+    sign, residual, calls = measured(dac)
+    result = trim.search(sign, residual)
+    best = min(abs(dac(code)) for code in range(64))
+    assert abs(result.residual) == pytest.approx(best)
+    assert result.residual == dac(result.code)
+    for neighbour in (result.code - 1, result.code + 1):
+        assert abs(result.residual) <= abs(dac(neighbour))
+    assert len(calls) == len(set(calls))
+
+
+def test_code_range_ends():
+    sign, residual, _ = measured(carry_dac(-40 * LSB))
+    result = trim.search(sign, residual)
+    assert (result.code, result.neighbour_code, result.neighbour_residual) == (63, None, None)
+    sign, residual, _ = measured(carry_dac(40 * LSB))
+    assert trim.search(sign, residual).code == 0
+
+
+def test_search_refuses_nan():
+    with pytest.raises(trim.NullError, match="NaN"):
+        trim.search(lambda code: math.nan, lambda code: 0.0)
+
+
+def counted(function):
+    calls = []
+
+    def wrapped(x):
+        calls.append(x)
+        return function(x)
+
+    return wrapped, calls
+
+
+def test_bisect_linear_known_zero_and_iteration_count():
+    function, calls = counted(lambda x: 3.0 * (x - 0.123))
+    x = trim.bisect_null(function, -1.0, 1.0, 30)
+    assert x == pytest.approx(0.123, abs=2.0 / 2**31)
+    assert len(calls) == 32
+    function, calls = counted(lambda x: 3.0 * (x - 0.123))
+    coarse = trim.bisect_null(function, -1.0, 1.0, 5)
+    assert len(calls) == 7
+    assert abs(coarse - 0.123) <= 2.0 / 2**6
+    assert abs(coarse - 0.123) > 2.0 / 2**31
+
+
+def test_bisect_railing_function():
+    function, _ = counted(lambda x: 1.65 * math.tanh(1e4 * (x - 37e-6)))
+    assert trim.bisect_null(function, -1e-3, 1e-3, 40) == pytest.approx(37e-6, abs=1e-12)
+
+
+def test_bisect_decreasing_function():
+    assert trim.bisect_null(lambda x: 0.5 - 2.0 * x, -3.0, 5.0, 40) == pytest.approx(0.25, abs=1e-10)
+
+
+def test_bisect_without_bracket_fails():
+    with pytest.raises(trim.NullError, match="no zero crossing"):
+        trim.bisect_null(lambda x: x + 10.0, -1.0, 1.0, 20)
+    with pytest.raises(trim.NullError, match="no zero crossing"):
+        trim.bisect_null(lambda x: -1.65, -1.0, 1.0, 20)
+
+
+def test_bisect_nan_fails():
+    with pytest.raises(trim.NullError, match="NaN"):
+        trim.bisect_null(lambda x: math.nan if x == 0.5 else x - 0.3, -1.0, 2.0, 20)
+
+
+def binary_dac(weights_lsb, offset=-3.1 * LSB):
+    """Nulled input offset at a code for DAC bit weights in LSB."""
+    calls = []
+
+    def null_at_code(code):
+        calls.append(code)
+        return offset + LSB * sum(weight for bit, weight in enumerate(weights_lsb) if code >> bit & 1)
+
+    return null_at_code, calls
+
+
+def test_weights_of_a_correct_dac():
+    null_at_code, calls = binary_dac([1, 2, 4, 8, 16, 32])
+    span_low, span_high, bit_weights = trim.weights(null_at_code)
+    assert span_low == pytest.approx(-3.1 * LSB)
+    assert span_high == pytest.approx(59.9 * LSB)
+    assert bit_weights == pytest.approx([LSB * 2**bit for bit in range(6)])
+    assert sorted(calls) == [0, 1, 2, 4, 8, 16, 32, 63]
+    assert trim.check_weights(bit_weights) == []
+
+
+def test_swapped_bits_are_flagged():
+    null_at_code, _ = binary_dac([1, 2, 4, 16, 8, 32])
+    problems = trim.check_weights(trim.weights(null_at_code)[2])
+    assert len(problems) == 2
+    assert problems[0].startswith("bit 3 ") and problems[1].startswith("bit 4 ")
+
+
+def test_half_unit_current_still_doubles():
+    null_at_code, _ = binary_dac([0.5, 1, 2, 4, 8, 16])
+    span_low, span_high, bit_weights = trim.weights(null_at_code)
+    assert span_high - span_low == pytest.approx(31.5 * LSB)
+    assert trim.check_weights(bit_weights) == []
+
+
+def test_wrong_sign_and_zero_unit_are_flagged():
+    problems = trim.check_weights([LSB, 2 * LSB, -4 * LSB, 8 * LSB, 16 * LSB, 32 * LSB])
+    assert len(problems) == 1 and "other sign" in problems[0]
+    assert trim.check_weights([0.0, 2 * LSB, 4 * LSB]) == ["bit 0 weight is 0.0, no unit to compare with"]
