@@ -1,0 +1,161 @@
+# ----------------------------------------------------------------------------
+# offset.py    Offset trim bench and trim DAC span bench
+# ----------------------------------------------------------------------------
+"""Command benches run by signoff, one corner and sample a run.
+
+    python -m curdrop.offset search     trim at 27 C, code held at -40 C and 85 C
+    python -m curdrop.offset span       trim DAC span and bit weights, no mismatch
+
+The circuit comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the top
+cell in spice/curdrop.spice. Offsets are input-referred: the DC value of
+the thermopile terminal source that returns out to ref, by bisection.
+"""
+
+import argparse
+import os
+import sys
+
+from curdrop import trim
+from curdrop.ngspice import Session, SimulationError
+
+BITS = 6
+MID_CODE = 32
+NULL_RANGE = 8e-3
+NULL_ITERATIONS = 26
+ROOM, COLD, HOT = 27.0, -40.0, 85.0
+SPAN_MIN = 3e-3
+DEAD_BIAS_UA = 1.0
+DEAD_REF_MV = 100.0
+
+FIXTURE = """
+vdd   vdd 0 dc {vdd}
+xdut  vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 curdrop
+vterm tp  ref dc 0
+rtp   tp  inp 20k
+ctp   inp ref 50p
+rload out 0   10meg
+cload out 0   12p
+""" + "".join(f"vtrim{bit} trim{bit} 0 dc 0\n" for bit in range(BITS))
+
+
+# ----------------------------------------------------------------------------
+# Circuit
+# ----------------------------------------------------------------------------
+
+class Channel:
+    """The channel in one ngspice session, with its trim pins and source."""
+
+    def __init__(self, log):
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        lines = []
+        for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            with open(os.environ[variable]) as handle:
+                lines += handle.read().splitlines()
+        with open("spice/curdrop.spice") as handle:
+            lines += handle.read().splitlines()
+        lines += FIXTURE.replace("{vdd}", repr(vdd)).splitlines()
+        lines.append(".end")
+        self.vdd = vdd
+        self.session = Session(lines, log)
+        self.code = None
+        self.temperature = None
+        self.set_temperature(float(os.environ.get("SIGNOFF_TEMP", ROOM)))
+
+    def set_temperature(self, celsius):
+        self.session.command(f"option temp={celsius:g}")
+        self.temperature = celsius
+
+    def set_code(self, code):
+        if code != self.code:
+            for bit in range(BITS):
+                level = self.vdd if code >> bit & 1 else 0.0
+                self.session.command(f"alter vtrim{bit} dc = {level!r}")
+            self.code = code
+
+    def output(self, source):
+        """out - ref with the terminal source at `source` volts."""
+        self.session.command(f"alter vterm dc = {source!r}")
+        self.session.op()
+        return self.session.value("out") - self.session.value("ref")
+
+    def alive(self):
+        """Bias current in uA and ref - vdd/2 in mV, printed; a dead channel raises."""
+        self.output(0.0)
+        top = self.session.value("xdut.xchannel.xbias.rtop")
+        bottom = self.session.value("xdut.xchannel.xbias.rbot")
+        ibias_ua = (top - bottom) / BIAS_RESISTOR * 1e6
+        ref_offset_mv = (self.session.value("ref") - self.vdd / 2) * 1e3
+        print(f"ibias_ua = {ibias_ua:.4g}")
+        print(f"ref_offset_mv = {ref_offset_mv:.4g}")
+        if ibias_ua < DEAD_BIAS_UA or abs(ref_offset_mv) > DEAD_REF_MV:
+            raise SimulationError(f"bias or reference is dead: {ibias_ua:.3g} uA, ref {ref_offset_mv:.3g} mV from mid-supply")
+
+    def offset(self, code):
+        """Input offset at a code: minus the terminal source that nulls out - ref."""
+        self.set_code(code)
+        return -trim.bisect_null(self.output, -NULL_RANGE, NULL_RANGE, NULL_ITERATIONS)
+
+    def sign(self, code):
+        self.set_code(code)
+        return 1 if self.output(0.0) >= 0 else -1
+
+
+# Beta-multiplier resistor between bias nets rtop and rbot, nominal
+BIAS_RESISTOR = 1e3
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def search(channel):
+    untrimmed = channel.offset(MID_CODE)
+    result = trim.search(channel.sign, channel.offset, BITS)
+    channel.set_temperature(COLD)
+    cold = channel.offset(result.code)
+    channel.set_temperature(HOT)
+    hot = channel.offset(result.code)
+    print(f"code = {result.code}")
+    print(f"sar_code = {result.sar_code}")
+    print(f"untrimmed_uv = {abs(untrimmed) * 1e6:.3f}")
+    print(f"trimmed_uv = {abs(result.residual) * 1e6:.3f}")
+    print(f"cold_uv = {abs(cold) * 1e6:.3f}")
+    print(f"hot_uv = {abs(hot) * 1e6:.3f}")
+    return 0
+
+
+def span(channel):
+    low, high, weights = trim.weights(channel.offset, BITS)
+    problems = trim.check_weights(weights)
+    for bit, weight in enumerate(weights):
+        print(f"weight{bit}_uv = {weight * 1e6:.3f}")
+    print(f"span_low_mv = {low * 1e3:.4f}")
+    print(f"span_high_mv = {high * 1e3:.4f}")
+    # a higher code raises out - ref, so the offset it nulls rises with it
+    margin = min(-low, high) - SPAN_MIN
+    if not low < 0 < high:
+        problems.append(f"codes 0 and 63 null at {low * 1e3:.3f} mV and {high * 1e3:.3f} mV, not either side of zero")
+    for problem in problems:
+        print(f"trim problem: {problem}", file=sys.stderr)
+    print(f"span_margin_uv = {margin * 1e6:.2f}")
+    print(f"weight_errors = {len(problems)}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m curdrop.offset")
+    parser.add_argument("bench", choices=["search", "span"])
+    args = parser.parse_args(argv)
+    log_path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ngspice.log")
+    try:
+        with open(log_path, "w") as log:
+            channel = Channel(log)
+            channel.alive()
+            return search(channel) if args.bench == "search" else span(channel)
+    except (SimulationError, trim.NullError, KeyError, OSError) as error:
+        print(f"curdrop.offset: error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
