@@ -21,10 +21,11 @@ from curdrop.ngspice import Session, SimulationError
 BITS = 6
 MID_CODE = 32
 NULL_RANGE = 8e-3
-NULL_ITERATIONS = 26
+NULL_ITERATIONS = 16
 ROOM, COLD, HOT = 27.0, -40.0, 85.0
 SPAN_MIN = 3e-3
 DEAD_BIAS_UA = 1.0
+BIAS_RESISTOR = 27e3
 DEAD_REF_MV = 100.0
 
 FIXTURE = """
@@ -81,9 +82,7 @@ class Channel:
     def alive(self):
         """Bias current in uA and ref - vdd/2 in mV, printed; a dead channel raises."""
         self.output(0.0)
-        top = self.session.value("xdut.xchannel.xbias.rtop")
-        bottom = self.session.value("xdut.xchannel.xbias.rbot")
-        ibias_ua = (top - bottom) / BIAS_RESISTOR * 1e6
+        ibias_ua = self.session.value("xdut.xchannel.xbias.rtop") / BIAS_RESISTOR * 1e6
         ref_offset_mv = (self.session.value("ref") - self.vdd / 2) * 1e3
         print(f"ibias_ua = {ibias_ua:.4g}")
         print(f"ref_offset_mv = {ref_offset_mv:.4g}")
@@ -98,10 +97,6 @@ class Channel:
     def sign(self, code):
         self.set_code(code)
         return 1 if self.output(0.0) >= 0 else -1
-
-
-# Beta-multiplier resistor between bias nets rtop and rbot, nominal
-BIAS_RESISTOR = 1e3
 
 
 # ----------------------------------------------------------------------------

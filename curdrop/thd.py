@@ -111,6 +111,10 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, required=True, help="whole periods at the end of the record to analyse")
     parser.add_argument("--output", required=True, help="node or vector of the tone")
     parser.add_argument("--minus", help="node or vector subtracted from the output")
+    parser.add_argument("--terminal", help="node of the terminal source, checked for its amplitude")
+    parser.add_argument("--terminal-minus", default="ref", help="node subtracted from the terminal node (default ref)")
+    parser.add_argument("--terminal-amplitude", type=float, help="expected peak amplitude at the terminals, V")
+    parser.add_argument("--terminal-tolerance", type=float, default=0.01, help="relative tolerance on that amplitude (default 0.01)")
     parser.add_argument("--prefix", default="thd", help="name before each printed figure (default thd)")
     parser.add_argument("--harmonics", type=int, default=10, help="highest harmonic counted (default 10)")
     parser.add_argument("--points-per-period", type=int, default=256, help="resampling points a period (default 256)")
@@ -123,6 +127,10 @@ def main(argv=None):
         if args.minus:
             signal = signal - raw[args.minus]
         result = thd(raw["time"], signal, args.frequency, args.periods, args.harmonics, args.points_per_period)
+        terminal = None
+        if args.terminal:
+            drive = raw[args.terminal] - raw[args.terminal_minus]
+            terminal = amplitude(raw["time"], drive, args.frequency, args.periods, args.points_per_period)
     except (rawfile.RawFileError, ValueError) as error:
         print(f"curdrop.thd: error: {error}", file=sys.stderr)
         return 1
@@ -130,6 +138,11 @@ def main(argv=None):
     print(f"{args.prefix}_fundamental_v = {result.fundamental:.6e}")
     print(f"{args.prefix}_hd2_db = {result.hd_db(2):.2f}")
     print(f"{args.prefix}_hd3_db = {result.hd_db(3):.2f}")
+    if terminal is not None:
+        print(f"{args.prefix}_terminal_mv = {terminal * 1e3:.5f}")
+        if args.terminal_amplitude and abs(terminal / args.terminal_amplitude - 1) > args.terminal_tolerance:
+            print(f"curdrop.thd: error: terminal amplitude {terminal:.4e} V, expected {args.terminal_amplitude:.4e} V", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -1,0 +1,36 @@
+Curdrop gain at 100 Hz, thermopile terminal source to out
+* ----------------------------------------------------------------------------
+* gain.sp    Closed-loop gain at 100 Hz
+* ----------------------------------------------------------------------------
+
+.include spice/curdrop.spice
+
+* supply and mid-code trim
+vdd  vdd 0 {vdd}
+vss  vss 0 0
+xdut vdd 0 inp ref out vss vss vss vss vss vdd curdrop
+
+* thermopile and load
+vterm tp  ref dc 0 ac 1
+rtp   tp  inp 20k
+ctp   inp ref 50p
+rload out 0   10meg
+cload out 0   12p
+
+.control
+op
+
+* bias alive
+let ibias_ua      = v(xdut.xchannel.xbias.rtop) / 27k * 1e6
+let ref_offset_mv = (v(ref) - v(vdd) / 2) * 1e3
+print ibias_ua ref_offset_mv
+if ibias_ua < 1 | abs(ref_offset_mv) > 100
+  echo error: bias or reference is dead
+  quit 1
+end
+
+ac lin 1 100 100
+let gain_db = db(v(out) - v(ref))
+print gain_db
+.endc
+.end
