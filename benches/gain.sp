@@ -17,6 +17,14 @@ ctp   inp ref 50p
 rload out 0   10meg
 cload out 0   12p
 
+* The operating point starts from the zero-current state of the bias, so
+* a start-up that only acts on a ramp leaves the channel dead here.
+.nodeset v(xdut.xchannel.nbias)=0 v(xdut.xchannel.pbias)={vdd}
+
+* From that guess the slow corner needs node shunts to converge in DC. At
+* 1 Tohm they carry under 2 pA.
+.options rshunt=1e12
+
 .control
 op
 
@@ -29,8 +37,10 @@ if ibias_ua < 1 | abs(ref_offset_mv) > 100
   quit 1
 end
 
-ac lin 1 100 100
-let gain_db = db(v(out) - v(ref))
-print gain_db
+ac lin 100 1 100
+let gain = db(v(out) - v(ref))
+let gain_db = gain[99]
+let gain_1hz_db = gain[0]
+print gain_db gain_1hz_db
 .endc
 .end

@@ -29,10 +29,13 @@ if ibias_ua < 1 | abs(ref_offset_mv) > 100
   quit 1
 end
 
-noise v(out, ref) vterm dec 20 1 1k
+noise v(out, ref) vterm dec 20 1 1k 1
 setplot noise2
-let noise_uv   = inoise_total * 1e6
-let output_uv  = onoise_total * 1e6
+let noise_uv  = inoise_total * 1e6
+let output_uv = onoise_total * 1e6
 print noise_uv output_uv
+
+* device contributions for the post script
+write noise.raw
 .endc
 .end
