@@ -7,8 +7,8 @@
     python -m curdrop.offset span       trim DAC span and bit weights, no mismatch
 
 The circuit comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the top
-cell in spice/curdrop.spice. Offsets are input-referred: the DC value of
-the thermopile terminal source that returns out to ref, by bisection.
+cell in spice/curdrop.spice. Offsets are input-referred: minus the DC value
+of the thermopile terminal source that returns out to ref.
 """
 
 import argparse
@@ -20,18 +20,20 @@ from curdrop.ngspice import Session, SimulationError
 
 BITS = 6
 MID_CODE = 32
-NULL_RANGE = 8e-3
-NULL_ITERATIONS = 16
+SERVO_GAIN = 10.0
 ROOM, COLD, HOT = 27.0, -40.0, 85.0
 SPAN_MIN = 3e-3
 DEAD_BIAS_UA = 1.0
 BIAS_RESISTOR = 27e3
 DEAD_REF_MV = 100.0
 
+# The terminal source is a DC servo on out - ref, so each operating point
+# is the null itself and out never rails. With a loop gain of 10 x 1024 the
+# null is exact to 0.01 %.
 FIXTURE = """
 vdd   vdd 0 dc {vdd}
 xdut  vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 curdrop
-vterm tp  ref dc 0
+eterm tp  ref ref out {servo}
 rtp   tp  inp 20k
 ctp   inp ref 50p
 rload out 0   10meg
@@ -54,7 +56,7 @@ class Channel:
                 lines += handle.read().splitlines()
         with open("spice/curdrop.spice") as handle:
             lines += handle.read().splitlines()
-        lines += FIXTURE.replace("{vdd}", repr(vdd)).splitlines()
+        lines += FIXTURE.replace("{vdd}", repr(vdd)).replace("{servo}", repr(SERVO_GAIN)).splitlines()
         lines.append(".end")
         self.vdd = vdd
         self.session = Session(lines, log)
@@ -73,15 +75,15 @@ class Channel:
                 self.session.command(f"alter vtrim{bit} dc = {level!r}")
             self.code = code
 
-    def output(self, source):
-        """out - ref with the terminal source at `source` volts."""
-        self.session.command(f"alter vterm dc = {source!r}")
+    def null(self):
+        """Operating point; the terminal source that holds out at ref, and out - ref."""
         self.session.op()
-        return self.session.value("out") - self.session.value("ref")
+        ref = self.session.value("ref")
+        return self.session.value("tp") - ref, self.session.value("out") - ref
 
     def alive(self):
         """Bias current in uA and ref - vdd/2 in mV, printed; a dead channel raises."""
-        self.output(0.0)
+        self.null()
         ibias_ua = self.session.value("xdut.xchannel.xbias.rtop") / BIAS_RESISTOR * 1e6
         ref_offset_mv = (self.session.value("ref") - self.vdd / 2) * 1e3
         print(f"ibias_ua = {ibias_ua:.4g}")
@@ -92,11 +94,14 @@ class Channel:
     def offset(self, code):
         """Input offset at a code: minus the terminal source that nulls out - ref."""
         self.set_code(code)
-        return -trim.bisect_null(self.output, -NULL_RANGE, NULL_RANGE, NULL_ITERATIONS)
+        source, error = self.null()
+        if abs(error) > 1e-3:
+            raise SimulationError(f"servo left out {error * 1e3:.3g} mV from ref at code {code}")
+        return -source
 
     def sign(self, code):
-        self.set_code(code)
-        return 1 if self.output(0.0) >= 0 else -1
+        """Sign of out - ref at zero input, which is the sign of the offset."""
+        return 1 if self.offset(code) >= 0 else -1
 
 
 # ----------------------------------------------------------------------------
@@ -145,6 +150,7 @@ def main(argv=None):
     try:
         with open(log_path, "w") as log:
             channel = Channel(log)
+            channel.set_code(MID_CODE)
             channel.alive()
             return search(channel) if args.bench == "search" else span(channel)
     except (SimulationError, trim.NullError, KeyError, OSError) as error:

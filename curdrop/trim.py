@@ -1,14 +1,12 @@
 # ----------------------------------------------------------------------------
-# trim.py    Offset trim code search and output nulling
+# trim.py    Offset trim code search and DAC weights
 # ----------------------------------------------------------------------------
 """Offset trim of the channel by its 6-bit offset-binary code.
 
 A higher code raises out - ref. The code search is MSB-first successive
 approximation on the sign of out - ref, then a comparison with the code
 across zero, which catches a DAC whose carry (31 to 32, say) steps by more
-than one LSB. The null is a bisection of an input (or any knob) that
-moves out - ref through zero; it needs only signs, so an output railed
-far from zero does not mislead it.
+than one LSB.
 """
 
 import math
@@ -16,7 +14,7 @@ from dataclasses import dataclass
 
 
 class NullError(Exception):
-    """No zero crossing to find, or a measurement gave NaN."""
+    """A measurement gave NaN."""
 
 
 @dataclass(frozen=True)
@@ -33,30 +31,6 @@ class TrimResult:
     sar_residual: float
     neighbour_code: int | None
     neighbour_residual: float | None
-
-
-def bisect_null(function, low, high, iterations):
-    """The x in [low, high] where function(x) crosses zero, by bisection.
-
-    function may rise or fall; the direction comes from the end values. It
-    is called exactly iterations + 2 times. Returns the midpoint of the
-    last bracket, which is (high - low) / 2**(iterations + 1) from the
-    crossing at worst.
-    """
-    if int(iterations) != iterations or iterations < 1:
-        raise ValueError(f"iterations must be a whole number of at least 1, got {iterations}")
-    value_low = _measured(function, low)
-    value_high = _measured(function, high)
-    if (value_low < 0) == (value_high < 0):
-        raise NullError(f"no zero crossing between {low} ({value_low:g}) and {high} ({value_high:g})")
-    low_negative = value_low < 0
-    for _ in range(int(iterations)):
-        middle = (low + high) / 2
-        if (_measured(function, middle) < 0) == low_negative:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
 
 
 def search(sign, residual, bits=6):

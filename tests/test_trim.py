@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_trim.py    Trim search, nulling and DAC weights on synthetic DACs
+# test_trim.py    Trim search and DAC weights on synthetic DACs
 # ----------------------------------------------------------------------------
 
 import math
@@ -101,49 +101,6 @@ def test_code_range_ends():
 def test_search_refuses_nan():
     with pytest.raises(trim.NullError, match="NaN"):
         trim.search(lambda code: math.nan, lambda code: 0.0)
-
-
-def counted(function):
-    calls = []
-
-    def wrapped(x):
-        calls.append(x)
-        return function(x)
-
-    return wrapped, calls
-
-
-def test_bisect_linear_known_zero_and_iteration_count():
-    function, calls = counted(lambda x: 3.0 * (x - 0.123))
-    x = trim.bisect_null(function, -1.0, 1.0, 30)
-    assert x == pytest.approx(0.123, abs=2.0 / 2**31)
-    assert len(calls) == 32
-    function, calls = counted(lambda x: 3.0 * (x - 0.123))
-    coarse = trim.bisect_null(function, -1.0, 1.0, 5)
-    assert len(calls) == 7
-    assert abs(coarse - 0.123) <= 2.0 / 2**6
-    assert abs(coarse - 0.123) > 2.0 / 2**31
-
-
-def test_bisect_railing_function():
-    function, _ = counted(lambda x: 1.65 * math.tanh(1e4 * (x - 37e-6)))
-    assert trim.bisect_null(function, -1e-3, 1e-3, 40) == pytest.approx(37e-6, abs=1e-12)
-
-
-def test_bisect_decreasing_function():
-    assert trim.bisect_null(lambda x: 0.5 - 2.0 * x, -3.0, 5.0, 40) == pytest.approx(0.25, abs=1e-10)
-
-
-def test_bisect_without_bracket_fails():
-    with pytest.raises(trim.NullError, match="no zero crossing"):
-        trim.bisect_null(lambda x: x + 10.0, -1.0, 1.0, 20)
-    with pytest.raises(trim.NullError, match="no zero crossing"):
-        trim.bisect_null(lambda x: -1.65, -1.0, 1.0, 20)
-
-
-def test_bisect_nan_fails():
-    with pytest.raises(trim.NullError, match="NaN"):
-        trim.bisect_null(lambda x: math.nan if x == 0.5 else x - 0.3, -1.0, 2.0, 20)
 
 
 def binary_dac(weights_lsb, offset=-3.1 * LSB):

@@ -17,12 +17,12 @@ C {ipin.sym} -300 320 0 0 {name=p9 lab=trim2}
 C {ipin.sym} -300 360 0 0 {name=p10 lab=trim3}
 C {ipin.sym} -300 400 0 0 {name=p11 lab=trim4}
 C {ipin.sym} -300 440 0 0 {name=p12 lab=trim5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN w=1u l=8u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN w=1u l=7.5u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pdac}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {about 1/20 of a bias unit} -40 60 0 0 0.25 0.25 {}
+T {span 5 % past 3 mV when cold} -40 60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MD w=16u l=20u ng=8 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 540 30 0 1 {name=l5 lab=pdac}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=pdac}

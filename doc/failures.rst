@@ -1,0 +1,52 @@
+Design failures
+===============
+
+Each entry below is a design failure met while building the channel, with
+its cause and its fix.
+
+1. Stage-1 mirror flicker noise
+-------------------------------
+
+The first stage-1 cut had plain NMOS and PMOS mirrors. Its input noise,
+without the source, integrated to 2.05 uV from 1 Hz to 1 kHz at 27 C, so the
+channel could not meet the 2 uV noise row. The mirror devices contributed
+about as much as the 4000 um2 pair. Each mirror device now sits on rppd
+degeneration (10 kohm per 20 uA), which divides its flicker noise by
+1 + gm Rs, and local cascode-bias replicas hold the mirror drains 0.6 V from
+the rails so that the degeneration drop costs no headroom. The stage alone
+then reads 1.47 uV.
+
+2. Bias start-up current
+------------------------
+
+The first start-up pull-up in ``bias`` was one 0.5/50 um PMOS with its gate at
+vss. It stayed in strong inversion at 3.3 V and drew 0.92 uA for the life of
+the part. Three stacked 0.5/100 um devices gated by nbias now limit it to
+60 nA to 100 nA, and the injection device turns off once nbias is up.
+
+3. Reference systematic offset
+------------------------------
+
+The first reference follower (pair 40/2 um, mirror 8/4 um) put ``ref`` 1.4 mV
+above mid-supply at typical and 2.0 mV at the fast corner. The mirror diode
+sat 0.4 V away from the output, and the short pair turned that drain
+difference into current. A 4 um pair and a long, narrow mirror whose Vsg
+sits near vdd/2 balance the drains, and the offset is now under 1 mV.
+
+4. Reference start-up
+---------------------
+
+A 21 pF filter on the divider tap settled in 23 us after the supply ramp and
+took half the start-up budget. It was halved to 10.6 pF (pole near 60 kHz),
+which settles in 16 us.
+
+5. Operating point at the slow corner
+-------------------------------------
+
+At ss, 3.0 V, -40 C the channel's operating point failed gmin and source
+stepping and fell back to a transient operating point, which left ``ref``
+26 mV low in the gain bench. A relative tolerance of 1e-4 (set for every
+bench) and 1 Tohm node shunts where the operating point starts from the
+zero-current state or from a railed output make the DC solution converge.
+The shunts carry under 2 pA. The offset search now refuses any operating
+point that falls back to a transient one.
