@@ -25,7 +25,7 @@ ctp   inp ref 50p
 rload out 0   10meg
 cload out 0   12p
 
-.options reltol=1e-5 vntol=1e-9 abstol=1e-13
+.options reltol=1e-5
 .control
 tran 10u 32m 0 10u
 

@@ -17,14 +17,6 @@ ctp   inp ref 50p
 rload out 0   10meg
 cload out 0   12p
 
-* The operating point starts from the zero-current state of the bias, so
-* a start-up that only acts on a ramp leaves the channel dead here.
-.nodeset v(xdut.xchannel.nbias)=0 v(xdut.xchannel.pbias)={vdd}
-
-* From that guess the slow corner needs node shunts to converge in DC. At
-* 1 Tohm they carry under 2 pA.
-.options rshunt=1e12
-
 .control
 op
 

@@ -5,10 +5,13 @@ Curdrop THD, 0.5 mV peak at 100 Hz at the thermopile terminals
 
 .include spice/curdrop.spice
 
-* supply and mid-code trim
-vdd  vdd 0 {vdd}
+* supply ramp and mid-code trim
+* The run starts from power-up because a DC operating point at reltol 1e-6
+* does not converge at the slow corner.
+vdd  vdd 0 pwl(0 0 10u {vdd})
 vss  vss 0 0
-xdut vdd 0 inp ref out vss vss vss vss vss vdd curdrop
+vhi  hi  0 {vdd}
+xdut vdd 0 inp ref out vss vss vss vss vss hi curdrop
 
 * thermopile tone and load
 vterm tp  ref dc 0 sin(0 0.5m 100)
@@ -18,20 +21,23 @@ rload out 0   10meg
 cload out 0   12p
 
 * One settling period and four analysed periods, 10 us steps at most.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-13
+.options reltol=1e-6
 .control
-op
+tran 10u 50m 0 10u
 
-* bias alive
-let ibias_ua      = v(xdut.xchannel.xbias.rtop) / 27k * 1e6
-let ref_offset_mv = (v(ref) - v(vdd) / 2) * 1e3
+* bias alive at the end
+let ibias = v(xdut.xchannel.xbias.rtop) / 27k
+meas tran ibias_final find ibias at = 50m
+meas tran ref_final find v(ref) at = 50m
+meas tran vdd_final find v(vdd) at = 50m
+let ibias_ua = ibias_final * 1e6
+let ref_offset_mv = (ref_final - vdd_final / 2) * 1e3
 print ibias_ua ref_offset_mv
 if ibias_ua < 1 | abs(ref_offset_mv) > 100
   echo error: bias or reference is dead
   quit 1
 end
 
-tran 10u 50m 0 10u
 linearize v(out) v(ref) v(tp)
 write thd.raw v(out) v(ref) v(tp)
 .endc

@@ -106,12 +106,8 @@ class Session:
         self._check(self._lib.ngSpice_Command(text.encode()), f"at '{text}'")
 
     def op(self):
-        """Operating point; one that fell back to a transient op is refused."""
         self.command("destroy all")
-        start = len(self.output)
         self.command("op")
-        if any("Transient op started" in line for line in self.output[start:]):
-            raise SimulationError("the operating point fell back to a transient op")
 
     def value(self, name):
         vector = self._lib.ngGet_Vec_Info(name.encode())

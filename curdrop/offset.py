@@ -117,6 +117,10 @@ def search(channel):
     hot = channel.offset(result.code)
     print(f"code = {result.code}")
     print(f"sar_code = {result.sar_code}")
+    print(f"sar_residual_uv = {result.sar_residual * 1e6:.3f}")
+    if result.neighbour_code is not None:
+        print(f"neighbour_code = {result.neighbour_code}")
+        print(f"neighbour_residual_uv = {result.neighbour_residual * 1e6:.3f}")
     print(f"untrimmed_uv = {abs(untrimmed) * 1e6:.3f}")
     print(f"trimmed_uv = {abs(result.residual) * 1e6:.3f}")
     print(f"cold_uv = {abs(cold) * 1e6:.3f}")

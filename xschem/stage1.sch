@@ -303,7 +303,7 @@ C {sg13g2_pr/cap_cmim.sym} 2600 2860 0 0 {name=CF w=14u l=14u model=cap_cmim spi
 C {lab_pin.sym} 2600 2830 0 0 {name=l177 lab=fb1}
 C {lab_pin.sym} 2600 2890 0 0 {name=l178 lab=inn}
 T {lead, Cf Rf = Cin Rg} 2560 2920 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3120 0 0 {name=CC w=100u l=100u ng=10 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 3120 0 0 {name=CC w=1000u l=10u ng=100 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 3090 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} -20 3120 0 0 {name=l180 lab=out1}
 C {lab_pin.sym} 20 3150 0 1 {name=l181 lab=vss}

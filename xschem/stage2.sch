@@ -202,7 +202,7 @@ C {sg13g2_pr/cap_cmim.sym} 2600 1820 0 0 {name=CF w=8u l=8u model=cap_cmim spice
 C {lab_pin.sym} 2600 1790 0 0 {name=l121 lab=fb2}
 C {lab_pin.sym} 2600 1850 0 0 {name=l122 lab=inn}
 T {lead, Cf Rf = Cin Rg} 2560 1880 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2080 0 0 {name=CC w=40u l=100u ng=4 model=sg13_hv_nmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2080 0 0 {name=CC w=400u l=10u ng=40 model=sg13_hv_nmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 2050 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} -20 2080 0 0 {name=l124 lab=out2}
 C {lab_pin.sym} 20 2110 0 1 {name=l125 lab=vss}
