@@ -46,7 +46,11 @@ end
 let signal = v(out) - v(ref)
 meas tran before avg signal from = 4.5m to = 5m
 meas tran after avg signal from = 31.5m to = 32m
-let gain_db = db((after - before) / 40u)
+let step_gain = (after - before) / 40u
+print step_gain
+
+* A step of the wrong sign or none at all reads as -60 dB.
+let gain_db = db(max(step_gain, 1e-3))
 print gain_db
 .endc
 .end

@@ -43,10 +43,23 @@ which settles in 16 us.
 5. Operating point at the slow corner
 -------------------------------------
 
-At ss, 3.0 V, -40 C the channel's operating point failed gmin and source
-stepping and fell back to a transient operating point, which left ``ref``
-26 mV low in the gain bench. A relative tolerance of 1e-4 (set for every
-bench) and 1 Tohm node shunts where the operating point starts from the
-zero-current state or from a railed output make the DC solution converge.
-The shunts carry under 2 pA. The offset search now refuses any operating
-point that falls back to a transient one.
+At ss, 3.0 V, -40 C the Newton iteration of the channel's operating point
+reached NaN within two iterations, then failed gmin and source stepping, and
+the default 10 us transient fallback ended with ``ref`` 26 mV from its
+settled value. Which run failed changed with unrelated details (the trim
+reference length, a load capacitor), so no device was at fault. Every bench
+now runs with the fallback extended to a 1 ms transient (``optran`` in the
+sign-off configuration), which settles the whole channel, and its operating
+points match those of the runs that converge by Newton within 0.02 mV. The
+THD bench starts from power-up, because its DC solution at reltol 1e-6 did
+not converge at all. The offset benches replace bisection by a DC servo on
+the terminal source, so no operating point has a railed output.
+
+6. Trim span when cold
+----------------------
+
+The first trim reference (1/8 um) gave a span of plus or minus 3.01 mV at
+-40 C, with almost no margin. The trim voltage is Iu / gm1, and gm1 of the
+weak-inversion pair follows Itail / (n UT), so the span falls with absolute
+temperature. The reference device was shortened to 7.5 um, which gives
+plus or minus 3.23 mV at the slow corner and an LSB of 140 uV at typical.
