@@ -8,7 +8,7 @@ LEAVES   := bias reference stage1 stage2 trim_dac
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 
-.PHONY: all netlists schematics venv test signoff clean
+.PHONY: all netlists schematics venv test signoff plots clean
 
 all: netlists venv
 
@@ -49,6 +49,10 @@ test: venv
 
 signoff: netlists venv
 	signoff run signoff/curdrop.toml
+
+# datasheet plots from the last sign-off run
+plots: venv
+	$(PYTHON) doc/plots.py build/signoff/curdrop/spec doc
 
 clean:
 	rm -rf build

@@ -43,6 +43,7 @@ if ibias_ua < 1 | abs(ref_offset_mv) > 100
 end
 
 * settled difference, 26.5 ms to 27 ms after the step
+write droplet.raw v(out) v(ref) v(lag)
 let signal = v(out) - v(ref)
 meas tran before avg signal from = 4.5m to = 5m
 meas tran after avg signal from = 31.5m to = 32m

@@ -45,15 +45,40 @@ cload out 0   12p
 # Circuit
 # ----------------------------------------------------------------------------
 
+PLANTED = "v.xdut.xchannel.xstage1.vplanted"
+PLANTED_VOLTS = 1e-3
+
+
+def plant_source(lines):
+    """Netlist copy with a DC source in series with the gate of stage-1 MM."""
+    planted, inside = [], False
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "stage1"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        if inside and words[:1] == ["XMM"] and words[2] == "inn":
+            planted.append(" ".join([words[0], words[1], "inn_planted", *words[3:]]))
+            planted.append("vplanted inn_planted inn dc 0")
+            continue
+        planted.append(line)
+    if planted == lines:
+        raise SimulationError("no stage-1 MM gate on inn to plant the test source at")
+    return planted
+
+
 class Channel:
     """The channel in one ngspice session, with its trim pins and source."""
 
-    def __init__(self, log):
+    def __init__(self, log, planted=False):
         vdd = float(os.environ["SIGNOFF_VDD"])
         lines = []
         for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             with open(os.environ[variable]) as handle:
                 lines += handle.read().splitlines()
+        if planted:
+            lines = plant_source(lines)
         with open("spice/curdrop.spice") as handle:
             lines += handle.read().splitlines()
         lines += FIXTURE.replace("{vdd}", repr(vdd)).replace("{servo}", repr(SERVO_GAIN)).splitlines()
@@ -129,6 +154,14 @@ def search(channel):
 
 
 def span(channel):
+    # a known 1 mV in series with one pair gate must read as exactly 1 mV
+    before = channel.offset(MID_CODE)
+    channel.session.command(f"alter {PLANTED} dc = {PLANTED_VOLTS!r}")
+    after = channel.offset(MID_CODE)
+    channel.session.command(f"alter {PLANTED} dc = 0")
+    print(f"planted_read_uv = {abs(after - before) * 1e6:.3f}")
+    print(f"planted_error_uv = {abs(abs(after - before) - PLANTED_VOLTS) * 1e6:.3f}")
+
     low, high, weights = trim.weights(channel.offset, BITS)
     problems = trim.check_weights(weights)
     for bit, weight in enumerate(weights):
@@ -153,7 +186,7 @@ def main(argv=None):
     log_path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ngspice.log")
     try:
         with open(log_path, "w") as log:
-            channel = Channel(log)
+            channel = Channel(log, planted=args.bench == "span")
             channel.set_code(MID_CODE)
             channel.alive()
             return search(channel) if args.bench == "search" else span(channel)

@@ -7,7 +7,8 @@ failing case. A second reading of the plan added two cases (13 and 14). The
 table below gives each case, its severity, the fix or the reason for none,
 and the test or run that covers it. Figures name the run that made them.
 "sim" is ``signoff sim signoff/curdrop.toml BENCH`` at the three corners on
-the schematic, run on 2026-12-25 on the commit that carries this table.
+the schematic, run on 2026-12-25 on the circuit of the commit that carries
+this table, and the same figures came from the CI run of that commit.
 
 1. Findings
 -----------
@@ -56,7 +57,7 @@ the schematic, run on 2026-12-25 on the commit that carries this table.
      - blocks a row
      - Crossover at most 250 kHz, Cf = Cin Rg / Rf, both loads simulated.
      - Stability bench with 10 pF and 12 pF, worse printed. sim: margins
-       81.5 to 93.5 degrees, crossovers 129 kHz to 216 kHz.
+       81.6 to 93.5 degrees, crossovers 128 kHz to 216 kHz.
    * - 5
      - Tian's probe cannot open a loop closed inside the drawn stage-1 cell.
      - process
@@ -80,9 +81,10 @@ the schematic, run on 2026-12-25 on the commit that carries this table.
        terminal source, so each operating point is the null and ``out``
        never rails. Bisection was dropped because railed operating points
        failed to converge at the slow corner (design failure 5).
-     - The span bench nulls offsets up to 5.1 mV, and its bit weights double
-       within 0.1 %. The test with 1.00 mV added to one pair half has not
-       been run.
+     - The span bench adds 1.000 mV in series with one stage-1 pair gate of
+       a netlist copy, and the null reads 999.9 uV at every corner (own row
+       ``null_accuracy``, at most 10 uV of error). It also nulls offsets up
+       to 5.5 mV, and its bit weights double within 0.1 %.
    * - 8
      - The zero-current state of the beta multiplier is a valid operating
        point, so a dead channel reads zero offset.
@@ -90,9 +92,10 @@ the schematic, run on 2026-12-25 on the commit that carries this table.
      - Start-up acts in DC and on the ramp. Every operating-point, AC, noise
        and offset bench prints ``ibias_ua`` and ``ref_offset_mv`` and fails
        below 1 uA or beyond 100 mV.
-     - The gain bench starts its operating point from the zero state by
-       ``.nodeset``. sim: live at every corner. The offset deck itself has
-       no ``.nodeset`` run.
+     - The dcstart bench (own rows ``dc_start`` and ``dc_start_ref``)
+       starts its operating point from the zero state by ``.nodeset``.
+       sim: 4.1 uA to 6.0 uA, ``ref`` within 0.58 mV of mid-supply. The
+       offset deck itself has no ``.nodeset`` run.
    * - 9
      - The mirrors' share of the offset drifts 30 % to 42 %, so the held-code
        budget is spent at the median seed.
@@ -119,7 +122,7 @@ the schematic, run on 2026-12-25 on the commit that carries this table.
      - The ideal gain is 1024 (60.21 dB), not 1000.
      - margin
      - Stated in the plan, corner spread budgeted at 0.3 dB.
-     - Gain bench at every corner. sim: 59.834 dB to 59.855 dB.
+     - Gain bench at every corner. sim: 59.833 dB to 59.854 dB.
    * - 13
      - No bench checks the trim span or its bit order: swapped trim3 and
        trim4 pins, or Iu at half its value, pass every offset row.
@@ -128,8 +131,8 @@ the schematic, run on 2026-12-25 on the commit that carries this table.
        at each single-bit code. Own rows ``trim_span`` (span beyond 3 mV)
        and ``trim_weights`` (weights double in pin order within 25 %). Iu
        raised 6 % for margin at -40 C.
-     - sim: span 3.23 mV at slow, 4.5 mV at typical, 5.6 mV at fast; no
-       weight error.
+     - sim: span 3.23 mV at slow, 4.40 mV at typical, 5.46 mV at fast, and
+       no weight error.
    * - 14
      - The model agreement row has only a maximum of 3 dB, so a model that
        distorts far too little passes.

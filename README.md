@@ -54,26 +54,42 @@ The top cell `curdrop` has the ports below.
 
 A higher code raises `out - ref`. Mid-code is 32 (trim5 high).
 
-## 3. Results at typical
+## 3. Results
 
-The table below gives the figures at the typical corner (tt, 3.3 V, 27 C) on
-the schematic with estimated wire loads. They come from
-`signoff sim signoff/curdrop.toml BENCH --corner typical`, one run for each
-bench on the commit that added this table. The offset figures are the worst
-of 20 mismatch samples.
+The table below gives the figures on the schematic with estimated wire
+loads, at the typical corner (tt, 3.3 V, 27 C) and as the worst of the three
+corners of the specification (typical, ss 3.0 V -40 C, ff 3.6 V 85 C). They
+come from `.ci/run` on a clean clone of the commit that carries this table
+(`signoff run signoff/curdrop.toml`, 2026-12-25), and the offset figures are
+the worst of 20 mismatch samples at typical.
 
-| Row | Figure | Limit |
-|---|---|---|
-| Droplet step gain (function_typical) | 59.79 dB | 59.5 dB to 60.5 dB |
-| Gain at 100 Hz | 59.83 dB | 59.5 dB to 60.5 dB |
-| THD, 0.5 mV peak at 100 Hz | -91.1 dB | at most -60 dB |
-| Input noise, 1 Hz to 1 kHz, source included | 1.59 uV rms | at most 2 uV rms |
-| Phase margin, stage 1 / stage 2 / reference | 83.6 / 92.4 / 84.8 deg | at least 55 deg |
-| Start-up from the ramp start | 16.6 us | at most 50 us |
-| Supply current, mid-code | 374 uA | at most 500 uA |
+| Row | Typical | Worst of corners or samples | Limit |
+|---|---|---|---|
+| Droplet step gain (function) | 59.79 dB | 59.79 dB | 59.5 dB to 60.5 dB |
+| Gain at 100 Hz | 59.83 dB | 59.83 dB to 59.85 dB | 59.5 dB to 60.5 dB |
+| THD, 0.5 mV peak at 100 Hz | -90.8 dB | -81.7 dB | at most -60 dB |
+| Input noise, 1 Hz to 1 kHz, source included | 1.59 uV rms | 1.70 uV rms | at most 2 uV rms |
+| Offset after trim, 27 C | | 71.6 uV | at most 100 uV |
+| Offset with the code held, -40 C / 85 C | | 164 uV / 153 uV | at most 300 uV |
+| Offset before trim (reported) | | 662.6 uV | |
+| Phase margin, stage 1 | 83.6 deg | 81.6 deg | at least 55 deg |
+| Phase margin, stage 2, 10 pF and 12 pF | 92.5 deg | 91.4 deg | at least 55 deg |
+| Phase margin, reference | 84.8 deg | 84.5 deg | at least 55 deg |
+| Start-up from the ramp start | 16.6 us | 16.9 us | at most 50 us |
+| Supply current, mid-code | 374 uA | | at most 500 uA |
+| Trim span (own row) | plus or minus 4.40 mV | plus or minus 3.23 mV | at least 3 mV |
 
-`signoff/pending` lists every row that is not met yet, with its figure and
-reason, and every part of the specification that is not built yet.
+The stretch noise row (1.5 uV rms) is missed at typical and fast, and the
+stretch THD row (-70 dB) is met. The model agreement row is not measured,
+because the model is not built yet. `signoff/pending` lists it with every
+other part of the specification that is not built yet.
+
+![Droplet step](doc/droplet.png)
+
+![Harmonics](doc/thd.png)
+
+The two plots are made by `make plots` (`doc/plots.py`) from the typical
+runs of the last sign-off.
 
 ## 4. Use
 
