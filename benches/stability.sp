@@ -34,7 +34,7 @@ cload out 0   12p
 .control
 op
 
-* bias alive
+* bias alive, current from the drop on the 27 kohm beta-multiplier resistor
 let ibias_ua      = v(xdut.xbias.rtop) / 27k * 1e6
 let ref_offset_mv = (v(ref) - v(vdd) / 2) * 1e3
 print ibias_ua ref_offset_mv

@@ -25,7 +25,7 @@ cload out 0   12p
 .control
 tran 10u 50m 0 10u
 
-* bias alive at the end
+* bias alive at the end, current from the drop on the 27 kohm resistor
 let ibias = v(xdut.xchannel.xbias.rtop) / 27k
 meas tran ibias_final find ibias at = 50m
 meas tran ref_final find v(ref) at = 50m

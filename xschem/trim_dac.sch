@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pdac}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nbias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {span 5 % past 3 mV when cold} -40 60 0 0 0.25 0.25 {}
+T {span 7 % past 3 mV when cold} -40 60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 0 0 0 {name=MD w=16u l=20u ng=8 model=sg13_hv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 540 30 0 1 {name=l5 lab=pdac}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=pdac}
