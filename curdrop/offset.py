@@ -106,13 +106,13 @@ class Channel:
         ref = self.session.value("ref")
         return self.session.value("tp") - ref, self.session.value("out") - ref
 
-    def alive(self):
+    def alive(self, label=""):
         """Bias current in uA and ref - vdd/2 in mV, printed; a dead channel raises."""
         self.null()
         ibias_ua = self.session.value("xdut.xchannel.xbias.rtop") / BIAS_RESISTOR * 1e6
         ref_offset_mv = (self.session.value("ref") - self.vdd / 2) * 1e3
-        print(f"ibias_ua = {ibias_ua:.4g}")
-        print(f"ref_offset_mv = {ref_offset_mv:.4g}")
+        print(f"ibias{label}_ua = {ibias_ua:.4g}")
+        print(f"ref_offset{label}_mv = {ref_offset_mv:.4g}")
         if ibias_ua < DEAD_BIAS_UA or abs(ref_offset_mv) > DEAD_REF_MV:
             raise SimulationError(f"bias or reference is dead: {ibias_ua:.3g} uA, ref {ref_offset_mv:.3g} mV from mid-supply")
 
@@ -136,9 +136,14 @@ class Channel:
 def search(channel):
     untrimmed = channel.offset(MID_CODE)
     result = trim.search(channel.sign, channel.offset, BITS)
+
+    # A dead channel nulls at zero, so the bias is checked at each held temperature.
     channel.set_temperature(COLD)
+    channel.set_code(result.code)
+    channel.alive("_cold")
     cold = channel.offset(result.code)
     channel.set_temperature(HOT)
+    channel.alive("_hot")
     hot = channel.offset(result.code)
     print(f"code = {result.code}")
     print(f"sar_code = {result.sar_code}")

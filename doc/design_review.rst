@@ -95,7 +95,9 @@ run gave the same figures.
      - The dcstart bench (own rows ``dc_start`` and ``dc_start_ref``)
        starts its operating point from the zero state by ``.nodeset``.
        sim: 4.1 uA to 6.0 uA, ``ref`` within 0.58 mV of mid-supply. The
-       offset deck itself has no ``.nodeset`` run.
+       offset bench checks the bias again at -40 C and 85 C before it reads
+       the held-code offsets (sim: 4.0 uA to 4.5 uA cold, 5.5 uA to 5.9 uA
+       hot). The offset deck itself has no ``.nodeset`` run.
    * - 9
      - The mirrors' share of the offset drifts 30 % to 42 %, so the held-code
        budget is spent at the median seed.

@@ -308,7 +308,7 @@ C {lab_pin.sym} 20 3090 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} -20 3120 0 0 {name=l180 lab=out1}
 C {lab_pin.sym} 20 3150 0 1 {name=l181 lab=vss}
 C {lab_pin.sym} 20 3120 0 1 {name=l182 lab=vss}
-T {MOS load, sets the crossover} -40 3180 0 0 0.25 0.25 {}
+T {MOS load, sets the crossover, 10 um for low series R} -40 3180 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 520 3120 0 0 {name=CWT C=30f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 520 3090 0 0 {name=l183 lab=tail}
 C {lab_pin.sym} 520 3150 0 0 {name=l184 lab=vdd}

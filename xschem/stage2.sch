@@ -207,7 +207,7 @@ C {lab_pin.sym} 20 2050 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} -20 2080 0 0 {name=l124 lab=out2}
 C {lab_pin.sym} 20 2110 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 20 2080 0 1 {name=l126 lab=vss}
-T {MOS load, with the 10 pF to 12 pF outside} -40 2140 0 0 0.25 0.25 {}
+T {MOS load beside the 10 pF to 12 pF, 10 um for low series R} -40 2140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 520 2080 0 0 {name=CWT C=20f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 520 2050 0 0 {name=l127 lab=tail}
 C {lab_pin.sym} 520 2110 0 0 {name=l128 lab=vdd}
