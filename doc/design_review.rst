@@ -7,7 +7,7 @@ failing case. A second reading of the plan added two cases (13 and 14). The
 table below gives each case, its severity, the fix or the reason for none,
 and the test or run that covers it. Figures name the run that made them.
 "sim" is ``signoff sim signoff/curdrop.toml BENCH`` at the three corners on
-the schematic, run on 2026-12-25 on the circuit of commit 5cf0ff8, whose CI
+the schematic, run on 2026-12-25 on the circuit of commit f77f5d8, whose CI
 run gave the same figures.
 
 1. Findings

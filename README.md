@@ -59,7 +59,7 @@ A higher code raises `out - ref`. Mid-code is 32 (trim5 high).
 The table below gives the figures on the schematic with estimated wire
 loads, at the typical corner (tt, 3.3 V, 27 C) and as the worst of the three
 corners of the specification (typical, ss 3.0 V -40 C, ff 3.6 V 85 C). They
-come from `.ci/run` on a clean clone of commit 5cf0ff8
+come from `.ci/run` on a clean clone of commit f77f5d8
 (`signoff run signoff/curdrop.toml`, 2026-12-25), and the offset figures are
 the worst of 20 mismatch samples at typical. Later commits change only
 documents.
@@ -112,8 +112,8 @@ While designing, one bench runs at one corner:
 
 `.ci/run` is the CI job. It installs the system packages, builds everything
 from source, runs `make test` and then `signoff run` on each configuration in
-`signoff/`, and prints `signoff/pending`. On a clean clone of commit 5cf0ff8
-with an empty `HOME` it took 120 s on 8 cores.
+`signoff/`, and prints `signoff/pending`. On a clean clone of commit f77f5d8
+with an empty `HOME` it took 108 s on 8 cores.
 
 ## 5. Layout of the repository
 
