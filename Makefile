@@ -25,9 +25,10 @@ xschem/%.sch: xschem/%.list xschem/draw.py
 
 build/netlist/%.spice: xschem/%.sch
 	mkdir -p $(HOME)/.xschem build/netlist
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/netlist -N $*.spice $<
-	grep -q '^\*\*\.subckt $* ' $@
+	grep -q '^\.subckt $* ' $@
 
 # ----------------------------------------------------------------------------
 # Python
@@ -40,7 +41,7 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-test: venv
+test: netlists venv
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------------

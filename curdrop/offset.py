@@ -50,21 +50,27 @@ PLANTED_VOLTS = 1e-3
 
 
 def plant_source(lines):
-    """Netlist copy with a DC source in series with the gate of stage-1 MM."""
-    planted, inside = [], False
+    """Netlist copy with a DC source in series with the stage-1 pair gates on inn.
+
+    The gates are found by net, not by name, because an extracted stage 1
+    renumbers its devices and may split the pair into units.
+    """
+    planted, inside, moved = [], False, 0
     for line in lines:
         words = line.split()
         if words[:2] == [".subckt", "stage1"]:
             inside = True
         elif words[:1] == [".ends"]:
+            if inside and moved:
+                planted.append("vplanted inn_planted inn dc 0")
             inside = False
-        if inside and words[:1] == ["XMM"] and words[2] == "inn":
+        if inside and len(words) > 5 and words[0][:1].lower() == "x" and "sg13_hv_pmos" in words and words[2] == "inn":
             planted.append(" ".join([words[0], words[1], "inn_planted", *words[3:]]))
-            planted.append("vplanted inn_planted inn dc 0")
+            moved += 1
             continue
         planted.append(line)
-    if planted == lines:
-        raise SimulationError("no stage-1 MM gate on inn to plant the test source at")
+    if not moved:
+        raise SimulationError("no stage-1 pair gate on inn to plant the test source at")
     return planted
 
 

@@ -38,8 +38,60 @@ def test_device_totals_only():
     assert set(found) == set(DEVICES)
 
 
+# stage 1 as an extraction writes it: renumbered, the pair in units
+NETLIST = """
+.subckt stage2 vdd vss pbias ncas pcas inp ref out2 fb2
+XR1 inn ref vss rppd w=0.5u l=38.5u m=1 b=0
+.ends
+.subckt stage1 vdd vss nbias pbias inp ref out1 fb1 a b
+XM7 b inp tail tail sg13_hv_pmos w=1000u l=1u ng=10 m=1
+XM3 a inn tail tail sg13_hv_pmos w=1000u l=1u ng=10 m=1
+XM9 tail pbias vdd vdd sg13_hv_pmos w=80u l=2u ng=8 m=1
+XR4 rf_1 fb1 vss rppd w=0.5u l=77u m=1 b=0
+XR12 inn rf_1 vss rppd w=0.5u l=77u m=1 b=0
+XR2 ref inn vss rppd w=0.5u l=77u m=1 b=0
+XR6 rn rrn_1 vss rppd w=0.5u l=77u m=1 b=0
+C1 inn vss 3f
+.ends
+""".splitlines()
+ROLES = noise.stage1_roles(NETLIST)
+EXTRACTED = {
+    "n.xdut.xchannel.xstage1.xm7.nsg13_hv_pmos": 0.5e-6,
+    "n.xdut.xchannel.xstage1.xm3.nsg13_hv_pmos": 0.5e-6,
+    "n.xdut.xchannel.xstage1.xm9.nsg13_hv_pmos": 0.05e-6,
+    "n.xdut.xchannel.xstage1.xr4.nr1": 0.1e-6,
+    "n.xdut.xchannel.xstage1.xr12.nr1": 0.1e-6,
+    "n.xdut.xchannel.xstage1.xr2.nr1": 0.8e-6,
+    "n.xdut.xchannel.xstage1.xr6.nr1": 0.02e-6,
+}
+
+
+def test_stage1_roles_by_net():
+    assert ROLES == {"xm7": "pair_uv", "xm3": "pair_uv", "xr2": "rg1_uv", "xr4": "rf1_uv", "xr12": "rf1_uv"}
+
+
+def test_extracted_groups():
+    sums = noise.grouped(EXTRACTED, ROLES)
+    assert sums["pair_uv"] == pytest.approx(0.5e-6 * math.sqrt(2))
+    assert sums["rg1_uv"] == pytest.approx(0.8e-6)
+    assert sums["rf1_uv"] == pytest.approx(0.1e-6 * math.sqrt(2))
+    assert sums["stage1_uv"] == pytest.approx(math.sqrt(sum(value**2 for value in EXTRACTED.values())))
+
+
+def test_stage1_without_rg1_fails():
+    lines = [line for line in NETLIST if not line.startswith("XR2 ")]
+    with pytest.raises(ValueError, match="rg1_uv"):
+        noise.stage1_roles(lines)
+
+
+def test_netlist_without_stage1_fails():
+    with pytest.raises(ValueError, match="no subcircuit stage1"):
+        noise.stage1_roles(NETLIST[:4])
+
+
 def test_groups_add_in_power():
-    sums = noise.grouped(noise.contributions(summary()))
+    roles = {"xmp": "pair_uv", "xmm": "pair_uv", "xrg": "rg1_uv"}
+    sums = noise.grouped(noise.contributions(summary()), roles)
     assert sums["source_uv"] == pytest.approx(0.6e-6)
     assert sums["pair_uv"] == pytest.approx(0.7e-6 * math.sqrt(2))
     assert sums["rg1_uv"] == pytest.approx(0.8e-6)
@@ -53,5 +105,5 @@ def test_no_devices_fails():
 
 
 def test_missing_file_fails(tmp_path, capsys):
-    assert noise.main([str(tmp_path / "absent.raw")]) == 1
+    assert noise.main([str(tmp_path / "absent.raw"), "--netlist", str(tmp_path / "absent.spice")]) == 1
     assert "error" in capsys.readouterr().err

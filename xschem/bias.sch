@@ -81,14 +81,14 @@ C {lab_pin.sym} 2580 260 0 0 {name=l44 lab=ncas}
 C {lab_pin.sym} 2620 290 0 1 {name=l45 lab=ns}
 C {lab_pin.sym} 2620 260 0 1 {name=l46 lab=vss}
 T {cascode density, 0.25 uA/um} 2560 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=RCN1 w=0.5u l=77u b=0 body=vss model=rppd spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=RCN1 w=0.5u l=128u b=0 body=vss model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 0 490 0 0 {name=l47 lab=ns}
 C {lab_pin.sym} 0 550 0 0 {name=l48 lab=rcn_1}
-T {118 kohm, 0.3 V at 2.5 uA} -40 580 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 520 520 0 0 {name=RCN2 w=0.5u l=77u b=0 body=vss model=rppd spiceprefix=X m=1}
+T {200 kohm, mirror drains 0.5 V up at 2.5 uA} -40 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 520 520 0 0 {name=RCN2 w=0.5u l=128u b=0 body=vss model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 520 490 0 0 {name=l49 lab=rcn_1}
 C {lab_pin.sym} 520 550 0 0 {name=l50 lab=rcn_2}
-C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RCN3 w=0.5u l=77u b=0 body=vss model=rppd spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=RCN3 w=0.5u l=128u b=0 body=vss model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 1040 490 0 0 {name=l51 lab=rcn_2}
 C {lab_pin.sym} 1040 550 0 0 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 520 0 0 {name=MPN w=2.5u l=2u ng=1 model=sg13_hv_nmos spiceprefix=X m=1}
@@ -103,13 +103,13 @@ C {lab_pin.sym} 2060 520 0 0 {name=l58 lab=pcas}
 C {lab_pin.sym} 2100 490 0 1 {name=l59 lab=ps}
 C {lab_pin.sym} 2100 520 0 1 {name=l60 lab=vdd}
 T {cascode density, 0.25 uA/um} 2040 580 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2600 520 0 0 {name=RCP1 w=0.5u l=86u b=0 body=vss model=rppd spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 2600 520 0 0 {name=RCP1 w=0.5u l=154u b=0 body=vss model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 2600 490 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 2600 550 0 0 {name=l62 lab=rcp_1}
-T {131 kohm, cascode source 0.35 V down} 2560 580 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RCP2 w=0.5u l=86u b=0 body=vss model=rppd spiceprefix=X m=1}
+T {240 kohm, mirror drains 0.6 V down at 2.5 uA} 2560 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=RCP2 w=0.5u l=154u b=0 body=vss model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 0 750 0 0 {name=l63 lab=rcp_1}
 C {lab_pin.sym} 0 810 0 0 {name=l64 lab=rcp_2}
-C {sg13g2_pr/rppd.sym} 520 780 0 0 {name=RCP3 w=0.5u l=86u b=0 body=vss model=rppd spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 520 780 0 0 {name=RCP3 w=0.5u l=154u b=0 body=vss model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 520 750 0 0 {name=l65 lab=rcp_2}
 C {lab_pin.sym} 520 810 0 0 {name=l66 lab=ps}

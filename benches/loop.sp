@@ -1,0 +1,80 @@
+Curdrop stage-1 loop margin on the drawn stage 1, in the whole channel
+* ----------------------------------------------------------------------------
+* loop.sp    Phase margin of the stage-1 loop
+* ----------------------------------------------------------------------------
+* Stage 1 comes from the sign-off configuration (the extracted layout). The
+* other leaves are their schematic netlists, so the loop sees its real load:
+* stage 2's input, the trim DAC on the mirror nodes and the reference return.
+
+.include build/netlist/bias.spice
+.include build/netlist/reference.spice
+.include build/netlist/stage2.spice
+.include build/netlist/trim_dac.spice
+.include spice/curdrop.spice
+
+* supply and mid-code trim
+vdd  vdd 0 {vdd}
+vss  vss 0 0
+xdut vdd 0 inp ref out vss vss vss vss vss vdd o1 f1 out ref channel
+
+* Tian probe between out1 and fb1
+vs1 o1 m1 dc 0
+vi1 m1 f1 dc 0 ac 0
+ii1 0  m1 dc 0 ac 0
+
+* thermopile and load
+vterm tp  ref dc 0
+rtp   tp  inp 20k
+ctp   inp ref 50p
+rload out 0   10meg
+cload out 0   12p
+
+.control
+op
+
+* bias alive, current from the drop on the 27 kohm beta-multiplier resistor
+let ibias_ua      = v(xdut.xbias.rtop) / 27k * 1e6
+let ref_offset_mv = (v(ref) - v(vdd) / 2) * 1e3
+print ibias_ua ref_offset_mv
+if ibias_ua < 1 | abs(ref_offset_mv) > 100
+  echo error: bias or reference is dead
+  quit 1
+end
+
+* loop gain T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(o1)/v(f1), Ti = -i(vs1)/i(vi1)
+set worst = 1000
+foreach load 10p 12p
+  alter cload = $load
+
+  alter vi1 ac = 1
+  ac dec 40 1 100meg
+  let tv = -v(o1) / v(f1)
+  set voltage_plot = $curplot
+  alter vi1 ac = 0
+
+  alter ii1 ac = 1
+  ac dec 40 1 100meg
+  let ti = -i(vs1) / i(vi1)
+  alter ii1 ac = 0
+
+  let tv = {$voltage_plot}.tv
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  meas ac crossover when tdb = 0
+  meas ac phase find tph at = crossover
+  meas ac gain100 find tdb at = 100
+  let pm = 180 + phase
+  let lg = 10^(gain100 / 20)
+  echo load $load: crossover $&crossover Hz, margin $&pm deg, loop gain $&lg at 100 Hz
+  if pm < $worst
+    set worst = "$&pm"
+    set worst_gain = "$&lg"
+    set worst_crossover = "$&crossover"
+  end
+end
+echo pm_deg = $worst
+echo loop_gain = $worst_gain
+echo crossover_hz = $worst_crossover
+.endc
+.end
