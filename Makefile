@@ -8,9 +8,9 @@ LEAVES   := bias reference stage1 stage2 trim_dac
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 
-.PHONY: all netlists schematics venv test signoff plots clean
+.PHONY: all netlists schematics venv test signoff rules plots layout layout-plot mismatch crossings clean
 
-all: netlists venv
+all: netlists layout venv
 
 # ----------------------------------------------------------------------------
 # Schematics and netlists
@@ -31,6 +31,18 @@ build/netlist/%.spice: xschem/%.sch
 	grep -q '^\.subckt $* ' $@
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl </dev/null
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/stage1.gds doc/stage1_layout.png
+
+# ----------------------------------------------------------------------------
 # Python
 # ----------------------------------------------------------------------------
 
@@ -48,12 +60,60 @@ test: netlists venv
 # Sign-off
 # ----------------------------------------------------------------------------
 
-signoff: netlists venv
+signoff: netlists layout venv
 	signoff run signoff/curdrop.toml
+	signoff run signoff/stage1.toml
+
+# latch-up and wide-metal spacing figures on the stage-1 layout
+rules: venv
+	$(PYTHON) layout/rules.py build/layout/stage1.gds
 
 # datasheet plots from the last sign-off run
 plots: venv
 	$(PYTHON) doc/plots.py build/signoff/curdrop/spec doc
+
+# offset and signed drift on 200 seeds, every device and stage-1 mirrors only (outside CI)
+MISMATCH_RUN := signoff sim -j 2 --schematic --corner typical --samples 200
+
+mismatch: netlists venv
+	$(MISMATCH_RUN) --out build/mismatch/full signoff/curdrop.toml offset
+	echo '$(MISMATCH_RUN) --out build/mismatch/full signoff/curdrop.toml offset' > build/mismatch/full/command.txt
+	$(PYTHON) doc/mismatch.py netlist build/netlist build/mismatch/netlist
+	$(MISMATCH_RUN) --out build/mismatch/mirrors doc/mismatch.toml offset
+	echo '$(MISMATCH_RUN) --out build/mismatch/mirrors doc/mismatch.toml offset' > build/mismatch/mirrors/command.txt
+	$(MISMATCH_RUN) --out build/mismatch/full_drift -D netlist=build/netlist doc/mismatch.toml drift
+	echo '$(MISMATCH_RUN) --out build/mismatch/full_drift -D netlist=build/netlist doc/mismatch.toml drift' > build/mismatch/full_drift/command.txt
+	$(MISMATCH_RUN) --out build/mismatch/mirrors_drift doc/mismatch.toml drift
+	echo '$(MISMATCH_RUN) --out build/mismatch/mirrors_drift doc/mismatch.toml drift' > build/mismatch/mirrors_drift/command.txt
+	$(PYTHON) doc/mismatch.py report build/mismatch doc/mismatch.rst
+
+# shortest benches once at the crossing corners (outside CI)
+CROSSING_BENCHES := gain stability noise dcstart power span thd
+CROSSING         := signoff sim -j 2 --out build/crossings
+
+crossings: netlists venv
+	-$(CROSSING)/ss_3v0_85c signoff/curdrop.toml $(CROSSING_BENCHES) --corner slow_cold --at temp=85
+	-echo '$(CROSSING)/ss_3v0_85c signoff/curdrop.toml $(CROSSING_BENCHES) --corner slow_cold --at temp=85' > build/crossings/ss_3v0_85c/command.txt
+	-$(CROSSING)/ff_3v6_m40c signoff/curdrop.toml $(CROSSING_BENCHES) --corner fast_hot --at temp=-40
+	-echo '$(CROSSING)/ff_3v6_m40c signoff/curdrop.toml $(CROSSING_BENCHES) --corner fast_hot --at temp=-40' > build/crossings/ff_3v6_m40c/command.txt
+	-$(CROSSING)/ff_3v0_85c signoff/curdrop.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=3.0
+	-echo '$(CROSSING)/ff_3v0_85c signoff/curdrop.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=3.0' > build/crossings/ff_3v0_85c/command.txt
+	-$(CROSSING)/ss_fast_passives benches/crossings.toml $(CROSSING_BENCHES) --corner ss_fast_passives
+	-echo '$(CROSSING)/ss_fast_passives benches/crossings.toml $(CROSSING_BENCHES) --corner ss_fast_passives' > build/crossings/ss_fast_passives/command.txt
+	-$(CROSSING)/ff_slow_passives benches/crossings.toml $(CROSSING_BENCHES) --corner ff_slow_passives
+	-echo '$(CROSSING)/ff_slow_passives benches/crossings.toml $(CROSSING_BENCHES) --corner ff_slow_passives' > build/crossings/ff_slow_passives/command.txt
+	# span again with every cell as a schematic, beside the extracted stage 1
+	-$(CROSSING)/ss_3v0_85c_schematic_span signoff/curdrop.toml span --schematic --corner slow_cold --at temp=85
+	-echo '$(CROSSING)/ss_3v0_85c_schematic_span signoff/curdrop.toml span --schematic --corner slow_cold --at temp=85' > build/crossings/ss_3v0_85c_schematic_span/command.txt
+	-$(CROSSING)/ff_3v6_m40c_schematic_span signoff/curdrop.toml span --schematic --corner fast_hot --at temp=-40
+	-echo '$(CROSSING)/ff_3v6_m40c_schematic_span signoff/curdrop.toml span --schematic --corner fast_hot --at temp=-40' > build/crossings/ff_3v6_m40c_schematic_span/command.txt
+	-$(CROSSING)/ff_3v0_85c_schematic_span signoff/curdrop.toml span --schematic --corner fast_hot --at vdd=3.0
+	-echo '$(CROSSING)/ff_3v0_85c_schematic_span signoff/curdrop.toml span --schematic --corner fast_hot --at vdd=3.0' > build/crossings/ff_3v0_85c_schematic_span/command.txt
+	-$(CROSSING)/ss_fast_passives_schematic_span benches/crossings.toml span --schematic --corner ss_fast_passives
+	-echo '$(CROSSING)/ss_fast_passives_schematic_span benches/crossings.toml span --schematic --corner ss_fast_passives' > build/crossings/ss_fast_passives_schematic_span/command.txt
+	-$(CROSSING)/ff_slow_passives_schematic_span benches/crossings.toml span --schematic --corner ff_slow_passives
+	-echo '$(CROSSING)/ff_slow_passives_schematic_span benches/crossings.toml span --schematic --corner ff_slow_passives' > build/crossings/ff_slow_passives_schematic_span/command.txt
+	$(PYTHON) doc/crossings.py build/crossings doc/crossings.rst
 
 clean:
 	rm -rf build

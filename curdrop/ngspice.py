@@ -103,11 +103,16 @@ class Session:
             raise SimulationError(f"ngspice failed {what}: {detail}")
 
     def command(self, text):
+        if self.log:
+            self.log.write(f"> {text}\n")
         self._check(self._lib.ngSpice_Command(text.encode()), f"at '{text}'")
 
     def op(self):
+        """Operating point; True when it came from the transient fallback."""
         self.command("destroy all")
+        start = len(self.output)
         self.command("op")
+        return any("Transient op started" in line for line in self.output[start:])
 
     def value(self, name):
         vector = self._lib.ngGet_Vec_Info(name.encode())

@@ -28,12 +28,19 @@ BIAS_RESISTOR = 27e3
 DEAD_REF_MV = 100.0
 
 # The terminal source is a DC servo on out - ref, so each operating point
-# is the null itself and out never rails. With a loop gain of 10 x 1024 the
-# null is exact to 0.01 %.
+# is the null itself and out never rails. With a loop gain of 10 x 1040 the
+# null is exact to 0.01 %. The servo reaches the source through a 1.6 Hz
+# low-pass, which leaves the DC null as it is. Newton and every stepping
+# method failed at some codes on the extracted stage 1 with the source driven
+# straight from out, and the transient fallback then rang. The low-pass lets
+# gmin stepping open the loop, and keeps the servo stable in the fallback.
 FIXTURE = """
-vdd   vdd 0 dc {vdd}
-xdut  vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 curdrop
-eterm tp  ref ref out {servo}
+vdd    vdd 0 dc {vdd}
+xdut   vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 curdrop
+eservo servo 0 ref out {servo}
+rservo servo hold 1meg
+cservo hold  0 100n
+eterm  tp  ref hold 0 1
 rtp   tp  inp 20k
 ctp   inp ref 50p
 rload out 0   10meg
@@ -91,6 +98,10 @@ class Channel:
         lines.append(".end")
         self.vdd = vdd
         self.session = Session(lines, log)
+
+        # A fallback must run long enough for the servo to slew back from a
+        # railed output, about 2 ms.
+        self.session.command("optran 1 1 1 1u 5m 0")
         self.code = None
         self.temperature = None
         self.set_temperature(float(os.environ.get("SIGNOFF_TEMP", ROOM)))

@@ -63,3 +63,96 @@ The first trim reference (1/8 um) gave a span of plus or minus 3.01 mV at
 weak-inversion pair follows Itail / (n UT), so the span falls with absolute
 temperature. The reference device was shortened to 7.5 um, which gives
 plus or minus 3.23 mV at the slow corner and an LSB of 140 uV at typical.
+
+7. Gain under its centre
+------------------------
+
+The first channel read 59.83 dB to 59.85 dB at 100 Hz, 0.35 dB under the
+ideal 60.21 dB of two 32x stages. Stage 1's loop gain of 56 to 60 and stage
+2's of 39.5 to 41.4 take 0.36 dB between them, and that loss is systematic,
+so the gain sat 0.33 dB above the lower limit and 0.65 dB under the upper
+one. Stage 2's feedback is now 63 units of 20 kohm over 2 units, the same
+1.3 Mohm load as before, which sets its ideal gain to 32.5 and the channel's
+to 1040. The channel then reads 59.98 dB to 60.00 dB at 100 Hz and 59.94 dB
+to 59.96 dB on the droplet step. Raising stage 2's loop gain by longer units
+was tried first. With 80 kohm units the droplet step still read 59.88 dB,
+and 160 kohm units cost stage 2 a degree of phase margin at the fast corner
+for four times the resistor area.
+
+8. Stage-2 distortion at the fast corner
+----------------------------------------
+
+At ff, 3.6 V, 85 C the channel's THD was -81 dB against -90 dB at typical,
+almost all of it second harmonic. Splitting the harmonics by node showed
+``out1`` clean to -134 dB, so the distortion was stage 2's own, and neither
+linear feedback resistors, a linear load capacitor nor longer cascodes moved
+it. The bias leaf's PMOS cascode replica dropped only 0.35 V, which left
+stage 2's PMOS mirror output device 0.42 V from vdd with about 0.38 V of
+saturation voltage, at the edge of triode. The replica resistors now drop
+0.6 V on the PMOS side and 0.5 V on the NMOS side, and the fast corner reads
+-96 dB (HD2 -99 dB). Out swings 0.5 V around mid-supply, so the output
+devices keep at least 0.4 V of headroom at 3.0 V.
+
+9. Operating point and rppd velocity saturation
+-----------------------------------------------
+
+At -40 C the channel's Newton operating point stopped on a singular matrix
+at rppd chain nodes, gmin and source stepping failed, and only the transient
+fallback was left, which itself stopped once stage 2 had 20 kohm units. The
+kit's rppd card keeps the r3_cmc velocity saturation, so a unit's current
+levels off at 0.8 A to 0.9 A and its slope is exactly zero beyond about
+100 kV. The first Newton step from the zero state put 16 of stage 2's
+feedback units beyond 100 kV at ss, -40 C, and the flat units left their
+nodes with no conductance. With the saturation taken out of a copy of the
+card, the same deck converged to the same gain within 1e-9 dB. Which corner
+fails follows the pivot order more than the temperature: 5 of 30 points
+from -40 C to 85 C failed, tt at 27 C among them. ``tests/cases/cold_op.cir``
+shows the flat branch on three units.
+
+Every operating point now starts with gmin stepping (``noopiter``), so no
+unlimited Newton step is taken from the zero state, and the 1 ms transient
+fallback stays as the last resort. On the schematic this converged at all 30
+points, with gains and offsets within 1e-8 dB and 0.13 uV of the Newton
+solutions. A 1 Tohm shunt on every node also converged, but it moved every
+offset by 3.4 uV, so it was not kept.
+
+10. Offset servo on the extracted stage 1
+-----------------------------------------
+
+With stage 1 extracted, the offset and span benches stalled for more than
+20 minutes at some trim codes. Newton, gmin and source stepping all failed
+there, and the transient fallback then rang: the DC servo drove the
+thermopile source straight from ``out - ref`` with a loop gain of 10400, far
+above the channel's own bandwidth. The servo now reaches the source through
+a 1.6 Hz low-pass, which leaves the DC null unchanged and keeps the loop
+stable in a transient, and the search session runs its fallback for 5 ms,
+long enough for the servo to slew back from a railed output. A stalled code
+then settles in about 40 s, and its null agrees with a 20 ms fallback within
+0.01 uV.
+
+11. Stage-1 layout
+------------------
+
+The first drawing was 3.6 mm tall, because the kit generator's ``w`` is the
+width of one finger and not the device total. The script now passes W/nf.
+Gate strapping by the generator (``conn_gates``) at 1 um length broke the
+Metal2 spacing rule inside the cell, so each gate contact has its own Metal2
+drop to the gate track. Nets that are both drain and gate (the mirror diodes)
+overwrote the row's track table until upper and lower tracks were kept apart.
+
+The kit's hv guard rings carry a ThickGateOx band of 0.84 um, under the
+0.86 um rule, so the ring diffusion was widened to 0.5 um, and the n-well was
+then grown 0.9 um past the ring for the well-over-tap rule. Rings that shared
+an edge with different widths put a corner on the other ring's contact row,
+and now share one edge. Resistor pads with only a Metal1 strap or a Via2 fell
+under the Metal2 minimum area and got extra Metal2.
+
+Magic writes rppd without the EXTBlock layer (111/0), and reads it back from
+GDS only under it, so the first LVS found no resistors. A short KLayout step
+in the script adds it, the resistor poly grown by 0.18 um. LVS then shorted
+inn to vdd and spx and spo to fb1, where the resistor column's Metal3 tracks
+crossed row tracks at the same height. The resistor blocks now move up until
+their tracks clear every earlier track by 0.8 um. A stale ``stage1.mag`` once
+doubled every instance, so the script deletes old cells first, and because
+Magic exits with status 0 after a Tcl error, the script catches its own
+errors and exits 2.
