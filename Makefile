@@ -8,6 +8,10 @@ LEAVES   := bias reference stage1 stage2 trim_dac
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 
+# Python with the klayout module, for the layout script and its plot
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
 .PHONY: all netlists schematics venv test signoff rules plots layout layout-plot mismatch crossings clean
 
 all: netlists layout venv

@@ -11,9 +11,10 @@ import csv
 import datetime
 import os
 import re
-import subprocess
 import sys
 import tomllib
+
+from mismatch import commit, table
 
 CONFIGURATIONS = ("signoff/curdrop.limits.toml", "signoff/curdrop.toml")
 
@@ -101,22 +102,6 @@ def netlist_text(runs):
                 return f"{', '.join(f'``{name}``' for name in extracted)} extracted from its layout and the other cells as schematics"
             return "every cell as a schematic"
     return "no netlist recorded"
-
-
-def commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                              check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-
-
-def table(header, rows, widths):
-    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
 
 
 def main(argv=None):

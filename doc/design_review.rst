@@ -6,9 +6,11 @@ only the specification and the plan, and it was fixed where they showed a
 failing case. A second reading of the plan added two cases (13 and 14). The
 table below gives each case, its severity, the fix or the reason for none,
 and the test or run that covers it. Figures name the run that made them.
-"sim" is ``signoff sim signoff/curdrop.toml BENCH`` at the three corners on
-the schematic, run on 2026-12-25 on the circuit of commit f77f5d8, whose CI
-run gave the same figures.
+"sim" is ``signoff sim signoff/curdrop.toml BENCH`` at the three corners,
+run on 2026-12-25 on the circuit of commit 842a222, with stage 1 extracted
+from its layout unless "schematic" is said. The cases were first closed on
+the circuit of commit f77f5d8; section 2 gives the repairs made since. None
+of them changes the architecture: they change sizes, bias drops and benches.
 
 1. Findings
 -----------
@@ -63,8 +65,9 @@ run gave the same figures.
      - process
      - Split pin pairs ``out1``/``fb1``, ``out2``/``fb2``, ``buf``/``buf_fb``,
        joined in the top cell.
-     - Stability bench on the schematic. The extracted stage 1 is not drawn
-       yet (``stage1_layout`` in the pending list).
+     - Stability bench and the ``loop`` bench of ``signoff/stage1.toml``,
+       both on the extracted stage 1. sim: 86.6 to 90.1 degrees extracted,
+       against 81.7 to 85.2 degrees on the schematic.
    * - 6
      - A sign-only search can stop on the wrong side of zero at the MSB
        carry and leave 95 uV to 143 uV.
@@ -103,28 +106,32 @@ run gave the same figures.
        budget is spent at the median seed.
      - margin
      - Pair sigma 0.10 mV, mirrors held to 0.10 mV, budget 230 uV.
-     - Offset bench on 20 samples. sim: 164 uV at -40 C, 153 uV at 85 C.
-       The run with mismatch on the mirrors only has not been made. Closes
-       with the corners.
+     - Offset bench on 20 samples in CI. ``make mismatch``, outside CI, on
+       200 samples of the schematic: trimmed at most 70.5 uV, held 158.5 uV
+       at -40 C and 134.1 uV at 85 C. With mismatch on the stage-1 mirrors
+       only, the held-code drift sigma is 16 uV against 32 uV at -40 C and
+       17 uV against 30 uV at 85 C, half the sigma and a quarter to a third
+       of the variance (doc/mismatch.rst).
    * - 10
      - Stage 2 with B = 2 has a loop gain near 38, leaving little gain margin.
      - margin
      - B = 3 in both stages and the 10 Mohm load in the budget.
-     - Stability bench prints each loop gain at 100 Hz. sim: stage 1 55.5 to
-       59.6, stage 2 39.5 to 41.4, so stage 2 sits just under the plan's 40
-       at typical and fast. The gain rows hold with 0.33 dB of margin.
+     - Stability bench prints each loop gain at 100 Hz. sim: stage 1 55.3 to
+       59.4, stage 2 42.1 to 43.9, above the plan's 40 since stage 2's
+       mirrors were moved off the rails (section 2, R6).
    * - 11
      - Droplet gain read one tau after the step is 4 dB low, and read as an
        absolute level it carries the mid-code pedestal.
      - process
      - Settled difference of ``out - ref``, 26.5 ms to 27 ms after the step
        against the 0.5 ms before it.
-     - Droplet bench. sim: 59.79 dB to 59.81 dB.
+     - Droplet bench. sim: 59.94 dB to 59.96 dB.
    * - 12
      - The ideal gain is 1024 (60.21 dB), not 1000.
      - margin
      - Stated in the plan, corner spread budgeted at 0.3 dB.
-     - Gain bench at every corner. sim: 59.833 dB to 59.854 dB.
+     - Gain bench at every corner. sim: 59.982 dB to 60.000 dB, centred by
+       stage 2's half-unit ratio (section 2, R4).
    * - 13
      - No bench checks the trim span or its bit order: swapped trim3 and
        trim4 pins, or Iu at half its value, pass every offset row.
@@ -142,3 +149,85 @@ run gave the same figures.
      - The model bench must print ``thd_error_db`` as the magnitude of model
        THD minus transistor THD, with a unit test in both orders.
      - The model is not built yet. The rule stands in the pending list.
+
+2. Repairs after the first landing
+----------------------------------
+
+The table below gives each repair made after the first landing, what was
+wrong, the fix, and the run or test that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 30 36
+
+   * - Item
+     - Fault
+     - Fix
+     - Run or test, and result
+   * - R1
+     - The leaf netlists were top-level decks with a commented ``.subckt``
+       line, so no deck outside signoff could include them.
+     - xschem netlists each leaf as a subcircuit. ``spice/example.sp`` places
+       ``curdrop`` in a plain deck, and the README shows how.
+     - ``make test`` runs the example deck at typical with plain ngspice:
+       bias 4.98 uA, ``ref`` 0.37 mV from mid-supply, gain 59.98 dB.
+   * - R2
+     - Newton's operating point failed at -40 C at every process, and only
+       the transient fallback saved the run.
+     - The cause is the rppd card's velocity saturation, reached by the
+       first unlimited Newton step (doc/failures.rst, entry 9). Every
+       operating point now starts with gmin stepping (``noopiter``), and the
+       1 ms fallback stays as the last resort. With stage 1 extracted, the
+       offset benches also needed a low-pass in their servo and a longer
+       fallback (entry 10).
+     - ``tests/cases/cold_op.cir``. On the schematic, 30 points from -40 C to
+       85 C converge without the fallback, within 1e-8 dB and 0.13 uV of the
+       Newton solutions. sim: no deck bench falls back on the extracted
+       stage 1.
+   * - R3
+     - 20 seeds leave the tails of the offset unknown, and case 9's mirror
+       share had no run.
+     - ``make mismatch``: 200 seeds at typical, and the same trim with
+       mismatch on the stage-1 mirrors only, outside CI.
+     - doc/mismatch.rst, on the schematic stage 1: untrimmed at most
+       574 uV (sigma 137 uV), trimmed 70.5 uV, held 158.5 uV cold and
+       134.1 uV hot. The signed drift runs cover 95 and 100 of the seeds,
+       because they were cut short, and the page says so.
+   * - R4
+     - The gain sat 0.33 dB above its lower limit, because the loop-gain
+       error is systematic.
+     - Stage 2 has 63 units of 20 kohm over 2, the same load, so its ideal
+       gain is 32.5 and the channel's 1040 (doc/failures.rst, entry 7).
+     - sim: 59.98 dB to 60.00 dB at 100 Hz, 59.94 dB to 59.96 dB on the
+       droplet step, every other row with its margin or more.
+   * - R5
+     - The stretch noise row (1.5 uV) is missed at typical and fast.
+     - One attempt: 20 kohm stage-1 units. Not kept, because it halved stage
+       1's loop gain and took 0.15 dB from the gain.
+     - sim on the schematic: 1.49 uV typical, 1.60 uV fast, 1.32 uV slow;
+       loop gain 28 to 30; gain 59.82 dB to 59.85 dB. The row stays in the
+       pending list with its best figure.
+   * - R6
+     - At ff, 3.6 V, 85 C the channel's THD was -81 dB, nearly all second
+       harmonic from stage 2's PMOS mirror at the edge of triode. Found
+       while checking that R4 lost no THD margin.
+     - Stage 2's cascode replicas drop 0.5 V and 0.6 V instead of 0.3 V and
+       0.35 V (doc/failures.rst, entry 8).
+     - sim: THD -96.5 dB at the fast corner, -102.1 dB at typical, and stage
+       2's loop gain up from 39.5 to 42.1.
+   * - Crossings
+     - The three corners move every parameter together.
+     - Every bench once at ss 3.0 V 85 C, ff 3.6 V -40 C, ff 3.0 V 85 C and
+       with the passives skewed both ways, outside CI (``make crossings``).
+     - doc/crossings.rst. Every row whose bench gave a value holds. The
+       tightest are the supply current at ff 3.0 V 85 C (488 uA, not a row
+       there) and the span with fast passives (229 uV over 3 mV).
+   * - Layout
+     - Stage 1 was not drawn.
+     - ``layout/stage1.tcl`` in Magic, the matching groups of the README.
+     - ``signoff run signoff/stage1.toml``: zero KLayout DRC errors, LVS
+       match, pm 86.6 to 90.1 degrees. ``make rules``: LU.b 19.2 um, wide
+       metal spaces 0.16 um or more over their limits. The planted fault
+       ``tests/faults/rf1_unit_short.patch`` (a Metal2 strap across one Rf1
+       unit) fails LVS.
+

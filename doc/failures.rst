@@ -120,15 +120,24 @@ offset by 3.4 uV, so it was not kept.
 -----------------------------------------
 
 With stage 1 extracted, the offset and span benches stalled for more than
-20 minutes at some trim codes. Newton, gmin and source stepping all failed
-there, and the transient fallback then rang: the DC servo drove the
-thermopile source straight from ``out - ref`` with a loop gain of 10400, far
-above the channel's own bandwidth. The servo now reaches the source through
-a 1.6 Hz low-pass, which leaves the DC null unchanged and keeps the loop
-stable in a transient, and the search session runs its fallback for 5 ms,
-long enough for the servo to slew back from a railed output. A stalled code
-then settles in about 40 s, and its null agrees with a 20 ms fallback within
-0.01 uV.
+20 minutes at some trim codes, where Newton, gmin and source stepping all
+failed and the transient fallback then rang or drifted. Three things were
+at fault. The DC servo drove the thermopile source straight from
+``out - ref`` with a loop gain of 10400, far above the channel's bandwidth,
+so the fallback's transient was unstable. The 1 ms fallback was too short
+for the servo to slew back from a railed output. The extraction's resistor
+bodies, joined to the circuit by capacitance alone and tied to ground
+through 1e15 ohm, take seconds to settle, so a fallback ended off the DC
+solution.
+
+The servo now reaches the source through a 1.6 Hz low-pass, which leaves
+the DC null as it is, the search session runs its fallback for 5 ms, and
+its netlist copy drops every capacitor, which a DC null does not see. A
+fallback that still stops on a small timestep is tried again after a reset,
+which keeps the sample's mismatch. A stalled code then settles in about
+60 s, and its null agrees with a 20 ms fallback within 0.01 uV. Newton
+itself still fails at some codes on the extracted netlist, so the search is
+slow, and the cause is not known yet.
 
 11. Stage-1 layout
 ------------------

@@ -105,7 +105,7 @@ def read_printed(folder, bench, names):
             if match and match.group(1) in values:
                 found[match.group(1)] = float(match.group(2))
         if len(found) != len(names):
-            # a run stopped by hand leaves its last samples unfinished, without an error
+            # a run that was stopped leaves its last samples unfinished, without an error
             if "error" in open(log, errors="replace").read().lower():
                 raise SystemExit(f"mismatch.py: {root}/{entry} failed")
             continue

@@ -30,7 +30,7 @@ rload out 0   10meg
 cload out 0   12p
 
 .temp 27
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 noopiter
 .control
 set num_threads=1
 op

@@ -10,12 +10,16 @@ mid-supply to a sampling ADC. It runs from 3.0 V to 3.6 V and from -40 C to
 ## 1. Architecture
 
 Two non-inverting stages of 30 dB are cascaded. Each is a mirrored-cascode
-OTA with an rppd feedback network of identical 40 kohm units (Rf = 31 Ru,
-Rg = 1 Ru, mirror ratio B = 3). A reference buffer holds the thermopile's low
-end at mid-supply and takes the gain-resistor return of both stages, so
-`out = ref + 1024 (inp - ref)` and the reference's own error reaches `out`
-with unity gain. The offset trim is a current steered into the first stage's
-mirror nodes, with no switch in the signal path.
+OTA with an rppd feedback network of identical units and a mirror ratio
+B = 3. Stage 1 has Rf1 = 31 Ru and Rg1 = 1 Ru of 40 kohm. Stage 2 has
+Rf2 = 63 Ru and Rg2 = 2 Ru of 20 kohm, so its ideal gain is 32.5 and the
+channel's is 1040 (60.34 dB), which offsets the 0.36 dB that the two finite
+loop gains take. A reference buffer holds the thermopile's low end at
+mid-supply and takes the gain-resistor return of both stages, so
+`out = ref + G (inp - ref)` with G within 0.1 dB of 1000, and the
+reference's own error reaches `out` with unity gain. The offset trim is a
+current steered into the first stage's mirror nodes, with no switch in the
+signal path.
 
 ```
 trim[5:0] --> trim_dac --> stage-1 mirror nodes a, b
@@ -30,14 +34,15 @@ ref <--- reference --buf/buf_fb--+------------------+
 The leaves are xschem schematics typed from the device lists in `xschem/`
 by `xschem/draw.py`, each device with the reason for its size. The top cell
 `curdrop` and the open-loop core `channel` are hand-written SPICE in
-`spice/curdrop.spice`.
+`spice/curdrop.spice`. Stage 1 is also drawn (section 4), and every channel
+bench simulates its extracted layout.
 
 | Leaf | Contents | Current budget |
 |---|---|---|
 | bias | beta multiplier, K = 8, on a 27 kohm rppd, start-up that acts in DC and on the ramp, cascode gate replicas | 20 uA |
 | reference | two 480 kohm rppd strings and a five-transistor NMOS-input follower, MOS capacitors on the tap and on `buf` | 25 uA |
 | stage1 | 4000 um2 per side PMOS pair in weak inversion, degenerated NMOS and PMOS cascode mirrors, Rf1, Rg1, Cf1, Cc1 | 180 uA |
-| stage2 | 600 um2 per side PMOS pair, NMOS and PMOS cascode mirrors, Rf2, Rg2, Cf2, Cc2 | 150 uA |
+| stage2 | 600 um2 per side PMOS pair, NMOS and PMOS cascode mirrors biased 0.5 V and 0.6 V from the rails, Rf2, Rg2, Cf2, Cc2 | 150 uA |
 | trim_dac | six binary-weighted PMOS unit sources (40 um2 a unit), each steered to node a or b by its own pin | 2 uA |
 
 ## 2. Ports
@@ -56,47 +61,112 @@ A higher code raises `out - ref`. Mid-code is 32 (trim5 high).
 
 ## 3. Results
 
-The table below gives the figures on the schematic with estimated wire
-loads, at the typical corner (tt, 3.3 V, 27 C) and as the worst of the three
-corners of the specification (typical, ss 3.0 V -40 C, ff 3.6 V 85 C). They
-come from `.ci/run` on a clean clone of commit f77f5d8
-(`signoff run signoff/curdrop.toml`, 2026-12-25), and the offset figures are
-the worst of 20 mismatch samples at typical. Later commits change only
-documents.
+The table below gives each row on the schematic and with stage 1 extracted
+from its layout, at the typical corner (tt, 3.3 V, 27 C) and as the worst
+of the three corners of the specification (typical, ss 3.0 V -40 C, ff 3.6 V
+85 C). The deck figures come from `signoff sim signoff/curdrop.toml` on the
+circuit of commit 842a222 (2026-12-25), with `--schematic` for the schematic
+columns. The offset and trim-span figures come from the CI run named in
+section 6, on the extracted stage 1, and the offsets are the worst of 20
+mismatch samples at typical.
 
-| Row | Typical | Worst of corners or samples | Limit |
-|---|---|---|---|
-| Droplet step gain (function) | 59.79 dB | 59.79 dB | 59.5 dB to 60.5 dB |
-| Gain at 100 Hz | 59.83 dB | 59.83 dB to 59.85 dB | 59.5 dB to 60.5 dB |
-| THD, 0.5 mV peak at 100 Hz | -90.8 dB | -81.7 dB | at most -60 dB |
-| Input noise, 1 Hz to 1 kHz, source included | 1.59 uV rms | 1.70 uV rms | at most 2 uV rms |
-| Offset after trim, 27 C | | 71.6 uV | at most 100 uV |
-| Offset with the code held, -40 C / 85 C | | 164 uV / 153 uV | at most 300 uV |
-| Offset before trim (reported) | | 662.6 uV | |
-| Phase margin, stage 1 | 83.6 deg | 81.6 deg | at least 55 deg |
-| Phase margin, stage 2, 10 pF and 12 pF | 92.5 deg | 91.4 deg | at least 55 deg |
-| Phase margin, reference | 84.8 deg | 84.5 deg | at least 55 deg |
-| Start-up from the ramp start | 16.6 us | 16.9 us | at most 50 us |
-| Supply current, mid-code | 374 uA | | at most 500 uA |
-| Trim span (own row) | plus or minus 4.40 mV | plus or minus 3.23 mV | at least 3 mV |
+| Row | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Limit |
+|---|---|---|---|---|---|
+| Droplet step gain (function) | 59.94 dB | 59.94 dB to 59.96 dB | 59.94 dB | 59.94 dB to 59.96 dB | 59.5 dB to 60.5 dB |
+| Gain at 100 Hz | 59.98 dB | 59.98 dB to 60.00 dB | 59.98 dB | 59.98 dB to 60.00 dB | 59.5 dB to 60.5 dB |
+| THD, 0.5 mV peak at 100 Hz | -102.1 dB | -96.5 dB | -102.1 dB | -96.5 dB | at most -60 dB |
+| Input noise, 1 Hz to 1 kHz, source included | 1.59 uV rms | 1.70 uV rms | 1.59 uV rms | 1.70 uV rms | at most 2 uV rms |
+| Offset after trim, 27 C | | | | OFFSET_TRIMMED | at most 100 uV |
+| Offset with the code held, -40 C / 85 C | | | | OFFSET_HELD | at most 300 uV |
+| Offset before trim (reported) | | | | OFFSET_UNTRIMMED | |
+| Phase margin, stage 1 | 83.8 deg | 81.7 deg | 88.5 deg | 86.6 deg | at least 55 deg |
+| Phase margin, stage 1 alone (`signoff/stage1.toml`) | | | 88.5 deg | 86.6 deg | at least 55 deg |
+| Phase margin, stage 2, 10 pF and 12 pF | 92.5 deg | 91.4 deg | 92.6 deg | 91.4 deg | at least 55 deg |
+| Phase margin, reference | 84.8 deg | 84.6 deg | 82.3 deg | 82.0 deg | at least 55 deg |
+| Start-up from the ramp start | 16.6 us | 16.9 us | 16.7 us | 16.9 us | at most 50 us |
+| Supply current, mid-code | 375 uA | | 375 uA | | at most 500 uA |
+| Trim span (own row) | | | SPAN_TYPICAL | SPAN_WORST | at least 3 mV |
 
-The stretch noise row (1.5 uV rms) is missed at typical and fast, and the
-stretch THD row (-70 dB) is met. The model agreement row is not measured,
+The stretch THD row (-70 dB) is met with 26 dB to spare. The stretch noise
+row (1.5 uV rms) is missed at typical and fast: one attempt with 20 kohm
+stage-1 units read 1.49 uV at typical and 1.60 uV at the fast corner, and
+halved stage 1's loop gain, which cost 0.15 dB of gain, so it was not kept.
+It cost no current and shortened the feedback array by half. Meeting the
+row at the fast corner would also take a pair of about 8000 um2 a side,
+4000 um2 more on each side, and the loop gain won back, which costs about
+150 uA against the 125 uA left in the supply-current row. The model agreement row is not measured,
 because the model is not built yet. `signoff/pending` lists it with every
 other part of the specification that is not built yet.
+
+Changes since the first landing, each with the run that shows it:
+
+| Item | Change | Run and result |
+|---|---|---|
+| Netlists a user can include | leaves netlisted as real subcircuits; `spice/example.sp` places `curdrop` in a plain deck | `make test` runs the example deck at typical: bias 4.98 uA, `ref` 0.37 mV from mid-supply, 59.98 dB |
+| Operating point when cold | Newton's first step threw rppd units into the card's velocity saturation; every operating point now starts with gmin stepping (doc/failures.rst, entry 9) | 30 points from -40 C to 85 C converge without the fallback on the schematic; `tests/cases/cold_op.cir` shows the flat branch |
+| Mismatch beyond 20 seeds | `make mismatch`, 200 seeds, and a run with mismatch on the stage-1 mirrors only | doc/mismatch.rst: trimmed at most 70.5 uV, held 158.5 uV and 134.1 uV; the mirrors give half the drift sigma |
+| Gain centring | stage 2's ideal gain set to 32.5 by a half-unit step | 59.98 dB to 60.00 dB at 100 Hz, 59.94 dB to 59.96 dB on the droplet step (doc/failures.rst, entry 7) |
+| Distortion at the fast corner | stage 2's cascode replicas hold its mirrors 0.5 V and 0.6 V from the rails | THD at the fast corner from -81.7 dB to -96.5 dB (doc/failures.rst, entry 8) |
+| Stretch noise | one attempt, not kept | above |
+| Crossings | every bench once at five crossing corners, outside CI | doc/crossings.rst |
 
 ![Droplet step](doc/droplet.png)
 
 ![Harmonics](doc/thd.png)
 
 The two plots are made by `make plots` (`doc/plots.py`) from the typical
-runs of the last sign-off.
+runs of the last sign-off, and were last made before stage 1 was drawn.
 
-## 4. Use
+## 4. Stage-1 layout
+
+Stage 1 with its feedback resistors is drawn by `layout/stage1.tcl`, which
+`make layout` runs in Magic from source. It places the kit's device
+generators and wires them on Metal1 to Metal4, prints Magic's DRC count and
+fails unless it is zero, and writes `build/layout/stage1.gds`. Nothing that
+it builds is committed. The cell is 333 um by 219 um (73018 um2 by signoff's
+LVS).
+
+![Stage-1 layout](doc/stage1_layout.png)
+
+The matching groups are drawn as follows.
+
+| Group | Arrangement |
+|---|---|
+| Input pair | 16 units of 500 um (25 um fingers) in two rows, ABBA ABBA over BAAB BAAB, a shorted dummy at each row end, all in one n-well on `tail` apart from the vdd wells, inside a p+ ring on vss |
+| NMOS mirror | 16 units of 20/8 um in one row, OA OB OA DA DB OB OA OB and its mirror image, dummies at the ends, cascodes outside them |
+| PMOS mirror | 12 units of 20/6 um, MPX and MPO alternating and mirrored about the centre, dummies at the ends, cascodes outside them, n-well on vdd with an n+ ring and a p+ ring |
+| Degeneration | all 14 units in one rppd array, PMOS units at the ends, NMOS units mirrored about the centre |
+| Feedback | RD1, Rf1 units 1 to 16, Rg1, units 17 to 31, RD2 in one array, Rg1 at the centre |
+| MOS load | two rows of 25 um fingers inside p+ rings |
+
+`signoff run signoff/stage1.toml` checks the drawn cell alone: zero errors in
+the kit's KLayout deck, the netgen LVS match, capacitance extraction, and the
+stage-1 loop margin on the extracted netlist under its real load (bench
+`loop`, with stage 2, the trim DAC and the reference as schematics). Every
+channel bench in `signoff/curdrop.toml` simulates the extracted stage 1.
+
+`make rules` measures two of the kit's rules with a script of our own,
+`layout/rules.py`, and fails on a violation. On the layout of commit 842a222
+it printed the figures below. signoff's DRC stays the check.
+
+| Rule | Figure | Limit | Margin |
+|---|---|---|---|
+| LU.b, farthest N+ outside an n-well from a substrate tie | 19.225 um | 20 um | 0.775 um |
+| Metal3 beside a line wider than 0.39 um, run above 1 um | 0.400 um | 0.24 um | 0.160 um |
+| Metal4, same | 0.400 um | 0.24 um | 0.160 um |
+| Metal5, same | 0.500 um | 0.24 um | 0.260 um |
+
+Metal1 and Metal2 have no wide line with a run above 1 um, and no layer has a
+line wider than 10 um or any TopMetal2. The script takes the farthest point
+of each N+ area, as the specification words LU.b, where the kit's deck flags
+only an area with no part within 20 um. Its tests write small GDS files with
+known distances.
+
+## 5. Use
 
 Two commands do all the set-up on a fresh machine. The first builds the
-netlists and the Python environment and runs the sign-off, the second runs
-the tests of the Python package:
+netlists, the layout and the Python environment and runs the sign-off, the
+second runs the tests of the Python package:
 
     make signoff
     make test
@@ -106,23 +176,41 @@ contain. It is installed on the machine, and `signoff help` describes it. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
 
-While designing, one bench runs at one corner:
+The leaves are real subcircuits after `make netlists`, so the channel can be
+placed in a plain ngspice deck, as `spice/example.sp` shows. Run it beside a
+copy of the kit's `libs.tech/ngspice/.spiceinit`, with `PDK_ROOT` set and
+`PDK=ihp-sg13g2`:
+
+    .lib cornerMOShv.lib mos_tt
+    .lib cornerRES.lib res_typ
+    .lib cornerCAP.lib cap_typ
+    .include build/netlist/bias.spice        (and reference, stage1, stage2, trim_dac)
+    .include spice/curdrop.spice
+    xdut vdd 0 inp ref out 0 0 0 0 0 vdd curdrop
+
+Operating points need `.options method=gear noopiter` (doc/failures.rst,
+entry 9). While designing, one bench runs at one corner:
 
     signoff sim signoff/curdrop.toml gain --corner typical
 
-`.ci/run` is the CI job. It installs the system packages, builds everything
-from source, runs `make test` and then `signoff run` on each configuration in
-`signoff/`, and prints `signoff/pending`. On a clean clone of commit f77f5d8
-with an empty `HOME` it took 108 s on 8 cores.
+The long runs are make targets outside CI, and their pages are generated:
+`make mismatch` (doc/mismatch.rst) and `make crossings` (doc/crossings.rst).
 
-## 5. Layout of the repository
+## 6. CI
+
+`.ci/run` is the CI job. It installs the system packages, builds everything
+from source, runs `make test` and `make rules`, then `signoff run` on each
+configuration in `signoff/`, and prints `signoff/pending`. CI_RUN_LINE
+
+## 7. Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `xschem/` | device lists, the schematics typed from them, and `draw.py` |
-| `spice/` | top cell and open-loop core |
-| `benches/` | ngspice testbenches |
-| `curdrop/` | Python package: raw-file reader, THD by FFT, noise split, trim search, offset benches |
+| `spice/` | top cell, open-loop core and the example deck |
+| `layout/` | stage-1 layout script, its plot and the kit-rule script |
+| `benches/` | ngspice testbenches, and the crossing corners' configuration |
+| `curdrop/` | Python package: raw-file reader, THD by FFT, noise split, trim search, offset and drift benches |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review, design failures, mismatch and crossing pages with their generators |
