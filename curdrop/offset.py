@@ -21,7 +21,6 @@ from curdrop.ngspice import Session, SimulationError
 BITS = 6
 MID_CODE = 32
 SERVO_GAIN = 10.0
-FALLBACK_STEPS = ("1u", "1u", "0.2u")
 ROOM, COLD, HOT = 27.0, -40.0, 85.0
 SPAN_MIN = 3e-3
 DEAD_BIAS_UA = 1.0
@@ -29,19 +28,12 @@ BIAS_RESISTOR = 27e3
 DEAD_REF_MV = 100.0
 
 # The terminal source is a DC servo on out - ref, so each operating point
-# is the null itself and out never rails. With a loop gain of 10 x 1040 the
-# null is exact to 0.01 %. The servo reaches the source through a 1.6 Hz
-# low-pass, which leaves the DC null as it is. Newton and every stepping
-# method failed at some codes on the extracted stage 1 with the source driven
-# straight from out, and the transient fallback then rang. The low-pass lets
-# gmin stepping open the loop, and keeps the servo stable in the fallback.
+# is the null itself and out never rails. With a loop gain of 10 x 1024 the
+# null is exact to 0.01 %.
 FIXTURE = """
-vdd    vdd 0 dc {vdd}
-xdut   vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 curdrop
-eservo servo 0 ref out {servo}
-rservo servo hold 1meg
-cservo hold  0 100n
-eterm  tp  ref hold 0 1
+vdd   vdd 0 dc {vdd}
+xdut  vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 curdrop
+eterm tp  ref ref out {servo}
 rtp   tp  inp 20k
 ctp   inp ref 50p
 rload out 0   10meg
@@ -55,23 +47,6 @@ cload out 0   12p
 
 PLANTED = "v.xdut.xchannel.xstage1.vplanted"
 PLANTED_VOLTS = 1e-3
-
-
-def resistive(lines):
-    """Netlist copy without capacitors, which a DC null does not see.
-
-    An extracted cell holds nodes joined to the rest by capacitance alone,
-    each tied to ground through 1e15 ohm. They take seconds to settle in the
-    transient fallback of an operating point, which then ends off the DC
-    solution, so they go together with every capacitor.
-    """
-    kept = []
-    for line in lines:
-        word = line.split()[0].lower() if line.split() else ""
-        if word.startswith("c") or word.startswith("rfloat"):
-            continue
-        kept.append(line)
-    return kept
 
 
 def plant_source(lines):
@@ -108,7 +83,6 @@ class Channel:
         for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             with open(os.environ[variable]) as handle:
                 lines += handle.read().splitlines()
-        lines = resistive(lines)
         if planted:
             lines = plant_source(lines)
         with open("spice/curdrop.spice") as handle:
@@ -119,7 +93,6 @@ class Channel:
         self.session = Session(lines, log)
         self.code = None
         self.temperature = None
-        self.planted = 0.0
         self.set_temperature(float(os.environ.get("SIGNOFF_TEMP", ROOM)))
 
     def set_temperature(self, celsius):
@@ -133,35 +106,9 @@ class Channel:
                 self.session.command(f"alter vtrim{bit} dc = {level!r}")
             self.code = code
 
-    def set_planted(self, volts):
-        self.session.command(f"alter {PLANTED} dc = {volts!r}")
-        self.planted = volts
-
-    def restore(self):
-        """Code, temperature and planted source again, after a reset."""
-        code, self.code = self.code, None
-        self.set_code(code)
-        self.set_temperature(self.temperature)
-        if self.planted:
-            self.set_planted(self.planted)
-
     def null(self):
         """Operating point; the terminal source that holds out at ref, and out - ref."""
-        # The transient fallback runs 5 ms, long enough for the servo to slew
-        # back from a railed output. Where it stops on a small timestep, the
-        # circuit is reset, which keeps its mismatch, and tried again from
-        # its initial state with a finer step.
-        for attempt, step in enumerate(FALLBACK_STEPS):
-            if attempt:
-                self.session.command("reset")
-                self.restore()
-            self.session.command(f"optran 1 1 1 {step} 5m 0")
-            try:
-                self.session.op()
-                break
-            except SimulationError:
-                if attempt == len(FALLBACK_STEPS) - 1:
-                    raise
+        self.session.op()
         ref = self.session.value("ref")
         return self.session.value("tp") - ref, self.session.value("out") - ref
 
@@ -220,9 +167,9 @@ def search(channel):
 def span(channel):
     # a known 1 mV in series with one pair gate must read as exactly 1 mV
     before = channel.offset(MID_CODE)
-    channel.set_planted(PLANTED_VOLTS)
+    channel.session.command(f"alter {PLANTED} dc = {PLANTED_VOLTS!r}")
     after = channel.offset(MID_CODE)
-    channel.set_planted(0.0)
+    channel.session.command(f"alter {PLANTED} dc = 0")
     print(f"planted_read_uv = {abs(after - before) * 1e6:.3f}")
     print(f"planted_error_uv = {abs(abs(after - before) - PLANTED_VOLTS) * 1e6:.3f}")
 

@@ -5,7 +5,7 @@ The specification's three corners move transistors, passives, supply and
 temperature together. The channel was also simulated where they cross,
 once, outside CI: slow transistors hot, fast transistors cold and at the
 low supply, and each process with the opposite rppd and MIM skew. Every
-bench listed below ran at each crossing, with ``stage1`` extracted from its layout and the other cells as schematics.
+bench listed below ran at each crossing, with every cell as a schematic.
 
 1. Crossings
 ------------
@@ -70,17 +70,17 @@ and whether the row holds there. Stretch rows gate nothing.
      - 60.03 met
      - 59.95 met
    * - thd (at most -60 dB)
-     - -103.6 met
-     - -89.4 met
-     - -102.2 met
-     - -104.1 met
-     - -91.11 met
+     - -103.5 met
+     - -89.87 met
+     - -102.5 met
+     - -103.9 met
+     - -91.81 met
    * - thd_stretch (at most -70 dB)
-     - -103.6 met (stretch)
-     - -89.4 met (stretch)
-     - -102.2 met (stretch)
-     - -104.1 met (stretch)
-     - -91.11 met (stretch)
+     - -103.5 met (stretch)
+     - -89.87 met (stretch)
+     - -102.5 met (stretch)
+     - -103.9 met (stretch)
+     - -91.81 met (stretch)
    * - noise (at most 2 uV rms)
      - 1.85 met
      - 1.301 met
@@ -94,29 +94,29 @@ and whether the row holds there. Stretch rows gate nothing.
      - 1.359 met (stretch)
      - 1.775 MISSED (stretch)
    * - pm_stage1 (at least 55 deg)
-     - 90.6 met
-     - 85.53 met
-     - 86.69 met
-     - 85.64 met
-     - 90.38 met
+     - 86.51 met
+     - 79.7 met
+     - 81.71 met
+     - 80.18 met
+     - 86.01 met
    * - pm_stage2 (at least 55 deg)
-     - 93.86 met
-     - 91.11 met
-     - 91.72 met
-     - 91.44 met
-     - 93.54 met
+     - 93.67 met
+     - 91.12 met
+     - 91.65 met
+     - 91.29 met
+     - 93.42 met
    * - pm_reference (at least 55 deg)
-     - 82.24 met
-     - 82.69 met
-     - 83.72 met
-     - 82.5 met
-     - 82.34 met
+     - 84.86 met
+     - 85.11 met
+     - 86.18 met
+     - 84.91 met
+     - 84.97 met
    * - startup (at most 50 us)
-     - 17.17 met
+     - 17.1 met
+     - 16.07 met
      - 16.09 met
-     - 16.13 met
-     - 15.35 met
-     - 18.12 met
+     - 15.34 met
+     - 18.04 met
    * - supply_current (at most 500 uA)
      - 373.3 met
      - 380.8 met
@@ -130,70 +130,48 @@ and whether the row holds there. Stretch rows gate nothing.
      - 4.572 met
      - 5.43 met
    * - dc_start_ref (at most 20 mV)
-     - 1.502 met
-     - 0.4301 met
-     - 2.723 met
-     - 1.006 met
-     - 0.2414 met
+     - 1.531 met
+     - 0.4108 met
+     - 2.744 met
+     - 1.024 met
+     - 0.2092 met
    * - null_accuracy (at most 10 uV)
-     - 0.105 met
-     - no value
-     - no value
-     - no value
-     - 0.104 met
+     - 0.101 met
+     - 0.1 met
+     - 0.101 met
+     - 0.1 met
+     - 0.101 met
    * - trim_span (at least 0 uV)
-     - 2529 met
-     - no value
-     - no value
-     - no value
-     - 2577 met
+     - 2520 met
+     - 250.9 met
+     - 2441 met
+     - 225.7 met
+     - 2573 met
    * - trim_weights (at most 0)
      - 0 met
-     - no value
-     - no value
-     - no value
+     - 0 met
+     - 0 met
+     - 0 met
      - 0 met
    * - trim span, codes 0 and 63 (mV)
-     - -5.532 / +5.529
-     - no value
-     - no value
-     - no value
-     - -5.577 / +5.584
+     - -5.539 / +5.520
+     - -3.258 / +3.251
+     - -5.457 / +5.441
+     - -3.238 / +3.226
+     - -5.586 / +5.573
    * - trim span, every cell a schematic (mV)
-     - -5.536 / +5.524 met
-     - -3.255 / +3.255 met
-     - -5.455 / +5.444 met
-     - -3.235 / +3.229 met
-     - -5.583 / +5.578 met
+     - -5.539 / +5.520 met
+     - -3.258 / +3.251 met
+     - -5.457 / +5.441 met
+     - -3.238 / +3.226 met
+     - -5.586 / +5.573 met
 
-Every bound row holds wherever its bench gave a value.
-
-The benches below gave no value at a crossing, so their rows are not shown
-to hold there.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
-
-   * - Crossing
-     - Bench
-   * - ff_3v6_m40c
-     - span
-   * - ff_3v0_85c
-     - span
-   * - ss_fast_passives
-     - span
-
-The span bench holds one ngspice session through about twenty operating
-points. On the extracted stage 1 it stopped at its 20-minute limit inside
-an operating point at the crossings above. With every cell as a
-schematic it met its rows at all five crossings (last row of the table),
-so the stall on the extracted netlist is one of convergence.
+Every bound row holds at every crossing.
 
 3. Runs
 -------
 
-The runs were made on 2026-12-25 on the netlists of commit 603e406 and the working
+The runs were made on 2026-12-25 on the netlists of commit 828d94a and the working
 tree, with the commands below. ``benches/crossings.toml`` holds the two
 crossings of process against passives.
 
@@ -204,24 +182,24 @@ crossings of process against passives.
    * - Crossing
      - Command
    * - ss_3v0_85c
-     - ``signoff sim -j 2 --out build/crossings/ss_3v0_85c signoff/curdrop.toml gain stability noise dcstart power span thd --corner slow_cold --at temp=85``
+     - ``signoff sim -j 8 --out build/crossings/ss_3v0_85c signoff/curdrop.toml gain stability noise dcstart power span thd --corner slow_cold --at temp=85``
    * - ff_3v6_m40c
-     - ``signoff sim -j 2 --out build/crossings/ff_3v6_m40c signoff/curdrop.toml gain stability noise dcstart power span thd --corner fast_hot --at temp=-40``
+     - ``signoff sim -j 8 --out build/crossings/ff_3v6_m40c signoff/curdrop.toml gain stability noise dcstart power span thd --corner fast_hot --at temp=-40``
    * - ff_3v0_85c
-     - ``signoff sim -j 2 --out build/crossings/ff_3v0_85c signoff/curdrop.toml gain stability noise dcstart power span thd --corner fast_hot --at vdd=3.0``
+     - ``signoff sim -j 8 --out build/crossings/ff_3v0_85c signoff/curdrop.toml gain stability noise dcstart power span thd --corner fast_hot --at vdd=3.0``
    * - ss_fast_passives
-     - ``signoff sim -j 2 --out build/crossings/ss_fast_passives benches/crossings.toml gain stability noise dcstart power span thd --corner ss_fast_passives``
+     - ``signoff sim -j 8 --out build/crossings/ss_fast_passives benches/crossings.toml gain stability noise dcstart power span thd --corner ss_fast_passives``
    * - ff_slow_passives
-     - ``signoff sim -j 2 --out build/crossings/ff_slow_passives benches/crossings.toml gain stability noise dcstart power span thd --corner ff_slow_passives``
+     - ``signoff sim -j 8 --out build/crossings/ff_slow_passives benches/crossings.toml gain stability noise dcstart power span thd --corner ff_slow_passives``
    * - ss_3v0_85c_schematic_span
-     - ``signoff sim -j 2 --out build/crossings/ss_3v0_85c_schematic_span signoff/curdrop.toml span --schematic --corner slow_cold --at temp=85``
+     - ``signoff sim -j 8 --out build/crossings/ss_3v0_85c_schematic_span signoff/curdrop.toml span --schematic --corner slow_cold --at temp=85``
    * - ff_3v6_m40c_schematic_span
-     - ``signoff sim -j 2 --out build/crossings/ff_3v6_m40c_schematic_span signoff/curdrop.toml span --schematic --corner fast_hot --at temp=-40``
+     - ``signoff sim -j 8 --out build/crossings/ff_3v6_m40c_schematic_span signoff/curdrop.toml span --schematic --corner fast_hot --at temp=-40``
    * - ff_3v0_85c_schematic_span
-     - ``signoff sim -j 2 --out build/crossings/ff_3v0_85c_schematic_span signoff/curdrop.toml span --schematic --corner fast_hot --at vdd=3.0``
+     - ``signoff sim -j 8 --out build/crossings/ff_3v0_85c_schematic_span signoff/curdrop.toml span --schematic --corner fast_hot --at vdd=3.0``
    * - ss_fast_passives_schematic_span
-     - ``signoff sim -j 2 --out build/crossings/ss_fast_passives_schematic_span benches/crossings.toml span --schematic --corner ss_fast_passives``
+     - ``signoff sim -j 8 --out build/crossings/ss_fast_passives_schematic_span benches/crossings.toml span --schematic --corner ss_fast_passives``
    * - ff_slow_passives_schematic_span
-     - ``signoff sim -j 2 --out build/crossings/ff_slow_passives_schematic_span benches/crossings.toml span --schematic --corner ff_slow_passives``
+     - ``signoff sim -j 8 --out build/crossings/ff_slow_passives_schematic_span benches/crossings.toml span --schematic --corner ff_slow_passives``
 
 This file is generated by ``doc/crossings.py`` (``make crossings``) from these runs.

@@ -7,8 +7,8 @@ failing case. A second reading of the plan added two cases (13 and 14). The
 table below gives each case, its severity, the fix or the reason for none,
 and the test or run that covers it. Figures name the run that made them.
 "sim" is ``signoff sim signoff/curdrop.toml BENCH`` at the three corners,
-run on 2026-12-25 on the circuit of commit 842a222, with stage 1 extracted
-from its layout unless "schematic" is said. The cases were first closed on
+run on 2026-12-25 on the circuit of commit 842a222, whose configuration
+had stage 1 extracted from its layout, unless "schematic" is said. The cases were first closed on
 the circuit of commit f77f5d8; section 2 gives the repairs made since. None
 of them changes the architecture: they change sizes, bias drops and benches.
 
@@ -178,8 +178,9 @@ wrong, the fix, and the run or test that shows it.
        first unlimited Newton step (doc/failures.rst, entry 9). Every
        operating point now starts with gmin stepping (``noopiter``), and the
        1 ms fallback stays as the last resort. With stage 1 extracted, the
-       offset benches also needed a low-pass in their servo and a longer
-       fallback (entry 10).
+       offset search still fails at some codes (entry 10), so the channel
+       configuration simulates the schematic stage 1 and the item is
+       pending.
      - ``tests/cases/cold_op.cir``. On the schematic, 30 points from -40 C to
        85 C converge without the fallback, within 1e-8 dB and 0.13 uV of the
        Newton solutions. sim: no deck bench falls back on the extracted
@@ -219,9 +220,10 @@ wrong, the fix, and the run or test that shows it.
      - The three corners move every parameter together.
      - Every bench once at ss 3.0 V 85 C, ff 3.6 V -40 C, ff 3.0 V 85 C and
        with the passives skewed both ways, outside CI (``make crossings``).
-     - doc/crossings.rst. Every row whose bench gave a value holds. The
-       tightest are the supply current at ff 3.0 V 85 C (488 uA, not a row
-       there) and the span with fast passives (229 uV over 3 mV).
+     - doc/crossings.rst, on the schematic: every bound row holds at every
+       crossing. The tightest are the supply current at ff 3.0 V 85 C
+       (488 uA, a row at typical only) and the trim span with fast passives
+       (226 uV beyond 3 mV). The stretch noise row is missed at three.
    * - Layout
      - Stage 1 was not drawn.
      - ``layout/stage1.tcl`` in Magic, the matching groups of the README.

@@ -116,28 +116,29 @@ points, with gains and offsets within 1e-8 dB and 0.13 uV of the Newton
 solutions. A 1 Tohm shunt on every node also converged, but it moved every
 offset by 3.4 uV, so it was not kept.
 
-10. Offset servo on the extracted stage 1
------------------------------------------
+10. Offset search on the extracted stage 1
+------------------------------------------
 
-With stage 1 extracted, the offset and span benches stalled for more than
-20 minutes at some trim codes, where Newton, gmin and source stepping all
-failed and the transient fallback then rang or drifted. Three things were
-at fault. The DC servo drove the thermopile source straight from
+With stage 1's extracted netlist in the channel configuration, every deck
+bench passed at the three corners, but the offset and span benches stalled
+for more than 20 minutes at some trim codes. There Newton, gmin and source
+stepping all failed, and the 1 ms transient fallback rang or ended off the
+solution. The DC servo drives the thermopile source straight from
 ``out - ref`` with a loop gain of 10400, far above the channel's bandwidth,
-so the fallback's transient was unstable. The 1 ms fallback was too short
-for the servo to slew back from a railed output. The extraction's resistor
-bodies, joined to the circuit by capacitance alone and tied to ground
-through 1e15 ohm, take seconds to settle, so a fallback ended off the DC
-solution.
+so the fallback's transient is unstable. The extraction's resistor bodies,
+joined to the circuit by capacitance alone and tied to ground through
+1e15 ohm, take seconds to settle in a transient.
 
-The servo now reaches the source through a 1.6 Hz low-pass, which leaves
-the DC null as it is, the search session runs its fallback for 5 ms, and
-its netlist copy drops every capacitor, which a DC null does not see. A
-fallback that still stops on a small timestep is tried again after a reset,
-which keeps the sample's mismatch. A stalled code then settles in about
-60 s, and its null agrees with a 20 ms fallback within 0.01 uV. Newton
-itself still fails at some codes on the extracted netlist, so the search is
-slow, and the cause is not known yet.
+Four cures were tried on the extracted netlist: a 1.6 Hz low-pass in the
+servo, a 5 ms fallback, a netlist copy without capacitors, and a reset and
+second fallback where one stopped on a small timestep. Together they
+brought a stalled code to about 60 s, with a null that agreed with a 20 ms
+fallback within 0.01 uV, but in the last run 1 of the first 4 mismatch
+samples to finish still ended on a failed operating point, and on the schematic the low-pass servo lost a
+sample that the plain servo finds. The channel configuration therefore
+still simulates stage 1 as its schematic, with the plain servo, and the
+extracted stage 1 is signed off on its own (``signoff/stage1.toml``). The
+item stays in the pending list.
 
 11. Stage-1 layout
 ------------------

@@ -49,8 +49,3 @@ def test_no_gate_to_plant_fails():
     with pytest.raises(SimulationError, match="no stage-1 pair gate"):
         offset.plant_source(NETLIST[:3])
 
-
-def test_resistive_copy_drops_capacitance_only():
-    lines = [".subckt stage1 vdd vss", "X3 a inn tail tail sg13_hv_pmos w=25u l=1u",
-             "C7 inn tail 0.6f", "Rfloat2 net_1 0 1e15", "XCF fb1 inn cap_cmim w=14u l=14u", ".ends"]
-    assert offset.resistive(lines) == [lines[0], lines[1], lines[4], lines[5]]

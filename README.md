@@ -34,8 +34,8 @@ ref <--- reference --buf/buf_fb--+------------------+
 The leaves are xschem schematics typed from the device lists in `xschem/`
 by `xschem/draw.py`, each device with the reason for its size. The top cell
 `curdrop` and the open-loop core `channel` are hand-written SPICE in
-`spice/curdrop.spice`. Stage 1 is also drawn (section 4), and every channel
-bench simulates its extracted layout.
+`spice/curdrop.spice`. Stage 1 is also drawn (section 4) and signed off on
+its own from its extracted layout.
 
 | Leaf | Contents | Current budget |
 |---|---|---|
@@ -61,31 +61,33 @@ A higher code raises `out - ref`. Mid-code is 32 (trim5 high).
 
 ## 3. Results
 
-The table below gives each row on the schematic and with stage 1 extracted
-from its layout, at the typical corner (tt, 3.3 V, 27 C) and as the worst
-of the three corners of the specification (typical, ss 3.0 V -40 C, ff 3.6 V
-85 C). The deck figures come from `signoff sim signoff/curdrop.toml` on the
-circuit of commit 842a222 (2026-12-25), with `--schematic` for the schematic
-columns. The offset and trim-span figures come from the CI run named in
-section 6, on the extracted stage 1, and the offsets are the worst of 20
-mismatch samples at typical.
+The table below gives each row at the typical corner (tt, 3.3 V, 27 C) and
+as the worst of the three corners of the specification (typical, ss 3.0 V
+-40 C, ff 3.6 V 85 C). The schematic columns come from the CI run named in
+section 6, where the channel configuration simulates every leaf as its
+schematic, and the offsets are the worst of 20 mismatch samples at typical.
+The extracted columns come from `signoff sim signoff/curdrop.toml` on commit
+842a222 (2026-12-25), whose configuration put stage 1's extracted layout
+into every channel bench. The offset search did not finish on the extracted
+stage 1 (doc/failures.rst, entry 10), so the channel configuration went back
+to the schematic, and that item is in `signoff/pending`.
 
 | Row | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Limit |
 |---|---|---|---|---|---|
-| Droplet step gain (function) | 59.94 dB | 59.94 dB to 59.96 dB | 59.94 dB | 59.94 dB to 59.96 dB | 59.5 dB to 60.5 dB |
-| Gain at 100 Hz | 59.98 dB | 59.98 dB to 60.00 dB | 59.98 dB | 59.98 dB to 60.00 dB | 59.5 dB to 60.5 dB |
-| THD, 0.5 mV peak at 100 Hz | -102.1 dB | -96.5 dB | -102.1 dB | -96.5 dB | at most -60 dB |
-| Input noise, 1 Hz to 1 kHz, source included | 1.59 uV rms | 1.70 uV rms | 1.59 uV rms | 1.70 uV rms | at most 2 uV rms |
-| Offset after trim, 27 C | | | | OFFSET_TRIMMED | at most 100 uV |
-| Offset with the code held, -40 C / 85 C | | | | OFFSET_HELD | at most 300 uV |
-| Offset before trim (reported) | | | | OFFSET_UNTRIMMED | |
-| Phase margin, stage 1 | 83.8 deg | 81.7 deg | 88.5 deg | 86.6 deg | at least 55 deg |
-| Phase margin, stage 1 alone (`signoff/stage1.toml`) | | | 88.5 deg | 86.6 deg | at least 55 deg |
-| Phase margin, stage 2, 10 pF and 12 pF | 92.5 deg | 91.4 deg | 92.6 deg | 91.4 deg | at least 55 deg |
-| Phase margin, reference | 84.8 deg | 84.6 deg | 82.3 deg | 82.0 deg | at least 55 deg |
-| Start-up from the ramp start | 16.6 us | 16.9 us | 16.7 us | 16.9 us | at most 50 us |
-| Supply current, mid-code | 375 uA | | 375 uA | | at most 500 uA |
-| Trim span (own row) | | | SPAN_TYPICAL | SPAN_WORST | at least 3 mV |
+| Droplet step gain (function) | CI_DROPLET_T | CI_DROPLET_W | 59.94 dB | 59.94 dB to 59.96 dB | 59.5 dB to 60.5 dB |
+| Gain at 100 Hz | CI_GAIN_T | CI_GAIN_W | 59.98 dB | 59.98 dB to 60.00 dB | 59.5 dB to 60.5 dB |
+| THD, 0.5 mV peak at 100 Hz | CI_THD_T | CI_THD_W | -102.1 dB | -96.5 dB | at most -60 dB |
+| Input noise, 1 Hz to 1 kHz, source included | CI_NOISE_T | CI_NOISE_W | 1.59 uV rms | 1.70 uV rms | at most 2 uV rms |
+| Offset after trim, 27 C | | CI_TRIMMED | | not measured | at most 100 uV |
+| Offset with the code held, -40 C / 85 C | | CI_HELD | | not measured | at most 300 uV |
+| Offset before trim (reported) | | CI_UNTRIMMED | | not measured | |
+| Phase margin, stage 1 | CI_PM1_T | CI_PM1_W | 88.5 deg | 86.6 deg | at least 55 deg |
+| Phase margin, stage 1 alone (`signoff/stage1.toml`) | | | CI_LOOP_T | CI_LOOP_W | at least 55 deg |
+| Phase margin, stage 2, 10 pF and 12 pF | CI_PM2_T | CI_PM2_W | 92.6 deg | 91.4 deg | at least 55 deg |
+| Phase margin, reference | CI_PMR_T | CI_PMR_W | 82.3 deg | 82.0 deg | at least 55 deg |
+| Start-up from the ramp start | CI_START_T | CI_START_W | 16.7 us | 16.9 us | at most 50 us |
+| Supply current, mid-code | CI_IDD | | 375 uA | | at most 500 uA |
+| Trim span (own row) | CI_SPAN_T | CI_SPAN_W | | not measured | at least 3 mV |
 
 The stretch THD row (-70 dB) is met with 26 dB to spare. The stretch noise
 row (1.5 uV rms) is missed at typical and fast: one attempt with 20 kohm
@@ -103,7 +105,7 @@ Changes since the first landing, each with the run that shows it:
 | Item | Change | Run and result |
 |---|---|---|
 | Netlists a user can include | leaves netlisted as real subcircuits; `spice/example.sp` places `curdrop` in a plain deck | `make test` runs the example deck at typical: bias 4.98 uA, `ref` 0.37 mV from mid-supply, 59.98 dB |
-| Operating point when cold | Newton's first step threw rppd units into the card's velocity saturation; every operating point now starts with gmin stepping (doc/failures.rst, entry 9) | 30 points from -40 C to 85 C converge without the fallback on the schematic; `tests/cases/cold_op.cir` shows the flat branch |
+| Operating point when cold | Newton's first step threw rppd units into the card's velocity saturation; every operating point now starts with gmin stepping (doc/failures.rst, entry 9) | 30 points from -40 C to 85 C converge without the fallback on the schematic, and no deck bench falls back on the extracted stage 1; `tests/cases/cold_op.cir` shows the flat branch |
 | Mismatch beyond 20 seeds | `make mismatch`, 200 seeds, and a run with mismatch on the stage-1 mirrors only | doc/mismatch.rst: trimmed at most 70.5 uV, held 158.5 uV and 134.1 uV; the mirrors give half the drift sigma |
 | Gain centring | stage 2's ideal gain set to 32.5 by a half-unit step | 59.98 dB to 60.00 dB at 100 Hz, 59.94 dB to 59.96 dB on the droplet step (doc/failures.rst, entry 7) |
 | Distortion at the fast corner | stage 2's cascode replicas hold its mirrors 0.5 V and 0.6 V from the rails | THD at the fast corner from -81.7 dB to -96.5 dB (doc/failures.rst, entry 8) |
@@ -142,8 +144,7 @@ The matching groups are drawn as follows.
 `signoff run signoff/stage1.toml` checks the drawn cell alone: zero errors in
 the kit's KLayout deck, the netgen LVS match, capacitance extraction, and the
 stage-1 loop margin on the extracted netlist under its real load (bench
-`loop`, with stage 2, the trim DAC and the reference as schematics). Every
-channel bench in `signoff/curdrop.toml` simulates the extracted stage 1.
+`loop`, with stage 2, the trim DAC and the reference as schematics).
 
 `make rules` measures two of the kit's rules with a script of our own,
 `layout/rules.py`, and fails on a violation. On the layout of commit 842a222
