@@ -68,26 +68,27 @@ section 6, where the channel configuration simulates every leaf as its
 schematic, and the offsets are the worst of 20 mismatch samples at typical.
 The extracted columns come from `signoff sim signoff/curdrop.toml` on commit
 842a222 (2026-12-25), whose configuration put stage 1's extracted layout
-into every channel bench. The offset search did not finish on the extracted
-stage 1 (doc/failures.rst, entry 10), so the channel configuration went back
-to the schematic, and that item is in `signoff/pending`.
+into every channel bench. The offset search did not complete on every
+mismatch sample with the extracted stage 1 (doc/failures.rst, entry 10), so
+the channel configuration went back to the schematic, and that item is in
+`signoff/pending`.
 
 | Row | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Limit |
 |---|---|---|---|---|---|
-| Droplet step gain (function) | CI_DROPLET_T | CI_DROPLET_W | 59.94 dB | 59.94 dB to 59.96 dB | 59.5 dB to 60.5 dB |
-| Gain at 100 Hz | CI_GAIN_T | CI_GAIN_W | 59.98 dB | 59.98 dB to 60.00 dB | 59.5 dB to 60.5 dB |
-| THD, 0.5 mV peak at 100 Hz | CI_THD_T | CI_THD_W | -102.1 dB | -96.5 dB | at most -60 dB |
-| Input noise, 1 Hz to 1 kHz, source included | CI_NOISE_T | CI_NOISE_W | 1.59 uV rms | 1.70 uV rms | at most 2 uV rms |
-| Offset after trim, 27 C | | CI_TRIMMED | | not measured | at most 100 uV |
-| Offset with the code held, -40 C / 85 C | | CI_HELD | | not measured | at most 300 uV |
-| Offset before trim (reported) | | CI_UNTRIMMED | | not measured | |
-| Phase margin, stage 1 | CI_PM1_T | CI_PM1_W | 88.5 deg | 86.6 deg | at least 55 deg |
-| Phase margin, stage 1 alone (`signoff/stage1.toml`) | | | CI_LOOP_T | CI_LOOP_W | at least 55 deg |
-| Phase margin, stage 2, 10 pF and 12 pF | CI_PM2_T | CI_PM2_W | 92.6 deg | 91.4 deg | at least 55 deg |
-| Phase margin, reference | CI_PMR_T | CI_PMR_W | 82.3 deg | 82.0 deg | at least 55 deg |
-| Start-up from the ramp start | CI_START_T | CI_START_W | 16.7 us | 16.9 us | at most 50 us |
-| Supply current, mid-code | CI_IDD | | 375 uA | | at most 500 uA |
-| Trim span (own row) | CI_SPAN_T | CI_SPAN_W | | not measured | at least 3 mV |
+| Droplet step gain (function) | 59.94 dB | 59.94 dB to 59.96 dB | 59.94 dB | 59.94 dB to 59.96 dB | 59.5 dB to 60.5 dB |
+| Gain at 100 Hz | 59.98 dB | 59.98 dB to 60.00 dB | 59.98 dB | 59.98 dB to 60.00 dB | 59.5 dB to 60.5 dB |
+| THD, 0.5 mV peak at 100 Hz | -102.1 dB | -96.5 dB | -102.1 dB | -96.5 dB | at most -60 dB |
+| Input noise, 1 Hz to 1 kHz, source included | 1.59 uV rms | 1.70 uV rms | 1.59 uV rms | 1.70 uV rms | at most 2 uV rms |
+| Offset after trim, 27 C | | 66.3 uV | | not measured | at most 100 uV |
+| Offset with the code held, -40 C / 85 C | | 82.2 uV / 96.0 uV | | not measured | at most 300 uV |
+| Offset before trim (reported) | | 481.5 uV | | not measured | |
+| Phase margin, stage 1 | 83.8 deg | 81.7 deg | 88.5 deg | 86.6 deg | at least 55 deg |
+| Phase margin, stage 1 alone (`signoff/stage1.toml`, CI run) | | | 88.5 deg | 86.6 deg | at least 55 deg |
+| Phase margin, stage 2, 10 pF and 12 pF | 92.5 deg | 91.4 deg | 92.6 deg | 91.4 deg | at least 55 deg |
+| Phase margin, reference | 84.8 deg | 84.6 deg | 82.3 deg | 82.0 deg | at least 55 deg |
+| Start-up from the ramp start | 16.6 us | 16.9 us | 16.7 us | 16.9 us | at most 50 us |
+| Supply current, mid-code | 375 uA | | 375 uA | | at most 500 uA |
+| Trim span (own row) | plus or minus 4.42 mV | plus or minus 3.24 mV | | not measured | at least 3 mV |
 
 The stretch THD row (-70 dB) is met with 26 dB to spare. The stretch noise
 row (1.5 uV rms) is missed at typical and fast: one attempt with 20 kohm
@@ -96,9 +97,10 @@ halved stage 1's loop gain, which cost 0.15 dB of gain, so it was not kept.
 It cost no current and shortened the feedback array by half. Meeting the
 row at the fast corner would also take a pair of about 8000 um2 a side,
 4000 um2 more on each side, and the loop gain won back, which costs about
-150 uA against the 125 uA left in the supply-current row. The model agreement row is not measured,
-because the model is not built yet. `signoff/pending` lists it with every
-other part of the specification that is not built yet.
+150 uA against the 125 uA left in the supply-current row. The model
+agreement row is not measured, because the model is not built yet.
+`signoff/pending` lists it with every other part of the specification that
+is not built yet.
 
 Changes since the first landing, each with the run that shows it:
 
@@ -201,7 +203,12 @@ The long runs are make targets outside CI, and their pages are generated:
 
 `.ci/run` is the CI job. It installs the system packages, builds everything
 from source, runs `make test` and `make rules`, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`. CI_RUN_LINE
+configuration in `signoff/`, and prints `signoff/pending`. On a clean clone of
+commit d5539d5 with an empty `HOME` (2026-12-25) it took 184 s on 8 cores.
+`signoff/stage1.toml` ended in SIGNOFF PASS, with zero DRC errors, the LVS
+match and its planted layout fault caught. `signoff/curdrop.toml` ended in
+SIGNOFF OPEN, because the model agreement row has no model yet, and every
+other row was met. Later commits change only documents.
 
 ## 7. Layout of the repository
 
