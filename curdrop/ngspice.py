@@ -97,25 +97,19 @@ class Session:
         self.errors.append(f"ngspice exited with status {status}")
         return 0
 
-    def _check(self, status, what, first=0):
-        errors = self.errors[first:]
-        if status != 0 or self.exited or errors:
-            detail = "; ".join(errors[-3:]) or f"status {status}"
+    def _check(self, status, what):
+        if status != 0 or self.exited or self.errors:
+            detail = "; ".join(self.errors[-3:]) or f"status {status}"
             raise SimulationError(f"ngspice failed {what}: {detail}")
 
     def command(self, text):
-        """Run one command; only the errors that it raises count against it."""
         if self.log:
             self.log.write(f"> {text}\n")
-        first = len(self.errors)
-        self._check(self._lib.ngSpice_Command(text.encode()), f"at '{text}'", first)
+        self._check(self._lib.ngSpice_Command(text.encode()), f"at '{text}'")
 
     def op(self):
-        """Operating point; True when it came from the transient fallback."""
         self.command("destroy all")
-        start = len(self.output)
         self.command("op")
-        return any("Transient op started" in line for line in self.output[start:])
 
     def value(self, name):
         vector = self._lib.ngGet_Vec_Info(name.encode())

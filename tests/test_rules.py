@@ -12,6 +12,8 @@ import pytest
 
 SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "rules.py"
 
+# typed in here from the kit's layer table, apart from the script's own,
+# so that a wrong layer in the script fails these tests
 ACTIV       = (1, 0)
 METAL1      = (8, 0)
 METAL2      = (10, 0)
