@@ -12,7 +12,7 @@ PYTHON   := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all netlists schematics venv test signoff rules plots layout layout-plot mismatch crossings clean
+.PHONY: all netlists schematics schematic-plot venv test signoff rules plots layout layout-plot mismatch crossings clean
 
 all: netlists layout venv
 
@@ -29,10 +29,27 @@ xschem/%.sch: xschem/%.list xschem/draw.py
 
 build/netlist/%.spice: xschem/%.sch
 	mkdir -p $(HOME)/.xschem build/netlist
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/netlist -N $*.spice $<
 	grep -q '^\.subckt $* ' $@
+
+# stage-1 schematic for the documentation, printed headless through SVG
+# (rsvg-convert is in the librsvg2-bin package; CI does not run this)
+PLOT_PIXELS := 3000
+PLOT_SVG    := build/schematic/stage1.svg
+
+schematic-plot: xschem/stage1.sch venv
+	mkdir -p $(HOME)/.xschem build/schematic
+	rm -f $(PLOT_SVG)
+	frame=$$(python3 xschem/draw.py --frame $(PLOT_PIXELS) xschem/stage1.list) && \
+	PDK=ihp-sg13g2 xschem -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	    --command "xschem line_width 1.4; xschem print svg $(CURDIR)/$(PLOT_SVG) $$frame" \
+	    xschem/stage1.sch </dev/null
+	rsvg-convert $(PLOT_SVG) -o build/schematic/stage1.png
+	$(PYTHON) -c 'import sys; from PIL import Image; Image.open(sys.argv[1]).convert("RGB").quantize(32).save(sys.argv[2], optimize=True)' \
+	    build/schematic/stage1.png doc/stage1_schematic.png
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -34,5 +34,9 @@ let gain = db(v(out) - v(ref))
 let gain_db = gain[99]
 let gain_1hz_db = gain[0]
 print gain_db gain_1hz_db
+
+* response to 10 MHz for the datasheet
+ac dec 20 1 10meg
+write gain.raw v(out) v(ref)
 .endc
 .end

@@ -37,5 +37,9 @@ print noise_uv output_uv
 
 * device contributions for the post script
 write noise.raw
+
+* density over frequency for the datasheet
+setplot noise1
+write noise_density.raw inoise_spectrum onoise_spectrum
 .endc
 .end

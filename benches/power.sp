@@ -44,5 +44,8 @@ print startup_us
 meas tran idd avg i(vdd) from = 300u to = 400u
 let idd_ua = -idd * 1e6
 print idd_ua
+
+* start-up waveforms for the datasheet
+write power.raw ibias v(ref) v(vdd)
 .endc
 .end

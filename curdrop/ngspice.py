@@ -107,6 +107,11 @@ class Session:
             self.log.write(f"> {text}\n")
         self._check(self._lib.ngSpice_Command(text.encode()), f"at '{text}'")
 
+    def note(self, text):
+        """A line of the bench's own in the log."""
+        if self.log:
+            self.log.write(f"# {text}\n")
+
     def op(self):
         self.command("destroy all")
         self.command("op")

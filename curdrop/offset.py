@@ -9,6 +9,12 @@
 The circuit comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the top
 cell in spice/curdrop.spice. Offsets are input-referred: minus the DC value
 of the thermopile terminal source that returns out to ref.
+
+The terminal source is a plain DC source, and the null is found by secant
+steps on it from Python, so each operating point is the open channel with a
+fixed input, as in the deck benches. (A servo source driven from out - ref
+put a loop gain of 10400 round the whole channel; on the extracted stage 1
+its operating points failed and its transient fallback rang.)
 """
 
 import argparse
@@ -20,25 +26,56 @@ from curdrop.ngspice import Session, SimulationError
 
 BITS = 6
 MID_CODE = 32
-SERVO_GAIN = 10.0
+NOMINAL_GAIN = 1040.0
+NULL_TOLERANCE = 10e-6
+NULL_STEPS = 12
+LINEAR_SWING = 1.0
+NOMINAL_LSB = 140e-6
 ROOM, COLD, HOT = 27.0, -40.0, 85.0
 SPAN_MIN = 3e-3
 DEAD_BIAS_UA = 1.0
 BIAS_RESISTOR = 27e3
 DEAD_REF_MV = 100.0
 
-# The terminal source is a DC servo on out - ref, so each operating point
-# is the null itself and out never rails. With a loop gain of 10 x 1024 the
-# null is exact to 0.01 %.
+# The null holds out within NULL_TOLERANCE of ref, 0.01 uV at the input.
 FIXTURE = """
 vdd   vdd 0 dc {vdd}
 xdut  vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 curdrop
-eterm tp  ref ref out {servo}
+vterm tp  ref dc 0
 rtp   tp  inp 20k
 ctp   inp ref 50p
 rload out 0   10meg
 cload out 0   12p
 """ + "".join(f"vtrim{bit} trim{bit} 0 dc 0\n" for bit in range(BITS))
+
+
+# ----------------------------------------------------------------------------
+# Null
+# ----------------------------------------------------------------------------
+
+def solve_null(error_at, guess, slope=NOMINAL_GAIN, tolerance=NULL_TOLERANCE, steps=NULL_STEPS):
+    """Terminal source x where error_at(x) = out - ref is within tolerance of 0.
+
+    Secant steps from guess, starting with the nominal slope. A step from a
+    railed output (beyond LINEAR_SWING), or one whose secant slope is not
+    positive and at least a tenth of the nominal one, uses the nominal
+    slope. Returns (x, error, slope); raises NullError after steps
+    operating points.
+    """
+    x, error = guess, error_at(guess)
+    for _ in range(steps):
+        if abs(error) <= tolerance:
+            return x, error, slope
+        step = -error / slope
+        x_next = x + step
+        error_next = error_at(x_next)
+        secant = (error_next - error) / step
+        linear = abs(error) < LINEAR_SWING and abs(error_next) < LINEAR_SWING
+        slope = secant if linear and secant >= NOMINAL_GAIN / 10 else NOMINAL_GAIN
+        x, error = x_next, error_next
+    if abs(error) <= tolerance:
+        return x, error, slope
+    raise trim.NullError(f"out - ref still {error * 1e3:.4g} mV after {steps} steps, at {x * 1e6:.4g} uV")
 
 
 # ----------------------------------------------------------------------------
@@ -87,11 +124,14 @@ class Channel:
             lines = plant_source(lines)
         with open("spice/curdrop.spice") as handle:
             lines += handle.read().splitlines()
-        lines += FIXTURE.replace("{vdd}", repr(vdd)).replace("{servo}", repr(SERVO_GAIN)).splitlines()
+        lines += FIXTURE.replace("{vdd}", repr(vdd)).splitlines()
         lines.append(".end")
         self.vdd = vdd
         self.session = Session(lines, log)
         self.code = None
+        self.source = 0.0
+        self.slope = NOMINAL_GAIN
+        self.nulls = {}
         self.temperature = None
         self.set_temperature(float(os.environ.get("SIGNOFF_TEMP", ROOM)))
 
@@ -106,11 +146,24 @@ class Channel:
                 self.session.command(f"alter vtrim{bit} dc = {level!r}")
             self.code = code
 
-    def null(self):
-        """Operating point; the terminal source that holds out at ref, and out - ref."""
+    def error_at(self, source):
+        """out - ref at an operating point with the terminal source at source."""
+        self.session.command(f"alter vterm dc = {source!r}")
+        self.source = source
         self.session.op()
-        ref = self.session.value("ref")
-        return self.session.value("tp") - ref, self.session.value("out") - ref
+        error = self.session.value("out") - self.session.value("ref")
+        self.session.note(f"vterm {source!r} V: out - ref {error!r} V")
+        return error
+
+    def null(self, guess=None):
+        """Terminal source that holds out at ref, and out - ref there.
+
+        The search starts from guess, or else from the source of the last
+        operating point.
+        """
+        start = self.source if guess is None else guess
+        source, error, self.slope = solve_null(self.error_at, start, self.slope)
+        return source, error
 
     def alive(self, label=""):
         """Bias current in uA and ref - vdd/2 in mV, printed; a dead channel raises."""
@@ -122,12 +175,31 @@ class Channel:
         if ibias_ua < DEAD_BIAS_UA or abs(ref_offset_mv) > DEAD_REF_MV:
             raise SimulationError(f"bias or reference is dead: {ibias_ua:.3g} uA, ref {ref_offset_mv:.3g} mV from mid-supply")
 
+    def guess(self, code):
+        """Null source expected at code, from the nearest code nulled at this temperature."""
+        known = self.nulls.get(self.temperature, {})
+        if not known:
+            return self.source
+        nearest = min(known, key=lambda other: abs(other - code))
+        low, high = min(known), max(known)
+        lsb = (known[low] - known[high]) / (high - low) if high > low else NOMINAL_LSB
+        return known[nearest] - (code - nearest) * lsb
+
+    def forget(self):
+        """Drop the nulls found so far, after a change to the circuit."""
+        self.nulls = {}
+
     def offset(self, code):
-        """Input offset at a code: minus the terminal source that nulls out - ref."""
+        """Input offset at a code: minus the terminal source that nulls out - ref.
+
+        A code already nulled at this temperature is not simulated again.
+        """
+        known = self.nulls.get(self.temperature, {})
+        if code in known:
+            return -known[code]
         self.set_code(code)
-        source, error = self.null()
-        if abs(error) > 1e-3:
-            raise SimulationError(f"servo left out {error * 1e3:.3g} mV from ref at code {code}")
+        source, _ = self.null(self.guess(code))
+        self.nulls.setdefault(self.temperature, {})[code] = source
         return -source
 
     def sign(self, code):
@@ -168,8 +240,10 @@ def span(channel):
     # a known 1 mV in series with one pair gate must read as exactly 1 mV
     before = channel.offset(MID_CODE)
     channel.session.command(f"alter {PLANTED} dc = {PLANTED_VOLTS!r}")
+    channel.forget()
     after = channel.offset(MID_CODE)
     channel.session.command(f"alter {PLANTED} dc = 0")
+    channel.forget()
     print(f"planted_read_uv = {abs(after - before) * 1e6:.3f}")
     print(f"planted_error_uv = {abs(abs(after - before) - PLANTED_VOLTS) * 1e6:.3f}")
 

@@ -80,10 +80,13 @@ of them changes the architecture: they change sizes, bias drops and benches.
    * - 7
      - Offset read as (out - ref) / G clips beyond 0.73 mV at 3.0 V.
      - process
-     - Offset by nulling. The bench closes a DC servo from out - ref onto the
-       terminal source, so each operating point is the null and ``out``
-       never rails. Bisection was dropped because railed operating points
-       failed to converge at the slow corner (design failure 5).
+     - Offset by nulling. The bench steps the terminal source by secant
+       steps until ``out - ref`` is within 10 uV, starting each code from
+       the nulls already found, so ``out`` stays near ``ref``. Bisection was
+       dropped because railed operating points failed to converge at the
+       slow corner (design failure 5), and a DC servo in the netlist was
+       dropped because its transient fallback rang on the extracted stage 1
+       (design failure 10).
      - The span bench adds 1.000 mV in series with one stage-1 pair gate of
        a netlist copy, and the null reads 999.9 uV at every corner (own row
        ``null_accuracy``, at most 10 uV of error). It also nulls offsets up
@@ -177,14 +180,14 @@ wrong, the fix, and the run or test that shows it.
      - The cause is the rppd card's velocity saturation, reached by the
        first unlimited Newton step (doc/failures.rst, entry 9). Every
        operating point now starts with gmin stepping (``noopiter``), and the
-       1 ms fallback stays as the last resort. With stage 1 extracted, the
-       offset search still fails at some codes (entry 10), so the channel
-       configuration simulates the schematic stage 1 and the item is
-       pending.
+       1 ms fallback stays as the last resort. The offset search on the
+       extracted stage 1 failed at some codes until its servo was replaced
+       by secant steps from Python (entry 10).
      - ``tests/cases/cold_op.cir``. On the schematic, 30 points from -40 C to
        85 C converge without the fallback, within 1e-8 dB and 0.13 uV of the
        Newton solutions. sim: no deck bench falls back on the extracted
-       stage 1.
+       stage 1, and the offset search on it completes all 20 samples with
+       no fallback.
    * - R3
      - 20 seeds leave the tails of the offset unknown, and case 9's mirror
        share had no run.

@@ -52,8 +52,10 @@ now runs with the fallback extended to a 1 ms transient (``optran`` in the
 sign-off configuration), which settles the whole channel, and its operating
 points match those of the runs that converge by Newton within 0.02 mV. The
 THD bench starts from power-up, because its DC solution at reltol 1e-6 did
-not converge at all. The offset benches replace bisection by a DC servo on
-the terminal source, so no operating point has a railed output.
+not converge at all. The offset benches replaced bisection by a DC servo on
+the terminal source, so no operating point had a railed output. The servo
+was later replaced by secant steps from Python (entry 10), which start each
+code near its null.
 
 6. Trim span when cold
 ----------------------
@@ -123,22 +125,26 @@ With stage 1's extracted netlist in the channel configuration, every deck
 bench passed at the three corners, but the offset and span benches stalled
 for more than 20 minutes at some trim codes. There Newton, gmin and source
 stepping all failed, and the 1 ms transient fallback rang or ended off the
-solution. The DC servo drives the thermopile source straight from
-``out - ref`` with a loop gain of 10400, far above the channel's bandwidth,
-so the fallback's transient is unstable. The extraction's resistor bodies,
-joined to the circuit by capacitance alone and tied to ground through
-1e15 ohm, take seconds to settle in a transient.
+solution. The DC servo then in the benches drove the thermopile source
+straight from ``out - ref`` with a loop gain of 10400, far above the
+channel's bandwidth, so the fallback's transient was unstable. The
+extraction's resistor bodies, joined to the circuit by capacitance alone and
+tied to ground through 1e15 ohm, take seconds to settle in a transient.
 
-Four cures were tried on the extracted netlist: a 1.6 Hz low-pass in the
-servo, a 5 ms fallback, a netlist copy without capacitors, and a reset and
-second fallback where one stopped on a small timestep. Together they
-brought a stalled code to about 60 s, with a null that agreed with a 20 ms
-fallback within 0.01 uV, but in the last run 1 of the first 4 mismatch
-samples to finish still ended on a failed operating point, and on the schematic the low-pass servo lost a
-sample that the plain servo finds. The channel configuration therefore
-still simulates stage 1 as its schematic, with the plain servo, and the
-extracted stage 1 is signed off on its own (``signoff/stage1.toml``). The
-item stays in the pending list.
+Four cures kept the servo and failed: a 1.6 Hz low-pass in the servo, a 5 ms
+fallback, a netlist copy without capacitors, and a reset and second fallback
+where one stopped on a small timestep. The cure was to take the loop out of
+the netlist. The terminal source is now a plain DC source, and
+``curdrop.offset`` finds the null by secant steps on it from Python, starting
+each code from the nulls already found and the LSB that they give, until
+``out - ref`` is within 10 uV (0.01 uV at the input). Each operating point is
+then the open channel with a fixed input, as in the deck benches. On the
+extracted stage 1 all 20 mismatch samples at typical completed with 26 or 27
+operating points each, none by the transient fallback, in 9.9 minutes on 8
+cores (``signoff sim signoff/curdrop.toml offset --corner typical``, with
+the layout key). On the schematic, for the two samples compared, the new
+search chose the same codes as the servo, and its offsets were within
+0.015 uV of the servo's, which read 0.01 % low through its finite loop gain.
 
 11. Stage-1 layout
 ------------------

@@ -49,3 +49,53 @@ def test_no_gate_to_plant_fails():
     with pytest.raises(SimulationError, match="no stage-1 pair gate"):
         offset.plant_source(NETLIST[:3])
 
+
+
+# ----------------------------------------------------------------------------
+# Null by secant steps on the terminal source
+# ----------------------------------------------------------------------------
+
+def channel(offset_volts, gain=1040.0, rail=1.6):
+    """out - ref of an ideal channel with an input offset, clipped at its rails."""
+    calls = []
+
+    def error_at(source):
+        calls.append(source)
+        return max(-rail, min(rail, gain * (source + offset_volts)))
+
+    return error_at, calls
+
+
+@pytest.mark.parametrize("offset_volts", [-4.2e-3, -137e-6, 0.0, 61e-6, 3.9e-3])
+def test_null_finds_minus_the_offset(offset_volts):
+    error_at, calls = channel(offset_volts)
+    source, error, slope = offset.solve_null(error_at, 0.0)
+    assert abs(source + offset_volts) < 0.02e-6
+    assert abs(error) <= offset.NULL_TOLERANCE
+    assert abs(slope - 1040.0) < 1.0
+    assert len(calls) <= 8
+
+
+def test_null_from_a_railed_guess_with_half_the_gain():
+    error_at, calls = channel(250e-6, gain=520.0)
+    source, _, slope = offset.solve_null(error_at, 5e-3)
+    assert abs(source + 250e-6) < 0.05e-6
+    assert abs(slope - 520.0) < 1.0
+
+
+def test_null_that_never_settles_fails_after_its_steps():
+    calls = []
+
+    def error_at(source):
+        calls.append(source)
+        return 1.0 if len(calls) % 2 else -1.0
+
+    with pytest.raises(offset.trim.NullError, match="after 5 steps"):
+        offset.solve_null(error_at, 0.0, steps=5)
+    assert len(calls) == 6
+
+
+def test_null_with_a_falling_output_fails():
+    # a channel wired the other way round runs away from its null
+    with pytest.raises(offset.trim.NullError):
+        offset.solve_null(lambda source: -1040.0 * (source - 1e-4), 0.0)
