@@ -205,12 +205,19 @@ wrong, the fix, and the run or test that shows it.
      - sim: 59.98 dB to 60.00 dB at 100 Hz, 59.94 dB to 59.96 dB on the
        droplet step, every other row with its margin or more.
    * - R5
-     - The stretch noise row (1.5 uV) is missed at typical and fast.
-     - One attempt: 20 kohm stage-1 units. Not kept, because it halved stage
-       1's loop gain and took 0.15 dB from the gain.
-     - sim on the schematic: 1.49 uV typical, 1.60 uV fast, 1.32 uV slow;
-       loop gain 28 to 30; gain 59.82 dB to 59.85 dB. The row stays in the
-       pending list with its best figure.
+     - The stretch noise row (1.5 uV) was missed at typical and fast (1.59 uV
+       and 1.70 uV), with Rg1 giving 0.78 uV and the pair 1.02 uV.
+     - Three attempts. First, 20 kohm stage-1 units: not kept, because the
+       halved loop gain took 0.15 dB from the gain. Second, the same with
+       one more Rf2 unit (ideal gain 1056): the gain came back, but the fast
+       corner still read 1.60 uV. Third, kept: the second with the pair grown
+       from 8 to 12 units a side (6000 um2), drawn in four rows of six. It
+       costs no current and 11781 um2 of area (84799 um2 against 73018 um2),
+       and Cf1 doubles to 19.8 um a side to keep Cf1 Rf1 = Cin Rg1.
+     - sim on the schematic: first 1.49 uV typical and 1.60 uV fast, second
+       1.49 uV and 1.60 uV at 59.97 dB to 59.99 dB. sim, third, extracted
+       stage 1: 1.36 uV typical, 1.47 uV fast, 1.20 uV slow; gain 59.97 dB to
+       60.00 dB; stage-1 margin 91.0 to 94.8 degrees; THD unchanged.
    * - R6
      - At ff, 3.6 V, 85 C the channel's THD was -81 dB, nearly all second
        harmonic from stage 2's PMOS mirror at the edge of triode. Found

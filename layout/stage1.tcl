@@ -378,13 +378,14 @@ set pmos_row [mos_row 3 [expr {$vdd_guard + 3}] [list \
 # Input pair, one n-well on tail
 # ----------------------------------------------------------------------------
 
-# Cross-coupled units, ABBA ABBA over BAAB BAAB, with a dummy at each row end
+# Cross-coupled units in four rows of six, point-symmetric about the array
+# centre (ABBAAB over BAABBA, twice), with a dummy at each row end
 set tail_guard [expr {[lindex $pmos_row 3] + 3}]
 set pair_y [expr {$tail_guard + 3}]
 set count(MP) 0; set count(MM) 0
 set nets(MP) {b inp tail}; set nets(MM) {a inn tail}
 set pair_rows {}
-foreach order {{MP MM MM MP MP MM MM MP} {MM MP MP MM MM MP MP MM}} {
+foreach order {{MP MM MM MP MP MM} {MM MP MP MM MM MP} {MP MM MM MP MP MM} {MM MP MP MM MM MP}} {
     set units [list [list DT[incr dummy] sg13_hv_pmos 50 1 2 tail tail tail]]
     foreach kind $order {
         lappend units [list $kind[incr count($kind)] sg13_hv_pmos 500 1 20 {*}$nets($kind)]
@@ -467,7 +468,7 @@ res_drop RREP 5 2 rp
 
 # RD1, RF1..RF16, RG, RF17..RF31, RD2. The string runs from fb1 at unit 1
 # to inn at unit 32 and hops over RG on Metal3.
-set block [res_array RFB [expr {[lindex $block 2] + 2}] $column_y 0.5 77 34 {inn} {fb1 ref}]
+set block [res_array RFB [expr {[lindex $block 2] + 2}] $column_y 0.5 38.5 34 {inn} {fb1 ref}]
 foreach end {0 33} { res_ring RFB $end 1; res_ring RFB $end 2 }
 res_drop RFB 1 2 fb1
 for {set i 1} {$i < 16} {incr i 2} { res_link RFB $i [expr {$i + 1}] 1 }
@@ -486,16 +487,18 @@ res_drop RFB 17 2 ref
 # Bottom plate (Metal5) to inn, top plate (TopMetal1) to fb1, both brought
 # down to Metal3 beside the MIM
 lassign $block bx1 by1 bx2 by2
-set cap_x [expr {$bx1 + 12}]
-set cap_y [clear_of_tracks [expr {$by2 + 12}] {0 8.9}]
-device CF cap_cmim [expr {$cap_x - 7.6}] [expr {$cap_y - 7.6}] w 14 l 14
-rect metal5 [expr {$cap_x - 10.6}] [expr {$cap_y - 1}] [expr {$cap_x - 7.6}] [expr {$cap_y + 1}]
-via via4 [expr {$cap_x - 9.6}] $cap_y
-via via3 [expr {$cap_x - 9.6}] $cap_y
-rect metal4 [expr {$cap_x - 9.9}] [expr {$cap_y - 0.3}] [expr {$cap_x - 9.3}] [expr {$cap_y + 0.3}]
-tap_track inn $cap_y [expr {$cap_x - 9.6}]
+set cf_side 19.8
+set half [expr {$cf_side / 2}]
+set cap_x [expr {$bx1 + 5 + $half}]
+set cap_y [clear_of_tracks [expr {$by2 + 5 + $half}] [list 0 [expr {$half + 1.9}]]]
+device CF cap_cmim [expr {$cap_x - $half - 0.6}] [expr {$cap_y - $half - 0.6}] w $cf_side l $cf_side
+rect metal5 [expr {$cap_x - $half - 3.6}] [expr {$cap_y - 1}] [expr {$cap_x - $half - 0.6}] [expr {$cap_y + 1}]
+via via4 [expr {$cap_x - $half - 2.6}] $cap_y
+via via3 [expr {$cap_x - $half - 2.6}] $cap_y
+rect metal4 [expr {$cap_x - $half - 2.9}] [expr {$cap_y - 0.3}] [expr {$cap_x - $half - 2.3}] [expr {$cap_y + 0.3}]
+tap_track inn $cap_y [expr {$cap_x - $half - 2.6}]
 
-set top_plate [expr {$cap_y + 11.1}]
+set top_plate [expr {$cap_y + $half + 4.1}]
 rect metal6 [expr {$cap_x - 2}] $cap_y [expr {$cap_x + 2}] [expr {$top_plate + 2}]
 rect metal5 [expr {$cap_x - 1}] [expr {$top_plate - 3}] [expr {$cap_x + 1}] [expr {$top_plate + 1}]
 via via5 $cap_x $top_plate 0.45

@@ -186,6 +186,7 @@ C {sg13g2_pr/rppd.sym} 1600 720 2 0 {name=RF60 w=0.5u l=38.5u b=0 body=vss value
 C {sg13g2_pr/rppd.sym} 1660 720 0 0 {name=RF61 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 1720 720 2 0 {name=RF62 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
 C {sg13g2_pr/rppd.sym} 1780 720 0 0 {name=RF63 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1780 840 0 0 {name=RF64 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
 N 1300 30 1360 30 {lab=rf_1}
 C {lab_wire.sym} 1360 30 0 0 {name=l53 lab=rf_1}
 N 1360 -30 1420 -30 {lab=rf_2}
@@ -310,68 +311,71 @@ N 1660 750 1720 750 {lab=rf_61}
 C {lab_wire.sym} 1720 750 0 0 {name=l113 lab=rf_61}
 N 1720 690 1780 690 {lab=rf_62}
 C {lab_wire.sym} 1780 690 0 0 {name=l114 lab=rf_62}
-C {lab_pin.sym} 1300 -30 0 0 {name=l115 lab=fb2}
-C {lab_pin.sym} 1780 750 0 1 {name=l116 lab=inn}
-T {RF1 to RF63, 0.5u x 38.5u,
+N 1780 750 1780 810 {lab=rf_63}
+C {lab_pin.sym} 1780 780 0 1 {name=l115 lab=rf_63}
+C {lab_pin.sym} 1300 -30 0 0 {name=l116 lab=fb2}
+C {lab_pin.sym} 1780 870 0 0 {name=l117 lab=inn}
+T {RF1 to RF64, 0.5u x 38.5u,
 19.9k each} 1270 -84 0 0 0.22 0.22 {}
-T {20 kohm units, same load
-as 31 units of 40 kohm} 1260 772 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 1300 1000 0 0 {name=RG1 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1360 1000 2 0 {name=RG2 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-N 1300 1030 1360 1030 {lab=rg_1}
-C {lab_wire.sym} 1360 1030 0 0 {name=l117 lab=rg_1}
-C {lab_pin.sym} 1300 970 0 0 {name=l118 lab=inn}
-C {lab_pin.sym} 1360 970 0 1 {name=l119 lab=ref}
+T {20 kohm units, about the
+load of 31 units of 40
+kohm} 1260 892 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 1300 1200 0 0 {name=RG1 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1360 1200 2 0 {name=RG2 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
+N 1300 1230 1360 1230 {lab=rg_1}
+C {lab_wire.sym} 1360 1230 0 0 {name=l118 lab=rg_1}
+C {lab_pin.sym} 1300 1170 0 0 {name=l119 lab=inn}
+C {lab_pin.sym} 1360 1170 0 1 {name=l120 lab=ref}
 T {RG1 to RG2, 0.5u x 38.5u,
-19.9k each} 1270 916 0 0 0.22 0.22 {}
-T {same unit as Rf2} 1260 1052 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 2000 1000 0 0 {name=RD1 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1}
-C {lab_pin.sym} 2000 970 0 0 {name=l120 lab=vss}
-C {lab_pin.sym} 2000 1030 0 0 {name=l121 lab=vss}
-T {array end dummy} 1960 1052 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 2200 1000 0 0 {name=RD2 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1}
-C {lab_pin.sym} 2200 970 0 0 {name=l122 lab=vss}
-C {lab_pin.sym} 2200 1030 0 0 {name=l123 lab=vss}
-T {array end dummy} 2160 1052 0 0 0.22 0.22 {}
-T {CF} 1615 971 0 0 0.26 0.26 {}
+19.9k each} 1270 1116 0 0 0.22 0.22 {}
+T {same unit as Rf2} 1260 1252 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=RD1 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 2000 1170 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} 2000 1230 0 0 {name=l122 lab=vss}
+T {array end dummy} 1960 1252 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 2200 1200 0 0 {name=RD2 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1}
+C {lab_pin.sym} 2200 1170 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 2200 1230 0 0 {name=l124 lab=vss}
+T {array end dummy} 2160 1252 0 0 0.22 0.22 {}
+T {CF} 1615 1171 0 0 0.26 0.26 {}
 T {cap_cmim
 8u x 8u
-C=97f} 1615 988 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1000 0 0 {name=CF w=8u l=8u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
-C {lab_pin.sym} 1600 970 0 0 {name=l124 lab=fb2}
-C {lab_pin.sym} 1600 1030 0 0 {name=l125 lab=inn}
-T {lead, Cf Rf = Cin Rg} 1560 1052 0 0 0.22 0.22 {}
+C=97f} 1615 1188 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CF w=8u l=8u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
+C {lab_pin.sym} 1600 1170 0 0 {name=l125 lab=fb2}
+C {lab_pin.sym} 1600 1230 0 0 {name=l126 lab=inn}
+T {lead, Cf Rf = Cin Rg} 1560 1252 0 0 0.22 0.22 {}
 T {CC} 910 350 0 0 0.26 0.26 {}
 T {400u/10u ng=40} 910 366 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=CC w=400u l=10u ng=40 model=sg13_hv_nmos spiceprefix=X m=1 hide_texts=true}
-C {lab_pin.sym} 1020 370 0 1 {name=l126 lab=vss}
-C {lab_pin.sym} 980 400 0 0 {name=l127 lab=out2}
-C {lab_pin.sym} 1020 430 0 1 {name=l128 lab=vss}
-C {lab_pin.sym} 1020 400 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 1020 370 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 980 400 0 0 {name=l128 lab=out2}
+C {lab_pin.sym} 1020 430 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 1020 400 0 1 {name=l130 lab=vss}
 T {MOS load beside the 10 pF
 to 12 pF, 10 um for low
 series R} 960 452 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=CWT C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l130 lab=tail}
-C {lab_pin.sym} 500 30 0 0 {name=l131 lab=vdd}
+C {lab_pin.sym} 500 -30 0 0 {name=l131 lab=tail}
+C {lab_pin.sym} 500 30 0 0 {name=l132 lab=vdd}
 T {pair source bus} 460 52 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=CWA C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 200 970 0 0 {name=l132 lab=a}
-C {lab_pin.sym} 200 1030 0 0 {name=l133 lab=vss}
+C {lab_pin.sym} 200 970 0 0 {name=l133 lab=a}
+C {lab_pin.sym} 200 1030 0 0 {name=l134 lab=vss}
 T {mirror node} 160 1052 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=CWB C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 400 970 0 0 {name=l134 lab=b}
-C {lab_pin.sym} 400 1030 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 400 970 0 0 {name=l135 lab=b}
+C {lab_pin.sym} 400 1030 0 0 {name=l136 lab=vss}
 T {mirror node} 360 1052 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=CWX C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 600 970 0 0 {name=l136 lab=x}
-C {lab_pin.sym} 600 1030 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 600 970 0 0 {name=l137 lab=x}
+C {lab_pin.sym} 600 1030 0 0 {name=l138 lab=vss}
 T {mirror node} 560 1052 0 0 0.22 0.22 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=CWO C=50f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 0 {name=l138 lab=out2}
-C {lab_pin.sym} 1000 630 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 1000 570 0 0 {name=l139 lab=out2}
+C {lab_pin.sym} 1000 630 0 0 {name=l140 lab=vss}
 T {output to the pad} 960 652 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1000 0 0 {name=CWN C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1800 970 0 0 {name=l140 lab=inn}
-C {lab_pin.sym} 1800 1030 0 0 {name=l141 lab=vss}
-T {feedback tap} 1760 1052 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 1200 0 0 {name=CWN C=10f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1800 1170 0 0 {name=l141 lab=inn}
+C {lab_pin.sym} 1800 1230 0 0 {name=l142 lab=vss}
+T {feedback tap} 1760 1252 0 0 0.22 0.22 {}

@@ -11,9 +11,9 @@ mid-supply to a sampling ADC. It runs from 3.0 V to 3.6 V and from -40 C to
 
 Two non-inverting stages of 30 dB are cascaded. Each is a mirrored-cascode
 OTA with an rppd feedback network of identical units and a mirror ratio
-B = 3. Stage 1 has Rf1 = 31 Ru and Rg1 = 1 Ru of 40 kohm. Stage 2 has
-Rf2 = 63 Ru and Rg2 = 2 Ru of 20 kohm, so its ideal gain is 32.5 and the
-channel's is 1040 (60.34 dB), which offsets the 0.36 dB that the two finite
+B = 3. Stage 1 has Rf1 = 31 Ru and Rg1 = 1 Ru of 20 kohm. Stage 2 has
+Rf2 = 64 Ru and Rg2 = 2 Ru of 20 kohm, so its ideal gain is 33 and the
+channel's is 1056 (60.47 dB), which offsets the 0.5 dB that the two finite
 loop gains take. A reference buffer holds the thermopile's low end at
 mid-supply and takes the gain-resistor return of both stages, so
 `out = ref + G (inp - ref)` with G within 0.1 dB of 1000, and the
@@ -41,7 +41,7 @@ its own from its extracted layout.
 |---|---|---|
 | bias | beta multiplier, K = 8, on a 27 kohm rppd, start-up that acts in DC and on the ramp, cascode gate replicas | 20 uA |
 | reference | two 480 kohm rppd strings and a five-transistor NMOS-input follower, MOS capacitors on the tap and on `buf` | 25 uA |
-| stage1 | 4000 um2 per side PMOS pair in weak inversion, degenerated NMOS and PMOS cascode mirrors, Rf1, Rg1, Cf1, Cc1 | 180 uA |
+| stage1 | 6000 um2 per side PMOS pair in weak inversion, degenerated NMOS and PMOS cascode mirrors, Rf1, Rg1, Cf1, Cc1 | 180 uA |
 | stage2 | 600 um2 per side PMOS pair, NMOS and PMOS cascode mirrors biased 0.5 V and 0.6 V from the rails, Rf2, Rg2, Cf2, Cc2 | 150 uA |
 | trim_dac | six binary-weighted PMOS unit sources (40 um2 a unit), each steered to node a or b by its own pin | 2 uA |
 
@@ -127,7 +127,7 @@ Stage 1 with its feedback resistors is drawn by `layout/stage1.tcl`, which
 `make layout` runs in Magic from source. It places the kit's device
 generators and wires them on Metal1 to Metal4, prints Magic's DRC count and
 fails unless it is zero, and writes `build/layout/stage1.gds`. Nothing that
-it builds is committed. The cell is 333 um by 219 um (73018 um2 by signoff's
+it builds is committed. The cell is 295 um by 288 um (84799 um2 by signoff's
 LVS).
 
 ![Stage-1 layout](doc/stage1_layout.png)
@@ -136,7 +136,7 @@ The matching groups are drawn as follows.
 
 | Group | Arrangement |
 |---|---|
-| Input pair | 16 units of 500 um (25 um fingers) in two rows, ABBA ABBA over BAAB BAAB, a shorted dummy at each row end, all in one n-well on `tail` apart from the vdd wells, inside a p+ ring on vss |
+| Input pair | 24 units of 500 um (25 um fingers) in four rows of six, ABBAAB over BAABBA twice, point-symmetric about the array centre, a shorted dummy at each row end, each row in an n-well on `tail` apart from the vdd wells, inside a p+ ring on vss |
 | NMOS mirror | 16 units of 20/8 um in one row, OA OB OA DA DB OB OA OB and its mirror image, dummies at the ends, cascodes outside them |
 | PMOS mirror | 12 units of 20/6 um, MPX and MPO alternating and mirrored about the centre, dummies at the ends, cascodes outside them, n-well on vdd with an n+ ring and a p+ ring |
 | Degeneration | all 14 units in one rppd array, PMOS units at the ends, NMOS units mirrored about the centre |
