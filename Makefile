@@ -12,9 +12,9 @@ PYTHON   := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all netlists schematics schematic-plot venv test signoff rules plots layout layout-plot mismatch crossings clean
+.PHONY: all netlists schematics schematic-plot venv test signoff rules plots layout layout-plot model mismatch crossings clean
 
-all: netlists layout venv
+all: netlists layout venv model
 
 # ----------------------------------------------------------------------------
 # Schematics and netlists
@@ -62,6 +62,17 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/stage1.gds doc/stage1_layout.png
+
+# ----------------------------------------------------------------------------
+# Behavioural model
+# ----------------------------------------------------------------------------
+
+# OpenVAF tunes for the host CPU unless told otherwise.
+model: build/model/curdrop.osdi
+
+build/model/curdrop.osdi: model/curdrop.va
+	mkdir -p build/model
+	openvaf --target_cpu generic -o $@ $<
 
 # ----------------------------------------------------------------------------
 # Python
