@@ -12,7 +12,7 @@ PYTHON   := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all netlists schematics schematic-plot venv test signoff rules plots layout layout-plot model mismatch crossings clean
+.PHONY: all netlists schematics schematic-plot venv test signoff rules plots layout layout-plot model sweeps mismatch crossings clean
 
 all: netlists layout venv model
 
@@ -73,6 +73,19 @@ model: build/model/curdrop.osdi
 build/model/curdrop.osdi: model/curdrop.va
 	mkdir -p build/model
 	openvaf --target_cpu generic -o $@ $<
+
+# SNDR and dynamic range on the model, fitted at each corner (outside CI).
+# The three fits are independent: make -j 3 sweeps runs them side by side.
+SWEEP_CORNERS := typical slow_cold fast_hot
+SWEEP_FIT     := signoff sim -j 1 signoff/curdrop.toml model
+
+sweeps: $(SWEEP_CORNERS:%=sweep-fit-%)
+	$(PYTHON) doc/sweeps.py build/sweeps doc
+
+sweep-fit-%: netlists layout venv model
+	rm -rf build/sweeps/fit_$*
+	$(SWEEP_FIT) --out build/sweeps/fit_$* --corner $*
+	echo '$(SWEEP_FIT) --out build/sweeps/fit_$* --corner $*' > build/sweeps/fit_$*/command.txt
 
 # ----------------------------------------------------------------------------
 # Python

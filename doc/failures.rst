@@ -172,3 +172,26 @@ their tracks clear every earlier track by 0.8 um. A stale ``stage1.mag`` once
 doubled every instance, so the script deletes old cells first, and because
 Magic exits with status 0 after a Tcl error, the script catches its own
 errors and exits 2.
+
+12. Stretch noise row
+---------------------
+
+With 40 kohm feedback units and a 4000 um2 pair a side, the channel read
+1.59 uV at typical and 1.70 uV at the fast corner against the 1.5 uV stretch
+row. Rg1 gave 0.78 uV and the pair 1.02 uV, mostly flicker. Halving the
+stage-1 unit to 20 kohm brought Rg1 to 0.55 uV but halved stage 1's loop
+gain, which took 0.15 dB from the gain, and one more Rf2 unit won it back.
+The fast corner still read 1.60 uV, so the pair grew to 12 units of 500 um a
+side, drawn in four rows of six. Cf1 doubled to 19.8 um a side to keep the
+lead. The channel now reads 1.36 uV at typical and 1.47 uV fast, with stage 1
+extracted, at no cost in current and 11781 um2 more area.
+
+13. Model distortion and the output's DC level
+----------------------------------------------
+
+The first model fit read the channel's THD 0.4 dB off at typical. The
+transistors' THD moves by about 0.085 dB for each millivolt of DC at the
+output, so the model's output level must match to a few microvolts at the
+input. The fit had counted the 10 Mohm load's DC current twice in stage 2's
+offset. With it counted once, the model reads within 0.12 dB of the
+transistors at the three corners.
