@@ -38,7 +38,7 @@ print idd_bias_ua idd_stage2_ua out_mv
 dc vdrive -1m 1m 0.5m
 let swing = v(out) - v(ref2)
 write stage2_dc.raw swing
-dc vdrive -80m 80m 4m
+dc vdrive -80m 80m 1m
 let swing = v(out) - v(ref2)
 write stage2_swing.raw swing
 

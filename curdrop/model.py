@@ -49,6 +49,9 @@ DEAD_REF_MV = 100.0
 DEAD_SUPPLY_SHARE = 0.5
 TERMINAL_TOLERANCE = 0.01
 HARMONIC_FLOOR = 1e-9
+RAIL_SLOPE_SHARE = 0.5
+RAIL_FLOOR = 1e-12
+RAIL_POINTS = 3
 
 
 class ModelError(Exception):
@@ -396,6 +399,69 @@ def slope_and_value(sweep, swing):
     return float(slope), float(swing[middle])
 
 
+def bend(swing, low, high, coefficients):
+    """The model's swing polynomial, continued along its tangent outside low to high."""
+    swing = np.asarray(swing, dtype=float)
+    nearest = np.clip(swing, low, high)
+    value = sum(a * nearest**order for order, a in coefficients.items())
+    slope = sum(order * a * nearest**(order - 1) for order, a in coefficients.items())
+    return value + slope * (swing - nearest)
+
+
+def rail(beyond, current, width):
+    """Excess output current past a polynomial edge: I (e^x - 1 - x), x = beyond / width."""
+    x = np.minimum(np.maximum(np.asarray(beyond, dtype=float), 0.0) / width, 700.0)
+    return current * (np.exp(x) - 1 - x)
+
+
+def fit_rail(beyond, excess):
+    """Current and width of the rail term from excess currents past one edge.
+
+    beyond is the distance past the edge (positive) and excess the current
+    that the polynomial misses there, of the rail term's sign. The fit is of
+    the log, so every point counts by its relative error.
+    """
+    beyond = np.asarray(beyond, dtype=float)
+    excess = np.asarray(excess, dtype=float)
+    used = (beyond > 0) & (excess > RAIL_FLOOR)
+    if used.sum() < RAIL_POINTS:
+        raise ModelError(f"{used.sum()} points past the swing edge for the rail fit, {RAIL_POINTS} needed")
+    beyond, excess = beyond[used], excess[used]
+
+    def residual(vector):
+        current, width = np.exp(vector)
+        return np.log(np.maximum(rail(beyond, current, width), 1e-300)) - np.log(excess)
+
+    start = np.log([excess[-1] / (np.exp(2.0) - 3.0), beyond[-1] / 2])
+    solution = least_squares(residual, start, method="lm")
+    current, width = np.exp(solution.x)
+    if not (np.isfinite(current) and np.isfinite(width)):
+        raise ModelError("rail fit did not converge")
+    return float(current), float(width)
+
+
+def rail_excess(sweep, swing, stage, load, supply, offset, low, high, coefficients):
+    """Output current that the swing polynomial misses, from a closed-loop DC sweep.
+
+    Only the points where the loop still holds the output count: the
+    sweep's slope must stay above RAIL_SLOPE_SHARE of its slope at zero.
+    """
+    sweep = np.asarray(sweep, dtype=float)
+    swing = np.asarray(swing, dtype=float)
+    beta = stage.rg / (stage.rf + stage.rg)
+    current = stage.gm * (sweep - beta * swing + offset) - (stage.go + 1 / (stage.rf + stage.rg)) * swing \
+        - load[0] * (swing + supply / 2)
+    excess = current - bend(swing, low, high, coefficients)
+    slope = np.gradient(swing, sweep)
+    middle = int(np.argmin(np.abs(sweep)))
+    held = slope >= RAIL_SLOPE_SHARE * slope[middle]
+    above = np.arange(middle, len(sweep))
+    above = above[np.cumprod(held[above]).astype(bool)]
+    below = np.arange(middle, -1, -1)
+    below = below[np.cumprod(held[below]).astype(bool)]
+    return (swing[above] - high, excess[above]), (low - swing[below], -excess[below])
+
+
 def thd_error_db(model_db, transistor_db):
     """Distance between the model's and the transistors' THD, in dB."""
     if not (math.isfinite(model_db) and math.isfinite(transistor_db)):
@@ -542,6 +608,15 @@ def stage2_block(runner, supply, tone, drive):
     parameters = stage_parameters(2, stage, offset, swing_limits(runner, "stage2", supply),
                                   [record[:2] for record in records], dict(zip(CONDUCTANCE_ORDERS, conductance)),
                                   charge, fit_noise(frequencies, densities["stage2"]))
+    # past the fitted swing, the rails: from the wide DC sweep
+    sweep = runner.raw("stage2_swing.raw")
+    edges = (parameters["swing2_low"], parameters["swing2_high"])
+    high_side, low_side = rail_excess(np.asarray(sweep[sweep.names[0]]).real, np.asarray(sweep["swing"]).real,
+                                      stage, STAGE2_LOAD, supply, offset, *edges,
+                                      dict(zip(CONDUCTANCE_ORDERS, conductance)))
+    parameters["rail2_high_current"], parameters["rail2_high_width"] = fit_rail(*high_side)
+    parameters["rail2_low_current"], parameters["rail2_low_width"] = fit_rail(*low_side)
+
     middle = records[STAGE2_SHIFTS.index(0.0)][2]
     notes = {"stage2_fit_rms": fit_rms, "stage2_hd2_db": 20 * math.log10(abs(middle[2])),
              "stage2_hd3_db": 20 * math.log10(abs(middle[3]))}

@@ -151,7 +151,9 @@ of them changes the architecture: they change sizes, bias drops and benches.
      - blocks a row
      - The model bench must print ``thd_error_db`` as the magnitude of model
        THD minus transistor THD, with a unit test in both orders.
-     - The model is not built yet. The rule stands in the pending list.
+     - ``tests/test_model.py`` fails a model 4 dB above and 4 dB below the
+       transistors. The model bench on commit d949cb1 read 0.05 dB at
+       typical (build/model_runs, section 3).
 
 2. Repairs after the first landing
 ----------------------------------

@@ -195,3 +195,18 @@ output, so the model's output level must match to a few microvolts at the
 input. The fit had counted the 10 Mohm load's DC current twice in stage 2's
 offset. With it counted once, the model reads within 0.12 dB of the
 transistors at the three corners.
+
+14. Model distortion near the rails
+-----------------------------------
+
+The model's stage-2 swing polynomial is fitted to tones that reach about
+-0.59 V to +0.71 V at the output, and past that it ran on along the
+polynomial's tangent. The first sweeps (``make sweeps``) spot-checked the
+transistors with a 1.0 mV peak tone at typical: the model read -87.0 dB and
+the transistors -68.3 dB, because stage 2's cascodes leave saturation as the
+output nears either rail. The model now adds an exponential term past each
+edge of the polynomial, fitted to stage 2's DC sweep from rail to rail (at
+1 mV steps, up to where the closed-loop slope falls to half). It then read
+-68.0 dB against -68.3 dB at 1.0 mV, and -34.2 dB against -29.3 dB at
+1.5 mV, where the output is clipped. The 0.5 mV agreement row is unchanged,
+because the term is zero inside the polynomial's range.

@@ -293,6 +293,11 @@ class Corner:
             raise SweepError(f"{header} is missing")
         with open(header) as handle:
             self.header = handle.read().splitlines()
+        # the kit's device models load from the .spiceinit that signoff wrote for the fit
+        spice = os.path.join(runs, f"fit_{name}", "spice")
+        if not os.path.isfile(os.path.join(spice, ".spiceinit")):
+            raise SweepError(f"{spice}/.spiceinit is missing")
+        os.environ["SPICE_USERINIT_DIR"] = spice
         self.runner = model.Runner(self.folder, self.header, [], log)
         self.noise = {}
         self.swing = None
@@ -465,7 +470,7 @@ def plot(path, summaries):
         axes.set_ylabel(label)
         axes.grid(True, which="both", linewidth=0.3)
     left.legend(fontsize=7, loc="lower right")
-    right.text(0.02, 0.97, "open: beyond the fitted swing", transform=right.transAxes, fontsize=6, va="top")
+    right.text(0.02, 0.97, "open: beyond the swing of the fitted tones", transform=right.transAxes, fontsize=6, va="top")
     figure.tight_layout()
     figure.savefig(path, dpi=DPI, pil_kwargs={"optimize": True})
     plt.close(figure)
@@ -565,9 +570,10 @@ def page(path, state):
         "terminal amplitude at which the output peak meets the model's nearer soft",
         "limit (``headroom2_high`` or ``headroom2_low`` from the rails), from the output's",
         "DC level and the gain at 100 Hz. The stage-2 distortion polynomial is fitted",
-        "over the output swing given below, and beyond it the model continues along",
-        "the polynomial's tangent. Points beyond that swing are drawn open in the",
-        "figure and marked in ``doc/sweeps.csv``.",
+        "to tones over the output swing given below. Beyond it, toward each rail,",
+        "an exponential term fitted to stage 2's wide DC sweep adds the current that",
+        "the mirrors lose as their cascodes leave saturation. Points beyond the",
+        "tones' swing are drawn open in the figure and marked in ``doc/sweeps.csv``.",
         "",
         "2. Corners and noise",
         "--------------------",

@@ -82,6 +82,10 @@ module curdrop(vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5
     parameter real swing2_g5       = 6.316e-9;
     parameter real swing2_c2       = 0.332e-12;
     parameter real swing2_c3       = -0.196e-12;
+    parameter real rail2_high_current = 1.805e-9 from [0:inf);
+    parameter real rail2_high_width   = 0.1026   from (0:inf);
+    parameter real rail2_low_current  = 18.0e-12 from [0:inf);
+    parameter real rail2_low_width    = 0.0748   from (0:inf);
     parameter real noise2_white    = 791e-18   from [0:inf);
     parameter real noise2_flicker  = 2.26e-12  from [0:inf);
     parameter real noise2_exponent = 1.116     from (0:inf);
@@ -110,6 +114,23 @@ module curdrop(vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5
                 nearest = low;
             bend = a2 * pow(nearest, 2) + a3 * pow(nearest, 3) + a4 * pow(nearest, 4) + a5 * pow(nearest, 5)
                  + (2 * a2 * nearest + 3 * a3 * pow(nearest, 2) + 4 * a4 * pow(nearest, 3) + 5 * a5 * pow(nearest, 4)) * (v - nearest);
+        end
+    endfunction
+
+    // Current past a polynomial edge as the output nears a rail,
+    // I (e^x - 1 - x) with x the distance over the width. It starts with
+    // zero value and slope at the edge, and runs on linearly above x = 30.
+    analog function real rail;
+        input beyond, current, width;
+        real beyond, current, width, x;
+        begin
+            x = beyond / width;
+            if (x <= 0)
+                rail = 0;
+            else if (x > 30)
+                rail = current * (exp(30) * (x - 29) - 1 - x);
+            else
+                rail = current * (exp(x) - 1 - x);
         end
     endfunction
 
@@ -210,6 +231,8 @@ module curdrop(vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5
         swing2 = V(out, ref);
         I(out, vss) <+ -gm2 * V(mirror2, vss);
         I(out, vss) <+ go2 * swing2 + bend(swing2, swing2_low, swing2_high, swing2_g2, swing2_g3, swing2_g4, swing2_g5);
+        I(out, vss) <+ rail(swing2 - swing2_high, rail2_high_current, rail2_high_width)
+                     - rail(swing2_low - swing2, rail2_low_current, rail2_low_width);
         I(out, vss) <+ ddt(co2 * swing2 + bend(swing2, swing2_low, swing2_high, swing2_c2, swing2_c3, 0, 0));
         I(out, vss) <+ clamp(V(out, vss), headroom2_low, supply - headroom2_high, limit_gain * gm2, limit_knee);
 

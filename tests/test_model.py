@@ -90,6 +90,45 @@ def test_swing_fit_with_too_few_harmonics_fails():
         model.fit_swing(STAGE, LOAD, TONE, synthetic_records()[:1], harmonics=(2,))
 
 
+# ----------------------------------------------------------------------------
+# Rail terms
+# ----------------------------------------------------------------------------
+
+RAIL_HIGH = (1.0e-9, 0.09)
+RAIL_LOW = (0.02e-9, 0.075)
+EDGES = (-0.6, 0.7)
+
+
+def rail_sweep(high=RAIL_HIGH, low=RAIL_LOW, supply=3.3, offset=1e-6):
+    """A closed-loop DC sweep of stage 2 built backwards from known rail terms."""
+    swing = np.linspace(-1.25, 1.3, 256)
+    beta = STAGE.rg / (STAGE.rf + STAGE.rg)
+    coefficients = dict(zip(model.CONDUCTANCE_ORDERS, CONDUCTANCE))
+    current = (STAGE.go + 1 / (STAGE.rf + STAGE.rg)) * swing + LOAD[0] * (swing + supply / 2) \
+        + model.bend(swing, *EDGES, coefficients) + model.rail(swing - EDGES[1], *high) - model.rail(EDGES[0] - swing, *low)
+    sweep = current / STAGE.gm + beta * swing - offset
+    return sweep, swing, coefficients
+
+
+def test_rail_fit_recovers_known_terms():
+    beyond = np.linspace(0.02, 0.6, 30)
+    assert model.fit_rail(beyond, model.rail(beyond, *RAIL_HIGH)) == pytest.approx(RAIL_HIGH, rel=1e-3)
+
+
+def test_rail_fit_with_too_few_points_fails():
+    beyond = np.array([-0.1, 0.1, 0.2])
+    with pytest.raises(model.ModelError, match="points past the swing edge"):
+        model.fit_rail(beyond, model.rail(beyond, *RAIL_HIGH))
+
+
+def test_rail_terms_from_a_dc_sweep_keep_their_sides():
+    # the low side is the weaker one, so a swapped side or sign fails
+    sweep, swing, coefficients = rail_sweep()
+    high_side, low_side = model.rail_excess(sweep, swing, STAGE, LOAD, 3.3, 1e-6, *EDGES, coefficients)
+    assert model.fit_rail(*high_side) == pytest.approx(RAIL_HIGH, rel=0.05)
+    assert model.fit_rail(*low_side) == pytest.approx(RAIL_LOW, rel=0.05)
+
+
 def test_harmonic_phasors_turn_back_the_tone_phase():
     time = np.linspace(0, 5 / TONE, 20001)
     phase = 2 * np.pi * TONE * time + 0.7

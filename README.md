@@ -196,8 +196,33 @@ entry 9). While designing, one bench runs at one corner:
 
     signoff sim signoff/curdrop.toml gain --corner typical
 
+In a schematic, the channel is the symbol `xschem/curdrop.sym`, whose netlist
+is the SPICE top cell with the leaves of `make netlists`. Add `xschem/` to
+xschem's search path (`XSCHEM_USER_LIBRARY_PATH=<repository>/xschem`), as
+`xschem/curdrop_example.sch` shows. `make test` netlists that example and
+runs it at typical.
+
+The Verilog-A model `model/curdrop.va` has the same pins. `make model`
+compiles it with OpenVAF into `build/model/curdrop.osdi`, and the model bench
+writes the fit of each corner as `curdrop_fit.lib` in its run folder. In a
+deck it is loaded by `pre_osdi build/model/curdrop.osdi` in the control
+block and placed as `N1 vdd vss inp ref out trim0 trim1 trim2 trim3 trim4
+trim5 curdrop_fit`. Its defaults are the typical fit.
+
+The leaf schematics are typed from the device lists by `xschem/draw.py`.
+Each device line ends in `@COL,ROW`, its place on the sheet, so the pair
+stands above its mirrors and each cascode above its device.
+
 The long runs are make targets outside CI, and their pages are generated:
-`make mismatch` (doc/mismatch.rst) and `make crossings` (doc/crossings.rst).
+
+| Target | Runs | Page |
+|---|---|---|
+| `make mismatch` | offset bench on 200 seeds at typical, every device and stage-1 mirrors only | doc/mismatch.rst |
+| `make crossings` | the shortest benches at five crossing corners | doc/crossings.rst |
+| `make -j 3 sweeps` | the model bench at the three corners, then SNDR, dynamic range and a 64-period record on the model | doc/sweeps.rst, doc/sweeps.csv, doc/sweeps.png |
+| `make plots` | datasheet curves from the last sign-off run | doc/*.png |
+| `make layout-plot` | stage-1 layout picture | doc/stage1_layout.png |
+| `make schematic-plot` | stage-1 schematic picture, through SVG (needs `rsvg-convert` from librsvg2-bin) | doc/stage1_schematic.png |
 
 ## 6. CI
 
@@ -214,11 +239,12 @@ other row was met. Later commits change only documents.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | device lists, the schematics typed from them, and `draw.py` |
+| `xschem/` | device lists, the schematics typed from them, `draw.py`, the `curdrop` symbol and its example |
 | `spice/` | top cell, open-loop core and the example deck |
 | `layout/` | stage-1 layout script, its plot and the kit-rule script |
 | `benches/` | ngspice testbenches, and the crossing corners' configuration |
-| `curdrop/` | Python package: raw-file reader, THD by FFT, noise split, trim search, offset and drift benches |
+| `curdrop/` | Python package: raw-file reader, THD by FFT, noise split, trim search, offset, drift and model benches |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design failures, mismatch and crossing pages with their generators |
+| `model/` | Verilog-A channel model |
+| `doc/` | datasheet, design review, design failures, mismatch, crossing and sweep pages with their generators, curves |
