@@ -232,10 +232,12 @@ wrong, the fix, and the run or test that shows it.
      - The three corners move every parameter together.
      - Every bench once at ss 3.0 V 85 C, ff 3.6 V -40 C, ff 3.0 V 85 C and
        with the passives skewed both ways, outside CI (``make crossings``).
-     - doc/crossings.rst, on the schematic: every bound row holds at every
-       crossing. The tightest are the supply current at ff 3.0 V 85 C
-       (488 uA, a row at typical only) and the trim span with fast passives
-       (226 uV beyond 3 mV). The stretch noise row is missed at three.
+     - doc/crossings.rst, on commit 96b3efa with stage 1 extracted: every
+       bound row holds at every crossing. The tightest are the supply
+       current at ff 3.0 V 85 C (488 uA, a row at typical only) and the trim
+       span at ss with fast passives (168 uV beyond 3 mV). The stretch noise
+       row is missed at ss 3.0 V 85 C (1.60 uV) and at ff with slow passives
+       (1.53 uV).
    * - Layout
      - Stage 1 was not drawn.
      - ``layout/stage1.tcl`` in Magic, the matching groups of the README.
