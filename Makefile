@@ -105,7 +105,7 @@ test: netlists venv
 # Sign-off
 # ----------------------------------------------------------------------------
 
-signoff: netlists layout venv
+signoff: netlists layout venv model
 	signoff run signoff/curdrop.toml
 	signoff run signoff/stage1.toml
 

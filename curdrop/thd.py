@@ -64,8 +64,11 @@ def amplitude(time, signal, frequency, periods, points_per_period=256):
     return float(amplitudes[1])
 
 
-def _harmonics(time, signal, frequency, periods, harmonics, points_per_period):
-    """Peak amplitudes of harmonics 0..harmonics (0 as |DC|) and the DC level."""
+def spectrum(time, signal, frequency, periods, points_per_period=256):
+    """FFT over the last whole periods, resampled evenly, scaled by the point count.
+
+    Bin k * periods holds harmonic k.
+    """
     time = np.asarray(time)
     signal = np.asarray(signal)
     if np.iscomplexobj(time) or np.iscomplexobj(signal):
@@ -82,12 +85,7 @@ def _harmonics(time, signal, frequency, periods, harmonics, points_per_period):
         raise ValueError(f"frequency must be positive, got {frequency}")
     if int(periods) != periods or periods < 1:
         raise ValueError(f"periods must be a whole number of at least 1, got {periods}")
-    if int(harmonics) != harmonics or harmonics < 1:
-        raise ValueError(f"harmonics must be a whole number of at least 1, got {harmonics}")
-    if 2 * harmonics >= points_per_period:
-        raise ValueError(f"harmonic {harmonics} is beyond Nyquist at {points_per_period} points a period")
     periods = int(periods)
-    harmonics = int(harmonics)
     span = periods / frequency
     start = time[-1] - span
     if start < time[0] - 1e-9 * span:
@@ -98,10 +96,19 @@ def _harmonics(time, signal, frequency, periods, harmonics, points_per_period):
     grid = start + np.arange(count) * (span / count)
     first = max(np.searchsorted(time, start) - 4, 0)
     samples = CubicSpline(time[first:], signal[first:])(grid)
-    spectrum = np.fft.rfft(samples) / count
-    amplitudes = 2 * np.abs(spectrum[np.arange(harmonics + 1) * periods])
-    amplitudes[0] = abs(spectrum[0].real)
-    return amplitudes, spectrum[0].real
+    return np.fft.rfft(samples) / count
+
+
+def _harmonics(time, signal, frequency, periods, harmonics, points_per_period):
+    """Peak amplitudes of harmonics 0..harmonics (0 as |DC|) and the DC level."""
+    if int(harmonics) != harmonics or harmonics < 1:
+        raise ValueError(f"harmonics must be a whole number of at least 1, got {harmonics}")
+    if 2 * harmonics >= points_per_period:
+        raise ValueError(f"harmonic {harmonics} is beyond Nyquist at {points_per_period} points a period")
+    bins = spectrum(time, signal, frequency, periods, points_per_period)
+    amplitudes = 2 * np.abs(bins[np.arange(int(harmonics) + 1) * int(periods)])
+    amplitudes[0] = abs(bins[0].real)
+    return amplitudes, bins[0].real
 
 
 def main(argv=None):

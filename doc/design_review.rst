@@ -110,11 +110,12 @@ of them changes the architecture: they change sizes, bias drops and benches.
      - margin
      - Pair sigma 0.10 mV, mirrors held to 0.10 mV, budget 230 uV.
      - Offset bench on 20 samples in CI. ``make mismatch``, outside CI, on
-       200 samples of the schematic: trimmed at most 70.5 uV, held 158.5 uV
-       at -40 C and 134.1 uV at 85 C. With mismatch on the stage-1 mirrors
-       only, the held-code drift sigma is 16 uV against 32 uV at -40 C and
-       17 uV against 30 uV at 85 C, half the sigma and a quarter to a third
-       of the variance (doc/mismatch.rst).
+       200 samples of the schematic (commit a0b29fc): trimmed at most
+       71.3 uV, held 103.1 uV at -40 C and 126.4 uV at 85 C. With mismatch
+       on the stage-1 mirrors only, the held-code drift sigma is 16.0 uV
+       against 31.3 uV at -40 C and 17.1 uV against 29.5 uV at 85 C, about
+       half the sigma and a quarter to a third of the variance
+       (doc/mismatch.rst).
    * - 10
      - Stage 2 with B = 2 has a loop gain near 38, leaving little gain margin.
      - margin
@@ -152,8 +153,8 @@ of them changes the architecture: they change sizes, bias drops and benches.
      - The model bench must print ``thd_error_db`` as the magnitude of model
        THD minus transistor THD, with a unit test in both orders.
      - ``tests/test_model.py`` fails a model 4 dB above and 4 dB below the
-       transistors. The model bench on commit d949cb1 read 0.05 dB at
-       typical (build/model_runs, section 3).
+       transistors. The model bench in the CI run on commit a0b29fc read
+       0.05 dB at typical, 0.12 dB at slow and 0.04 dB at fast.
 
 2. Repairs after the first landing
 ----------------------------------
@@ -195,10 +196,10 @@ wrong, the fix, and the run or test that shows it.
        share had no run.
      - ``make mismatch``: 200 seeds at typical, and the same trim with
        mismatch on the stage-1 mirrors only, outside CI.
-     - doc/mismatch.rst, on the schematic stage 1: untrimmed at most
-       574 uV (sigma 137 uV), trimmed 70.5 uV, held 158.5 uV cold and
-       134.1 uV hot. The signed drift runs cover 95 and 100 of the seeds,
-       because they were cut short, and the page says so.
+     - doc/mismatch.rst, schematic netlists of commit a0b29fc, all 200
+       seeds in every run: untrimmed at most 532.5 uV (sigma 113.0 uV),
+       trimmed 71.3 uV, held 103.1 uV cold and 126.4 uV hot. The mirrors
+       alone give 51 % of the held-code drift sigma cold and 58 % hot.
    * - R4
      - The gain sat 0.33 dB above its lower limit, because the loop-gain
        error is systematic.
@@ -246,4 +247,36 @@ wrong, the fix, and the run or test that shows it.
        metal spaces 0.16 um or more over their limits. The planted fault
        ``tests/faults/rf1_unit_short.patch`` (a Metal2 strap across one Rf1
        unit) fails LVS.
+
+3. Model
+--------
+
+The table below gives the fault planted for the model and what catches it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 30 36
+
+   * - Item
+     - Fault
+     - Guard
+     - Run or test, and result
+   * - M1
+     - RCN, the stage-2 NMOS cascode replica's resistor, drawn 12.8 um
+       long instead of 128 um. The cascode gate drops 0.45 V and the mirror
+       drains under it sit near 80 mV, in triode.
+     - Own row ``model_thd``: the fitted model's THD must meet the
+       specification's -60 dB bar, so a model handed to system simulation
+       carries the fault. Planted as ``tests/faults/rcn_dropped_digit.patch``.
+     - With the patch at typical: model THD -56.0 dB against the
+       transistors' -55.9 dB, and the gain 58.67 dB. The CI run on commit
+       a0b29fc catches it on ``model_thd``.
+   * - M2
+     - The model's swing polynomial ran on along its tangent past the
+       swing of the fitted tones, and read 18.8 dB too little distortion at
+       a 1.0 mV peak input.
+     - Rail terms fitted to stage 2's DC sweep from rail to rail
+       (doc/failures.rst, entry 14).
+     - doc/sweeps.rst, spot check at typical: -68.0 dB against the
+       transistors' -68.3 dB at 1.0 mV.
 

@@ -210,3 +210,13 @@ edge of the polynomial, fitted to stage 2's DC sweep from rail to rail (at
 -68.0 dB against -68.3 dB at 1.0 mV, and -34.2 dB against -29.3 dB at
 1.5 mV, where the output is clipped. The 0.5 mV agreement row is unchanged,
 because the term is zero inside the polynomial's range.
+
+15. Solver options of the mismatch page
+---------------------------------------
+
+``make mismatch`` stopped at its own check that the drift runs repeat the
+offset runs' trim: with mismatch on every device, the residuals differed by
+a steady 1.65 uV. ``doc/mismatch.toml`` still set ``rshunt=1e12``, which the
+sign-off configuration had dropped for ``noopiter`` (entry 9), so the two
+runs solved slightly different circuits. The page's configuration now sets
+the same options, and the three runs on it were repeated.

@@ -24,7 +24,6 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -96,20 +95,10 @@ def sndr_db(fundamental, harmonics, noise_rms):
 
 def spectrum(time_points, signal, frequency, periods, points_per_period=POINTS_PER_PERIOD):
     """Peak amplitude of every FFT bin over the last whole periods; bin k * periods is harmonic k."""
-    time_points = np.asarray(time_points, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    span = periods / frequency
-    start = time_points[-1] - span
-    if start < time_points[0] - 1e-9 * span:
-        raise ValueError(f"record holds fewer than {periods} periods of {frequency} Hz")
-    start = max(start, time_points[0])
-    count = periods * points_per_period
-    grid = start + np.arange(count) * (span / count)
-    first = max(np.searchsorted(time_points, start) - 4, 0)
-    samples = CubicSpline(time_points[first:], signal[first:])(grid)
-    amplitudes = 2 * np.abs(np.fft.rfft(samples)) / count
+    bins = thd.spectrum(time_points, signal, frequency, periods, points_per_period)
+    amplitudes = 2 * np.abs(bins)
     amplitudes[0] /= 2
-    if count % 2 == 0:
+    if (periods * points_per_period) % 2 == 0:
         amplitudes[-1] /= 2
     return amplitudes
 
