@@ -319,9 +319,10 @@ drift's variance at 85 C with the code held (``doc/mismatch.rst``).
 5.3 Noise
 ~~~~~~~~~
 
-The noise bench groups the contributions of ``.noise`` by block. The table
-below gives the input-referred rms over 1 Hz to 1 kHz, which add in
-quadrature.
+The noise bench groups the contributions of ``.noise`` by block, with
+stage 1 extracted (run A). The table below gives the input-referred rms over
+1 Hz to 1 kHz, which add in quadrature. The stage-1 mirrors' row is what is
+left of stage 1's total after the pair, Rg1 and Rf1.
 
 .. list-table::
    :header-rows: 1
@@ -407,7 +408,7 @@ channel's.
 The curves below are drawn by ``make plots`` (``doc/plots.py``) from the runs
 of run A, except the sweeps (run B) and the offset histogram (run C).
 
-Closed-loop gain and phase from 1 Hz to 100 kHz at the three corners, with
+Closed-loop gain and phase from 1 Hz to 10 MHz at the three corners, with
 stage 1 extracted:
 
 .. image:: gain.png
@@ -425,8 +426,8 @@ corners (section 8):
 
 .. image:: sweeps.png
 
-Input offset over the 200 mismatch seeds, before trim, after trim, and with
-the code held at -40 C and 85 C:
+Input offset over the 200 mismatch seeds at typical, before and after
+trim:
 
 .. image:: offset.png
 
@@ -459,9 +460,9 @@ equilibrium), the code is found most significant bit first: set the bit,
 keep it where ``out - ref`` stays below zero, then compare the code with its
 neighbour across zero and keep the smaller residual. Mid-code (32) is the
 untrimmed state. Choose the code at the temperature where the channel
-runs most, because with the code held the offset reached 110 uV at 85 C
-(section 4). The step shrinks from 173 uV hot to 102 uV cold with the pair's
-transconductance, and the span stays beyond plus or minus 3.2 mV.
+runs most, because with the code held the offset reached 126 uV at 85 C
+over 200 seeds (section 5.2). The step is 173 uV at the fast corner and
+102 uV at the slow one, and the span stays beyond plus or minus 3.2 mV.
 
 7.3 Load
 ~~~~~~~~
@@ -469,8 +470,9 @@ transconductance, and the span stays beyond plus or minus 3.2 mV.
 ``out`` is the high-impedance node of stage 2's OTA. Its stability and gain
 are characterised with 10 Mohm in parallel with 10 pF or 12 pF (the ADC's
 2 pF sample-and-hold included). A heavier resistive load lowers stage 2's
-loop gain and so the gain, and more capacitance lowers stage 2's phase
-margin, which is 90.7 degrees at 12 pF. ``ref`` carries the return current
+loop gain and so the gain. Stage 2 is compensated at its output, so more
+load capacitance lowers its crossover. Its margin is at least 90.7 degrees
+with 10 pF and with 12 pF over the corners. ``ref`` carries the return current
 of both gain networks and may take an ADC's reference input, but no DC load.
 
 7.4 Model
@@ -533,8 +535,9 @@ over the input noise.
 A 64-period record at 1.0 mV peak (typical, 0.996 V peak at ``out``) reads
 -68.0 dB THD and 71.6 dB SFDR. The transistors ran the same tone on the THD
 bench's deck and read -68.3 dB, and at 1.5 mV, with the output clipped,
--29.3 dB against the model's -34.2 dB. Section 5 of the sweep page
-(``doc/sweeps.rst``) gives each harmonic, and ``doc/sweeps.csv`` every point.
+-29.3 dB against the model's -34.2 dB. Sections 4 and 5 of
+``doc/sweeps.rst`` give each harmonic of the record and the spot check, and
+``doc/sweeps.csv`` every point.
 
 9. Layout
 ---------

@@ -63,63 +63,61 @@ A higher code raises `out - ref`. Mid-code is 32 (trim5 high).
 
 The table below gives each row at the typical corner (tt, 3.3 V, 27 C) and
 as the worst of the three corners of the specification (typical, ss 3.0 V
--40 C, ff 3.6 V 85 C). The schematic columns come from the CI run named in
-section 6, where the channel configuration simulates every leaf as its
-schematic, and the offsets are the worst of 20 mismatch samples at typical.
-The extracted columns come from `signoff sim signoff/curdrop.toml` on commit
-842a222 (2026-12-25), whose configuration put stage 1's extracted layout
-into every channel bench. The offset search did not complete on every
-mismatch sample with the extracted stage 1 (doc/failures.rst, entry 10), so
-the channel configuration went back to the schematic, and that item is in
-`signoff/pending`.
+-40 C, ff 3.6 V 85 C). The extracted columns come from the CI run named in
+section 6 (run A), where every channel bench has stage 1 extracted from its
+layout and the other leaves as schematics, and the offsets are the worst of
+20 mismatch samples at typical. The schematic columns come from
+`signoff sim -j 2 --schematic signoff/curdrop.toml gain noise stability power droplet thd dcstart`
+on the same commit (run S, 2026-12-25), with every leaf as its schematic.
+The model column comes from the model bench of run A, which fits the
+Verilog-A model at each corner and runs it on the channel's decks.
 
-| Row | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Limit |
-|---|---|---|---|---|---|
-| Droplet step gain (function) | 59.94 dB | 59.94 dB to 59.96 dB | 59.94 dB | 59.94 dB to 59.96 dB | 59.5 dB to 60.5 dB |
-| Gain at 100 Hz | 59.98 dB | 59.98 dB to 60.00 dB | 59.98 dB | 59.98 dB to 60.00 dB | 59.5 dB to 60.5 dB |
-| THD, 0.5 mV peak at 100 Hz | -102.1 dB | -96.5 dB | -102.1 dB | -96.5 dB | at most -60 dB |
-| Input noise, 1 Hz to 1 kHz, source included | 1.59 uV rms | 1.70 uV rms | 1.59 uV rms | 1.70 uV rms | at most 2 uV rms |
-| Offset after trim, 27 C | | 66.3 uV | | not measured | at most 100 uV |
-| Offset with the code held, -40 C / 85 C | | 82.2 uV / 96.0 uV | | not measured | at most 300 uV |
-| Offset before trim (reported) | | 481.5 uV | | not measured | |
-| Phase margin, stage 1 | 83.8 deg | 81.7 deg | 88.5 deg | 86.6 deg | at least 55 deg |
-| Phase margin, stage 1 alone (`signoff/stage1.toml`, CI run) | | | 88.5 deg | 86.6 deg | at least 55 deg |
-| Phase margin, stage 2, 10 pF and 12 pF | 92.5 deg | 91.4 deg | 92.6 deg | 91.4 deg | at least 55 deg |
-| Phase margin, reference | 84.8 deg | 84.6 deg | 82.3 deg | 82.0 deg | at least 55 deg |
-| Start-up from the ramp start | 16.6 us | 16.9 us | 16.7 us | 16.9 us | at most 50 us |
-| Supply current, mid-code | 375 uA | | 375 uA | | at most 500 uA |
-| Trim span (own row) | plus or minus 4.42 mV | plus or minus 3.24 mV | | not measured | at least 3 mV |
+| Row | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Model, typical | Limit |
+|---|---|---|---|---|---|---|
+| Droplet step gain (function) | 59.93 dB | 59.93 dB to 59.95 dB | 59.93 dB | 59.93 dB to 59.95 dB | | 59.5 dB to 60.5 dB |
+| Gain at 100 Hz | 59.97 dB | 59.97 dB to 60.00 dB | 59.97 dB | 59.97 dB to 60.00 dB | 59.97 dB | 59.5 dB to 60.5 dB |
+| THD, 0.5 mV peak at 100 Hz | -102.1 dB | -96.5 dB | -102.1 dB | -96.5 dB | -102.1 dB | at most -60 dB |
+| Input noise, 1 Hz to 1 kHz, source included | 1.36 uV rms | 1.47 uV rms | 1.36 uV rms | 1.47 uV rms | 1.36 uV rms | at most 2 uV rms |
+| Offset after trim, 27 C | | not run | | 67.8 uV | | at most 100 uV |
+| Offset with the code held, -40 C / 85 C | | not run | | 77.9 uV / 109.6 uV | | at most 300 uV |
+| Offset before trim (reported) | | not run | | 508.1 uV | | |
+| Offset at mid-code, no mismatch | | | 62.5 uV | | 62.5 uV | |
+| Phase margin, stage 1 | 89.3 deg | 87.2 deg | 93.0 deg | 91.0 deg | | at least 55 deg |
+| Phase margin, stage 1 alone (`signoff/stage1.toml`, run A) | | | 93.0 deg | 91.0 deg | | at least 55 deg |
+| Phase margin, stage 2, 10 pF and 12 pF | 91.5 deg | 90.1 deg | 91.9 deg | 90.7 deg | | at least 55 deg |
+| Phase margin, reference | 86.2 deg | 86.0 deg | 82.6 deg | 82.3 deg | | at least 55 deg |
+| Start-up from the ramp start | 16.9 us | 17.2 us | 16.8 us | 17.1 us | | at most 50 us |
+| Supply current, mid-code | 375 uA | | 375 uA | | 375 uA | at most 500 uA |
+| Model THD against the transistors | | | | | 0.05 dB (0.12 dB worst) | at most 3 dB at typical |
+| Trim span (own row) | | | plus or minus 4.37 mV | plus or minus 3.20 mV | | at least 3 mV |
 
-The stretch THD row (-70 dB) is met with 26 dB to spare. The stretch noise
-row (1.5 uV rms) is missed at typical and fast: one attempt with 20 kohm
-stage-1 units read 1.49 uV at typical and 1.60 uV at the fast corner, and
-halved stage 1's loop gain, which cost 0.15 dB of gain, so it was not kept.
-It cost no current and shortened the feedback array by half. Meeting the
-row at the fast corner would also take a pair of about 8000 um2 a side,
-4000 um2 more on each side, and the loop gain won back, which costs about
-150 uA against the 125 uA left in the supply-current row. The model
-agreement row is not measured, because the model is not built yet.
-`signoff/pending` lists it with every other part of the specification that
-is not built yet.
+Every row is met with stage 1 extracted, and so are both stretch rows: THD
+with 26 dB to spare, noise by 0.03 uV at the fast corner. The gain and noise
+do not move with extraction, because the extracted stage 1 adds only
+capacitance. The schematic's estimated wire loads are larger than the drawn
+ones, so the stage-1 margin rises by 3.7 degrees when extracted.
+`doc/datasheet.rst` gives the error budget by block and the typical curves,
+and `doc/sweeps.rst` the SNDR and dynamic range on the model.
 
-Changes since the first landing, each with the run that shows it:
+Changes since the first landing, each with the run that shows it
+(doc/design_review.rst, section 2, gives each in full):
 
 | Item | Change | Run and result |
 |---|---|---|
-| Netlists a user can include | leaves netlisted as real subcircuits; `spice/example.sp` places `curdrop` in a plain deck | `make test` runs the example deck at typical: bias 4.98 uA, `ref` 0.37 mV from mid-supply, 59.98 dB |
-| Operating point when cold | Newton's first step threw rppd units into the card's velocity saturation; every operating point now starts with gmin stepping (doc/failures.rst, entry 9) | 30 points from -40 C to 85 C converge without the fallback on the schematic, and no deck bench falls back on the extracted stage 1; `tests/cases/cold_op.cir` shows the flat branch |
-| Mismatch beyond 20 seeds | `make mismatch`, 200 seeds, and a run with mismatch on the stage-1 mirrors only | doc/mismatch.rst: trimmed at most 70.5 uV, held 158.5 uV and 134.1 uV; the mirrors give half the drift sigma |
-| Gain centring | stage 2's ideal gain set to 32.5 by a half-unit step | 59.98 dB to 60.00 dB at 100 Hz, 59.94 dB to 59.96 dB on the droplet step (doc/failures.rst, entry 7) |
-| Distortion at the fast corner | stage 2's cascode replicas hold its mirrors 0.5 V and 0.6 V from the rails | THD at the fast corner from -81.7 dB to -96.5 dB (doc/failures.rst, entry 8) |
-| Stretch noise | one attempt, not kept | above |
-| Crossings | every bench once at five crossing corners, outside CI | doc/crossings.rst |
+| R1, netlists a user can include | leaves netlisted as real subcircuits; `spice/example.sp` places `curdrop` in a plain deck | `make test` runs the example deck at typical: bias 4.98 uA, `ref` 0.38 mV from mid-supply, 59.97 dB |
+| R2, operating point when cold | Newton's first step threw rppd units into the card's velocity saturation; every operating point starts with gmin stepping (doc/failures.rst, entry 9), and the offset search takes secant steps on a plain terminal source (entry 10) | `tests/cases/cold_op.cir` shows the flat branch; run A: no bench falls back to the transient operating point, and the offset search on the extracted stage 1 completes all 20 samples |
+| R3, mismatch beyond 20 seeds | `make mismatch`, 200 seeds, and a run with mismatch on the stage-1 mirrors only | doc/mismatch.rst, commit a0b29fc: over 200 seeds, trimmed at most 71.3 uV, held 103.1 uV cold and 126.4 uV hot; the mirrors give about half the drift sigma |
+| R4, gain centring | stage 2's ratio of whole units, now 64 over 2 (ideal gain 33, channel 1056), offsets the two loop gains | run A: 59.97 dB to 60.00 dB at 100 Hz, 59.93 dB to 59.95 dB on the droplet step |
+| R5, stretch noise | three attempts recorded, the third kept: 20 kohm stage-1 units, one more Rf2 unit, a pair of 12 units a side (doc/failures.rst, entry 12) | run A: 1.36 uV typical, 1.47 uV fast; no current, 11781 um2 of area |
+| R6, distortion at the fast corner | stage 2's cascode replicas hold its mirrors 0.5 V and 0.6 V from the rails | run A: THD -96.5 dB at the fast corner (doc/failures.rst, entry 8) |
+| Crossings | every bench once at five crossing corners with stage 1 extracted, outside CI | doc/crossings.rst (commit 96b3efa): every bound row holds |
+| Model | Verilog-A model fitted by the model bench at each corner, rail terms past its fitted swing (doc/failures.rst, entries 13 and 14) | run A: model THD within 0.12 dB of the transistors at every corner; doc/sweeps.rst (run B) |
 
 ![Droplet step](doc/droplet.png)
 
 ![Harmonics](doc/thd.png)
 
-The two plots are made by `make plots` (`doc/plots.py`) from the typical
-runs of the last sign-off, and were last made before stage 1 was drawn.
+The plots are made by `make plots` (`doc/plots.py`) from the runs of run A.
 
 ## 4. Stage-1 layout
 
@@ -149,8 +147,8 @@ stage-1 loop margin on the extracted netlist under its real load (bench
 `loop`, with stage 2, the trim DAC and the reference as schematics).
 
 `make rules` measures two of the kit's rules with a script of our own,
-`layout/rules.py`, and fails on a violation. On the layout of commit 842a222
-it printed the figures below. signoff's DRC stays the check.
+`layout/rules.py`, and fails on a violation. In run A (section 6) it printed
+the figures below. signoff's DRC stays the check.
 
 | Rule | Figure | Limit | Margin |
 |---|---|---|---|
@@ -168,8 +166,8 @@ known distances.
 ## 5. Use
 
 Two commands do all the set-up on a fresh machine. The first builds the
-netlists, the layout and the Python environment and runs the sign-off, the
-second runs the tests of the Python package:
+netlists, the layout, the model and the Python environment and runs the
+sign-off, the second runs the tests of the Python package:
 
     make signoff
     make test
@@ -227,13 +225,30 @@ The long runs are make targets outside CI, and their pages are generated:
 ## 6. CI
 
 `.ci/run` is the CI job. It installs the system packages, builds everything
-from source, runs `make test` and `make rules`, then `signoff run` on each
-configuration in `signoff/`, and prints `signoff/pending`. On a clean clone of
-commit d5539d5 with an empty `HOME` (2026-12-25) it took 184 s on 8 cores.
-`signoff/stage1.toml` ended in SIGNOFF PASS, with zero DRC errors, the LVS
-match and its planted layout fault caught. `signoff/curdrop.toml` ended in
-SIGNOFF OPEN, because the model agreement row has no model yet, and every
-other row was met. Later commits change only documents.
+from source (netlists, layout, Python environment, model), runs `make test`
+and `make rules`, then `signoff run` on each configuration in `signoff/`, and
+prints `signoff/pending` and its own time. On a clean clone of commit a0b29fc
+with an empty `HOME` (2026-12-25, run A) it took 1752 s on 8 cores, of which
+the channel's rows took 1271 s and its two planted faults 381 s. Both
+configurations ended in SIGNOFF PASS:
+
+| Configuration | Checks | Result |
+|---|---|---|
+| `signoff/curdrop.toml` | 20 rows at their corners, stage 1 extracted; faults `rg2_to_vss` and `rcn_dropped_digit` | every row met; both faults caught (`function_typical`, `model_thd`) |
+| `signoff/stage1.toml` | KLayout DRC, netgen LVS, extraction, `loop` bench; fault `rf1_unit_short` | zero DRC errors, LVS match, pm_stage1 91.0 deg to 94.8 deg; fault caught by LVS |
+
+In run A, `signoff/pending` held one row, the datasheet, which was written
+next and its row removed. `signoff run signoff/curdrop.toml --release` was
+then run once, with the pending list empty, and its verdict is recorded
+below.
+
+| Date | Command | Commit | Verdict |
+|---|---|---|---|
+| 2026-12-25 | `signoff run signoff/curdrop.toml --release` | aaed915, in the working copy | SIGNOFF PASS: the lock matches `../shared/lock`, 20 of 20 rows met (906 s), both planted faults caught (360 s) |
+
+Its figures equal those of run A.
+
+Later commits change only documents.
 
 ## 7. Layout of the repository
 
