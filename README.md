@@ -248,7 +248,10 @@ below.
 
 Its figures equal those of run A.
 
-Later commits change only documents.
+The CI job was run once more on a clean clone of commit c56421f, which
+carries the last code change, with an empty `HOME` (2026-12-25). It took
+1414 s, both configurations ended in SIGNOFF PASS with the figures of run A,
+and `signoff/pending` was empty. Later commits change only documents.
 
 ## 7. Layout of the repository
 
