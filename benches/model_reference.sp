@@ -9,11 +9,11 @@ vddr vddr 0 {vdd}
 xbias vddb 0 nbias pbias ncas pcas bias
 xreference vddr 0 nbias ref ref reference
 
-* Rg1 (one 40 kohm unit) and Rg2 (two 20 kohm units) to the stage inputs,
+* Rg1 (one 20 kohm unit) and Rg2 (two 20 kohm units) to the stage inputs,
 * which their loops hold at ref
 vinn1 inn1 0 {vdd/2}
 vinn2 inn2 0 {vdd/2}
-xrg1  inn1 ref 0 rppd w=0.5u l=77u b=0
+xrg1  inn1 ref 0 rppd w=0.5u l=38.5u b=0
 xrg21 inn2 rg2 0 rppd w=0.5u l=38.5u b=0
 xrg22 rg2  ref 0 rppd w=0.5u l=38.5u b=0
 

@@ -220,3 +220,13 @@ a steady 1.65 uV. ``doc/mismatch.toml`` still set ``rshunt=1e12``, which the
 sign-off configuration had dropped for ``noopiter`` (entry 9), so the two
 runs solved slightly different circuits. The page's configuration now sets
 the same options, and the three runs on it were repeated.
+
+16. Stale Rg1 in the model's reference bench
+--------------------------------------------
+
+A read of the change found ``benches/model_reference.sp`` still loading
+``ref`` with a 40 kohm Rg1 unit, after stage 1's units went to 20 kohm
+(entry 12). The bench now uses the 20 kohm unit. The model bench at typical
+gave the same figures before and after (THD error 0.05 dB, model THD
+-102.13 dB), because the loops hold both ends of Rg1 at ``ref`` and the
+resistor carries no DC current.
