@@ -226,7 +226,8 @@ the same options, and the three runs on it were repeated.
 
 A read of the change found ``benches/model_reference.sp`` still loading
 ``ref`` with a 40 kohm Rg1 unit, after stage 1's units went to 20 kohm
-(entry 12). The bench now uses the 20 kohm unit. The model bench at typical
-gave the same figures before and after (THD error 0.05 dB, model THD
--102.13 dB), because the loops hold both ends of Rg1 at ``ref`` and the
-resistor carries no DC current.
+(entry 12). The bench now uses the 20 kohm unit. At typical the fitted
+reference resistance fell from 5224 ohm to 4614 ohm and its offset from
+-0.543 mV to -0.480 mV, and the model's defaults follow. The channel figures
+of the model bench stayed as they were (THD error 0.05 dB, model THD
+-102.13 dB, model offset 62.54 uV).

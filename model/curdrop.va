@@ -22,9 +22,9 @@ module curdrop(vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5
     // supply and reference buffer
     parameter real supply_current  = 374.9e-6  from [0:inf);
     parameter real supply_knee     = 0.3       from (0:inf);
-    parameter real ref_offset      = -0.543e-3;
-    parameter real ref_resistance  = 5224      from (0:inf);
-    parameter real ref_inductance  = 0.23e-3   from [0:inf);
+    parameter real ref_offset      = -0.480e-3;
+    parameter real ref_resistance  = 4614      from (0:inf);
+    parameter real ref_inductance  = 0.18e-3   from [0:inf);
 
     // stage 1
     parameter real gm1             = 1.453e-3  from (0:inf);
