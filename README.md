@@ -248,10 +248,11 @@ below.
 
 Its figures equal those of run A.
 
-The CI job was run once more on a clean clone of commit c56421f, which
-carries the last code change, with an empty `HOME` (2026-12-25). It took
-1414 s, both configurations ended in SIGNOFF PASS with the figures of run A,
-and `signoff/pending` was empty. Later commits change only documents.
+The CI job was run again on clean clones with an empty `HOME` (2026-12-25):
+on commit c56421f in 1414 s, and on commit c90528b, which carries the last
+change to a bench and the model (doc/failures.rst, entry 16), in 1377 s.
+Each time both configurations ended in SIGNOFF PASS with the figures of
+run A, and `signoff/pending` was empty. Later commits change only documents.
 
 ## 7. Layout of the repository
 
