@@ -57,8 +57,13 @@ schematic-plot: xschem/stage1.sch venv
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl </dev/null
+# every layout/LEAF.tcl but the shared helpers; each works in its own folder
+DRAWN := $(sort $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))))
+
+layout: $(DRAWN:%=layout-%)
+
+layout-%:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/stage1.gds doc/stage1_layout.png
@@ -109,9 +114,9 @@ signoff: netlists layout venv model
 	signoff run signoff/curdrop.toml
 	signoff run signoff/stage1.toml
 
-# latch-up and wide-metal spacing figures on the stage-1 layout
+# latch-up and wide-metal spacing figures on every drawn leaf
 rules: venv
-	$(PYTHON) layout/rules.py build/layout/stage1.gds
+	for leaf in $(DRAWN); do echo "---- $$leaf ----"; $(PYTHON) layout/rules.py build/layout/$$leaf.gds || exit 1; done
 
 # datasheet plots from the last sign-off run
 plots: venv

@@ -355,27 +355,3 @@ C {lab_pin.sym} 1020 400 0 1 {name=l130 lab=vss}
 T {MOS load beside the 10 pF
 to 12 pF, 10 um for low
 series R} 960 452 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=CWT C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l131 lab=tail}
-C {lab_pin.sym} 500 30 0 0 {name=l132 lab=vdd}
-T {pair source bus} 460 52 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1000 0 0 {name=CWA C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 200 970 0 0 {name=l133 lab=a}
-C {lab_pin.sym} 200 1030 0 0 {name=l134 lab=vss}
-T {mirror node} 160 1052 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=CWB C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 400 970 0 0 {name=l135 lab=b}
-C {lab_pin.sym} 400 1030 0 0 {name=l136 lab=vss}
-T {mirror node} 360 1052 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=CWX C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 600 970 0 0 {name=l137 lab=x}
-C {lab_pin.sym} 600 1030 0 0 {name=l138 lab=vss}
-T {mirror node} 560 1052 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=CWO C=50f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 0 {name=l139 lab=out2}
-C {lab_pin.sym} 1000 630 0 0 {name=l140 lab=vss}
-T {output to the pad} 960 652 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 1200 0 0 {name=CWN C=10f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1800 1170 0 0 {name=l141 lab=inn}
-C {lab_pin.sym} 1800 1230 0 0 {name=l142 lab=vss}
-T {feedback tap} 1760 1252 0 0 0.22 0.22 {}
