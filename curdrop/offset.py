@@ -10,6 +10,10 @@ The circuit comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the top
 cell in spice/curdrop.spice. Offsets are input-referred: minus the DC value
 of the thermopile terminal source that returns out to ref.
 
+With --leaves DIR, each DIR/*.spice whose subcircuit the netlist lacks is
+added, so that a configuration listing one drawn leaf runs the other leaves
+as their schematics.
+
 The terminal source is a plain DC source, and the null is found by secant
 steps on it from Python, so each operating point is the open channel with a
 fixed input, as in the deck benches. (A servo source driven from out - ref
@@ -18,6 +22,7 @@ its operating points failed and its transient fallback rang.)
 """
 
 import argparse
+import glob
 import os
 import sys
 
@@ -111,15 +116,47 @@ def plant_source(lines):
     return planted
 
 
+def subcircuits(lines):
+    """Names of the subcircuits defined in lines, in lower case."""
+    names = set()
+    for line in lines:
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def add_leaves(lines, folder):
+    """lines followed by each folder/*.spice that defines no subcircuit already there.
+
+    A file is taken whole or not at all, in name order.
+    """
+    paths = sorted(glob.glob(os.path.join(folder, "*.spice")))
+    if not paths:
+        raise SimulationError(f"no leaf netlists in {folder}")
+    lines = list(lines)
+    defined = subcircuits(lines)
+    for path in paths:
+        with open(path) as handle:
+            leaf = handle.read().splitlines()
+        names = subcircuits(leaf)
+        if names and not names & defined:
+            lines += leaf
+            defined |= names
+    return lines
+
+
 class Channel:
     """The channel in one ngspice session, with its trim pins and source."""
 
-    def __init__(self, log, planted=False):
+    def __init__(self, log, planted=False, leaves=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
         lines = []
         for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             with open(os.environ[variable]) as handle:
                 lines += handle.read().splitlines()
+        if leaves:
+            lines = add_leaves(lines, leaves)
         if planted:
             lines = plant_source(lines)
         with open("spice/curdrop.spice") as handle:
@@ -267,11 +304,12 @@ def span(channel):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m curdrop.offset")
     parser.add_argument("bench", choices=["search", "span"])
+    parser.add_argument("--leaves", metavar="DIR", help="schematic netlists of the leaves that $SIGNOFF_NETLIST lacks")
     args = parser.parse_args(argv)
     log_path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ngspice.log")
     try:
         with open(log_path, "w") as log:
-            channel = Channel(log, planted=args.bench == "span")
+            channel = Channel(log, planted=args.bench == "span", leaves=args.leaves)
             channel.set_code(MID_CODE)
             channel.alive()
             return search(channel) if args.bench == "search" else span(channel)

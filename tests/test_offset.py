@@ -50,6 +50,26 @@ def test_no_gate_to_plant_fails():
         offset.plant_source(NETLIST[:3])
 
 
+# ----------------------------------------------------------------------------
+# Leaves added from their schematic netlists
+# ----------------------------------------------------------------------------
+
+def test_leaves_add_only_the_missing_subcircuits(tmp_path):
+    (tmp_path / "stage1.spice").write_text("\n".join(NETLIST[3:]) + "\n")
+    (tmp_path / "trim_dac.spice").write_text(".subckt trim_dac vdd vss a b\nXMU0 bit0 pdac vdd vdd sg13_hv_pmos w=2u l=20u\n.ends\n")
+    (tmp_path / "notes.txt").write_text(".subckt bias vdd vss\n.ends\n")
+    extracted = ["* trim_dac, extracted by Magic", ".SUBCKT trim_dac vdd vss a b", "X0 vdd pdac bit0 vdd sg13_hv_pmos w=2u l=20u", ".ends"]
+    lines = offset.add_leaves(extracted, str(tmp_path))
+    assert lines[:4] == extracted
+    assert lines[4:] == NETLIST[3:]
+    assert offset.subcircuits(lines) == {"stage1", "trim_dac"}
+
+
+def test_leaves_from_an_empty_folder_fail(tmp_path):
+    with pytest.raises(SimulationError, match="no leaf netlists"):
+        offset.add_leaves(NETLIST, str(tmp_path))
+
+
 
 # ----------------------------------------------------------------------------
 # Null by secant steps on the terminal source

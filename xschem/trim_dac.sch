@@ -190,15 +190,3 @@ C {lab_pin.sym} 2420 170 0 1 {name=l79 lab=bit5}
 C {lab_pin.sym} 2420 200 0 1 {name=l80 lab=vdd}
 T {switch, on when trim5 is
 low} 2360 252 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CWD C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 370 0 0 {name=l81 lab=pdac}
-C {lab_pin.sym} 0 430 0 0 {name=l82 lab=vss}
-T {gate line along the units} -40 452 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=CWA C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 200 370 0 0 {name=l83 lab=a}
-C {lab_pin.sym} 200 430 0 0 {name=l84 lab=vss}
-T {route to stage 1} 160 452 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=CWB C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 400 370 0 0 {name=l85 lab=b}
-C {lab_pin.sym} 400 430 0 0 {name=l86 lab=vss}
-T {route to stage 1} 360 452 0 0 0.22 0.22 {}
