@@ -148,11 +148,3 @@ C {lab_pin.sym} 1220 230 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1220 200 0 1 {name=l54 lab=vss}
 T {dominant pole without the
 thermopile} 1160 252 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 400 0 0 {name=CWB C=40f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=l55 lab=buf}
-C {lab_pin.sym} 1200 430 0 0 {name=l56 lab=vss}
-T {output bus to both stages} 1160 452 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=CWM C=20f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 700 570 0 0 {name=l57 lab=mid}
-C {lab_pin.sym} 700 630 0 0 {name=l58 lab=vss}
-T {divider tap} 660 652 0 0 0.22 0.22 {}
