@@ -12,7 +12,7 @@ PYTHON   := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: all netlists schematics schematic-plot venv test signoff rules plots layout layout-plot model sweeps mismatch crossings clean
+.PHONY: all netlists schematics schematic-plot venv test signoff rules plots layout layout-plot model sweeps mismatch crossings thd-solver clean
 
 all: netlists layout venv model
 
@@ -65,8 +65,11 @@ layout: $(DRAWN:%=layout-%)
 layout-%:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
+# the five leaves at one scale, stage 1 alone in the first column
+PLOTTED := stage1 stage2 trim_dac reference bias
+
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/stage1.gds doc/stage1_layout.png
+	$(PYTHON_EXE) layout/plot.py doc/layout.png $(PLOTTED:%=build/layout/%.gds)
 
 # ----------------------------------------------------------------------------
 # Behavioural model
@@ -110,20 +113,36 @@ test: netlists venv
 # Sign-off
 # ----------------------------------------------------------------------------
 
+# the channel, then each drawn leaf alone
+CONFIGS := curdrop $(DRAWN)
+
 signoff: netlists layout venv model
-	signoff run signoff/curdrop.toml
-	signoff run signoff/stage1.toml
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 # latch-up and wide-metal spacing figures on every drawn leaf
 rules: venv
 	for leaf in $(DRAWN); do echo "---- $$leaf ----"; $(PYTHON) layout/rules.py build/layout/$$leaf.gds || exit 1; done
 
+# THD deck at three solver tolerances, each shown in its run's log (outside CI)
+THD_SOLVER := signoff sim -j 1 --corner typical --out build/thd_solver/deck signoff/curdrop.toml thd
+
+thd-solver: netlists layout venv model
+	rm -rf build/thd_solver
+	$(THD_SOLVER)
+	echo '$(THD_SOLVER)' > build/thd_solver/deck/command.txt
+	$(PYTHON) doc/thd_solver.py build/thd_solver/deck/spec/thd/typical build/thd_solver 1e-4 1e-5 1e-6
+
 # datasheet plots from the last sign-off run
 plots: venv
 	$(PYTHON) doc/plots.py build/signoff/curdrop/spec doc
 
-# offset and signed drift on 200 seeds, every device and stage-1 mirrors only (outside CI)
-MISMATCH_RUN := signoff sim -j 2 --schematic --corner typical --samples 200
+# offset and signed drift on 200 seeds, every device and stage-1 mirrors only,
+# and on 50 seeds at the ss and ff corners, every device (outside CI)
+MISMATCH_RUN    := signoff sim -j 3 --schematic --corner typical --samples 200
+
+# The corners' own temperatures are -40 C and 85 C, so temp=27 puts the trim
+# at 27 C there too. The benches hold the code at -40 C and 85 C themselves.
+MISMATCH_CORNER := signoff sim -j 3 --schematic --samples 50 --at temp=27
 
 mismatch: netlists venv
 	$(MISMATCH_RUN) --out build/mismatch/full signoff/curdrop.toml offset
@@ -135,6 +154,14 @@ mismatch: netlists venv
 	echo '$(MISMATCH_RUN) --out build/mismatch/full_drift -D netlist=build/netlist doc/mismatch.toml drift' > build/mismatch/full_drift/command.txt
 	$(MISMATCH_RUN) --out build/mismatch/mirrors_drift doc/mismatch.toml drift
 	echo '$(MISMATCH_RUN) --out build/mismatch/mirrors_drift doc/mismatch.toml drift' > build/mismatch/mirrors_drift/command.txt
+	$(MISMATCH_CORNER) --corner slow_cold --out build/mismatch/slow_cold signoff/curdrop.toml offset
+	echo '$(MISMATCH_CORNER) --corner slow_cold --out build/mismatch/slow_cold signoff/curdrop.toml offset' > build/mismatch/slow_cold/command.txt
+	$(MISMATCH_CORNER) --corner slow_cold --out build/mismatch/slow_cold_drift -D netlist=build/netlist doc/mismatch.toml drift
+	echo '$(MISMATCH_CORNER) --corner slow_cold --out build/mismatch/slow_cold_drift -D netlist=build/netlist doc/mismatch.toml drift' > build/mismatch/slow_cold_drift/command.txt
+	$(MISMATCH_CORNER) --corner fast_hot --out build/mismatch/fast_hot signoff/curdrop.toml offset
+	echo '$(MISMATCH_CORNER) --corner fast_hot --out build/mismatch/fast_hot signoff/curdrop.toml offset' > build/mismatch/fast_hot/command.txt
+	$(MISMATCH_CORNER) --corner fast_hot --out build/mismatch/fast_hot_drift -D netlist=build/netlist doc/mismatch.toml drift
+	echo '$(MISMATCH_CORNER) --corner fast_hot --out build/mismatch/fast_hot_drift -D netlist=build/netlist doc/mismatch.toml drift' > build/mismatch/fast_hot_drift/command.txt
 	$(PYTHON) doc/mismatch.py report build/mismatch doc/mismatch.rst
 
 # shortest benches once at the crossing corners (outside CI)

@@ -98,8 +98,11 @@ def netlist_text(runs):
         if os.path.isdir(path):
             names = sorted(os.listdir(path))
             extracted = [name.split(".")[0] for name in names if ".schematic." not in name]
+            schematics = [name.split(".")[0] for name in names if ".schematic." in name]
+            if extracted and not schematics:
+                return "every cell extracted from its layout"
             if extracted:
-                return f"{', '.join(f'``{name}``' for name in extracted)} extracted from its layout and the other cells as schematics"
+                return f"{', '.join(f'``{name}``' for name in extracted)} extracted from their layouts and the other cells as schematics"
             return "every cell as a schematic"
     return "no netlist recorded"
 
@@ -215,7 +218,7 @@ def main(argv=None):
         lines.append("")
         if any(bench == "span" for _, bench in unique):
             lines += ["The span bench holds one ngspice session through about twenty operating",
-                      "points. On the extracted stage 1 it stopped at its 20-minute limit inside",
+                      "points. On the extracted netlists it stopped at its 20-minute limit inside",
                       "an operating point at the crossings above. With every cell as a",
                       "schematic it met its rows at all five crossings (last row of the table),",
                       "so the stall on the extracted netlist is one of convergence.", ""]

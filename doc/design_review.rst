@@ -49,10 +49,13 @@ of them changes the architecture: they change sizes, bias drops and benches.
      - reltol 1e-6, 10 us maximum step, ``linearize`` onto a uniform grid,
        one settling and four analysed periods, FFT in ``curdrop.thd``.
      - Python test on a non-uniform grid. Outside CI, once, on the typical
-       THD deck: full amplitude -90.80 dB (HD2 -98.71, HD3 -91.93), half
-       amplitude -103.46 dB (HD2 -106.22, HD3 -106.86), reltol 1e-5 and 1e-3
-       both -90.80 dB. The harmonics fall with amplitude, so the figure is
-       the circuit's and not the solver's.
+       THD deck of the first cut: full amplitude -90.80 dB (HD2 -98.71, HD3
+       -91.93), half amplitude -103.46 dB (HD2 -106.22, HD3 -106.86). The
+       harmonics fall with amplitude, so the figure is the circuit's. An
+       earlier line here gave -90.80 dB at reltol 1e-5 and 1e-3 alike from
+       runs whose logs did not show the tolerance in force, and is
+       withdrawn. ``make thd-solver`` on the present circuit (run T, R11)
+       reads THD_SOLVER_SHORT, with each tolerance shown in force in its log.
    * - 4
      - Non-dominant poles at 4x the crossover cost 42 to 48 degrees, and the
        10 pF load raises stage 2's crossover.
@@ -239,6 +242,74 @@ wrong, the fix, and the run or test that shows it.
        span at ss with fast passives (168 uV beyond 3 mV). The stretch noise
        row is missed at ss 3.0 V 85 C (1.60 uV) and at ff with slow passives
        (1.53 uV).
+   * - R7
+     - The README read stage 1's margin rise on extraction as the estimated
+       wire loads being too large, while the estimates left in the other
+       leaves were 10 fF to 50 fF and the drawn stage 1 has 1.2 pF to 1.3 pF
+       on its signal nets.
+     - The sentence is corrected, the estimates are gone from every list,
+       and the shortfall is recorded (doc/failures.rst, entry 17).
+     - ``signoff extract`` on each leaf, capacitors summed by net: stage 2's
+       out2 645 fF against 50 fF, the reference's mid 422 fF against 20 fF,
+       the trim DAC's pdac 1087 fF against 20 fF.
+   * - R8
+     - ``ref`` is vdd/2 from a divider, so ``out`` carries half of any supply
+       ripple, and no bench measured it.
+     - Bench ``psrr`` (AC source on vdd) prints the rejection of
+       ``out - ref`` and of ``out`` at 100 Hz and 1 kHz, as reported rows.
+       The datasheet states that the noise and offset rows assume an ADC
+       referred to ``ref``.
+     - Run D: ``out - ref`` PSRR_D100 at 100 Hz and PSRR_D1K at 1 kHz, ``out``
+       alone PSRR_O (half the ripple).
+   * - R9
+     - The stage-1 pair's wells sit on ``tail``, yet the extraction holds no
+       capacitance from ``tail`` to the substrate.
+     - The kit's Magic extraction rules leave the well junction out (their
+       capacitance section marks n-well values as still to be supplied), so
+       ``psrr`` carries the kit's n-well to substrate diode (``ddnwpsub``)
+       on each pair's tail, sized from the drawn wells: stage 1 27092 um2 and
+       668 um, stage 2 4529 um2 and 305 um.
+     - About 1.0 pF on stage 1's tail and 0.2 pF on stage 2's at their bias.
+       With and without the diodes the rejection of ``out - ref`` differs by
+       under 0.001 dB at 100 Hz and 1 kHz (typical, ngspice on the psrr deck
+       of the working tree).
+   * - R10
+     - Full swing assumed a trimmed part, the rail excursion stood in for the
+       linear swing, the fast-corner current was not flagged, and no drift
+       in uV/C was given.
+     - Bench ``swing`` gives the input range where the gain holds within 1 %
+       of its value at zero, as reported rows. The datasheet gives it, the
+       untrimmed caveat, the 499 uA and 488 uA currents, and the drift in
+       uV/C from ``make mismatch``.
+     - Run D: linear input LIN_TYP at typical, LIN_WORST worst. doc/mismatch.rst:
+       drift DRIFT_TEXT.
+   * - R11
+     - Case 3 read -90.80 dB at reltol 1e-5 and 1e-3 alike, which suggests
+       that the option never reached the solver.
+     - ``make thd-solver`` reruns the THD deck at three reltol values, lists
+       the solver's options after each transient and stops unless the value
+       in force is the one asked for. Case 3 is corrected.
+     - Run T: THD_SOLVER_TEXT
+   * - R12
+     - Every bench hung the 2 pF sample-and-hold on ``out`` for good, while a
+       SAR ADC switches it on for a track window and often resets it.
+     - Bench ``sample_hold``: 2 pF reset to vss for 1 us before each 20 us
+       window, 10 kS/s, 10 Mohm and 10 pF on ``out``. Own row
+       ``track_time``: at most 5 us.
+     - Run D: TRACK_TEXT.
+   * - R13
+     - The supply current reaches 499 uA at ff 3.6 V 85 C and 488 uA at ff
+       3.0 V 85 C.
+     - One attempt: stage 2's mirror ratio from 3 to 2. Not kept
+       (doc/failures.rst, entry 21).
+     - On the schematics: 445.9 uA worst, every corner under 450 uA, but
+       the track time rose to 6.60 us, over its 5 us row, and stage 2's loop
+       gain fell from 42.1 to 28.2.
+   * - R14
+     - The 200-seed offsets were taken at typical only.
+     - ``make mismatch`` also runs 50 seeds at ss and at ff, trimmed at
+       27 C with the code held at -40 C and 85 C.
+     - doc/mismatch.rst: MISMATCH_TEXT.
    * - Layout
      - Stage 1 was not drawn.
      - ``layout/stage1.tcl`` in Magic, the matching groups of the README.

@@ -231,3 +231,110 @@ reference resistance fell from 5224 ohm to 4614 ohm and its offset from
 -0.543 mV to -0.480 mV, and the model's defaults follow. The channel figures
 of the model bench stayed as they were (THD error 0.05 dB, model THD
 -102.13 dB, model offset 62.54 uV).
+
+17. Estimated wire loads
+------------------------
+
+The schematics carried wire loads of 10 fF to 50 fF, estimated before any
+leaf was drawn, and the README read the 3.7 degree rise of stage 1's margin
+on extraction as the estimates being too large. They were far too small.
+Magic's extraction (``signoff extract``) gives the totals below, each the
+sum of every capacitor on the net, to the rails and to other nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Leaf
+     - Extracted
+     - Estimate it replaced
+   * - stage1
+     - a 1248 fF, b 1188 fF, inp 1237 fF, inn 1322 fF, out1 1304 fF, tail
+       2982 fF (10 fF of it to the rails)
+     - none left since the leaf was drawn
+   * - stage2
+     - out2 645 fF, tail 443 fF, a 419 fF, b 393 fF, x 347 fF, inn 256 fF
+     - out2 50 fF, tail 20 fF, a, b, x and inn 10 fF each
+   * - reference
+     - mid 422 fF, buf 253 fF
+     - mid 20 fF, buf 40 fF
+   * - trim_dac
+     - pdac 1087 fF, a 16 fF, b 19 fF
+     - pdac, a and b 20 fF each
+
+The shortfall is a factor of 6 to 60 on the analog nets. Most of it is the
+Metal3 track scheme that every script shares: each net's track runs the
+full width of its row, and every strip of the row crosses it on Metal2. The
+margins held because each loop is compensated at its output, where the load
+is 10 pF or more, and the mirror poles sit far above the crossovers. The
+estimates are gone from every list, and every channel bench now runs on the
+five extracted leaves.
+
+18. Reference ring taps on one track
+------------------------------------
+
+The first LVS of the drawn reference found vdd shorted to vss. The p+ ring
+around the PMOS well had its tap at the middle of its right side, at the
+height of the well ring's vdd tap, so the two Metal3 tracks merged. The
+3 um shift that stage 1 uses then put the vss track on the mirror's ``a``
+gate track, and LVS found ``a`` shorted to vss. The tap now sits 1.5 um above
+the ring's lower edge, in the gap below the well ring, and bias.tcl places
+its taps the same way.
+
+19. Track coupling in the reference
+-----------------------------------
+
+In the first drawn reference the tracks of ``a`` and ``buf`` ran side by
+side over the whole row and coupled 54 fF, which took the reference loop's
+margin to 81.1 degrees. Putting ``a`` first in the track order cut the
+coupling to 4.5 fF, and the margin rose to 83.0 degrees at typical.
+
+20. Stage-2 pair rows
+---------------------
+
+The first stage-2 draw used 25 um fingers for the pair units, as stage 1
+does, and 50 um tail dummies, so the rows were tall and the cell 178 um
+high. Ten fingers of 10 um per unit, with dummies sized from the unit's
+finger, brought it to 148 um with the same common-centroid order.
+
+21. Supply current at the fast corner
+-------------------------------------
+
+The supply current reaches 499 uA at ff, 3.6 V, 85 C and 488 uA at ff,
+3.0 V, 85 C, under the 500 uA limit by little. One attempt cut stage 2's
+mirror ratio B from 3 to 2 (MOA, MOB, MPX and MPO from twelve 10 um fingers
+to eight), which takes its current from 160 uA to 120 uA at typical and
+keeps the input pair, so its noise share is unchanged. On the schematics
+(``signoff sim --schematic`` with ``power``, ``sample_hold`` and
+``stability`` at the three corners, on a copy of the netlists of commit
+e9dd2c0) it read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - B = 3, kept
+     - B = 2, tried
+   * - Supply current, ff 3.6 V 85 C
+     - 498.7 uA
+     - 445.9 uA
+   * - Supply current, ff 3.0 V 85 C
+     - 487.7 uA
+     - 436.0 uA
+   * - Supply current, typical
+     - 374.9 uA
+     - 335.3 uA
+   * - Stage-2 loop gain at 100 Hz, worst
+     - 42.1
+     - 28.2
+   * - Track time into the switched 2 pF, worst
+     - 4.71 us
+     - 6.60 us
+
+Every corner comes under 450 uA, but stage 2's loop gain falls by a third,
+which costs gain accuracy and THD margin, and the track time misses its
+5 us row at every corner, because stage 2's bandwidth falls with its
+transconductance. The attempt was not kept. The current stays under the
+specification's limit at every corner, and the datasheet flags the fast
+corner.

@@ -17,6 +17,7 @@ proc begin {top} {
     drc off
     snap internal
     load $top -silent
+    cellname delete (UNNAMED)
 }
 
 set track_pitch 0.8
