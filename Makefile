@@ -63,7 +63,7 @@ DRAWN := $(sort $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layo
 layout: $(DRAWN:%=layout-%)
 
 layout-%:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+	LEAF=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl </dev/null
 
 # the five leaves at one scale, stage 1 alone in the first column
 PLOTTED := stage1 stage2 trim_dac reference bias
@@ -142,6 +142,7 @@ MISMATCH_RUN    := signoff sim -j 3 --schematic --corner typical --samples 200
 
 # The corners' own temperatures are -40 C and 85 C, so temp=27 puts the trim
 # at 27 C there too. The benches hold the code at -40 C and 85 C themselves.
+# A corner run goes on past a failed sample, and the page lists it.
 MISMATCH_CORNER := signoff sim -j 3 --schematic --samples 50 --at temp=27
 
 mismatch: netlists venv
@@ -154,13 +155,13 @@ mismatch: netlists venv
 	echo '$(MISMATCH_RUN) --out build/mismatch/full_drift -D netlist=build/netlist doc/mismatch.toml drift' > build/mismatch/full_drift/command.txt
 	$(MISMATCH_RUN) --out build/mismatch/mirrors_drift doc/mismatch.toml drift
 	echo '$(MISMATCH_RUN) --out build/mismatch/mirrors_drift doc/mismatch.toml drift' > build/mismatch/mirrors_drift/command.txt
-	$(MISMATCH_CORNER) --corner slow_cold --out build/mismatch/slow_cold signoff/curdrop.toml offset
+	-$(MISMATCH_CORNER) --corner slow_cold --out build/mismatch/slow_cold signoff/curdrop.toml offset
 	echo '$(MISMATCH_CORNER) --corner slow_cold --out build/mismatch/slow_cold signoff/curdrop.toml offset' > build/mismatch/slow_cold/command.txt
-	$(MISMATCH_CORNER) --corner slow_cold --out build/mismatch/slow_cold_drift -D netlist=build/netlist doc/mismatch.toml drift
+	-$(MISMATCH_CORNER) --corner slow_cold --out build/mismatch/slow_cold_drift -D netlist=build/netlist doc/mismatch.toml drift
 	echo '$(MISMATCH_CORNER) --corner slow_cold --out build/mismatch/slow_cold_drift -D netlist=build/netlist doc/mismatch.toml drift' > build/mismatch/slow_cold_drift/command.txt
-	$(MISMATCH_CORNER) --corner fast_hot --out build/mismatch/fast_hot signoff/curdrop.toml offset
+	-$(MISMATCH_CORNER) --corner fast_hot --out build/mismatch/fast_hot signoff/curdrop.toml offset
 	echo '$(MISMATCH_CORNER) --corner fast_hot --out build/mismatch/fast_hot signoff/curdrop.toml offset' > build/mismatch/fast_hot/command.txt
-	$(MISMATCH_CORNER) --corner fast_hot --out build/mismatch/fast_hot_drift -D netlist=build/netlist doc/mismatch.toml drift
+	-$(MISMATCH_CORNER) --corner fast_hot --out build/mismatch/fast_hot_drift -D netlist=build/netlist doc/mismatch.toml drift
 	echo '$(MISMATCH_CORNER) --corner fast_hot --out build/mismatch/fast_hot_drift -D netlist=build/netlist doc/mismatch.toml drift' > build/mismatch/fast_hot_drift/command.txt
 	$(PYTHON) doc/mismatch.py report build/mismatch doc/mismatch.rst
 

@@ -1,9 +1,10 @@
 # ----------------------------------------------------------------------------
-# draw.tcl    Drawing helpers shared by every leaf script
+# draw.tcl    Drawing helpers and the run of one leaf
 # ----------------------------------------------------------------------------
-# Sourced from the project root by each layout/LEAF.tcl. A leaf script calls
-# begin, places and wires its devices with the helpers below, labels its
-# ports with pin_row and ends with exit [finish]. Units are um.
+# make layout-LEAF runs this file in Magic from the project root with LEAF
+# set, and it runs layout/LEAF.tcl. Source and drain strips drop on Metal2
+# to Metal3 tracks below their row, gates rise to tracks above it, and Metal4
+# spines beside the rows join the tracks of each net. Units are um.
 
 # Each leaf works in build/layout/LEAF, so that scripts may run side by side,
 # and writes build/layout/LEAF.gds. Old cells go first, because load would
@@ -324,6 +325,36 @@ proc res_ring {name i k} {
 }
 
 # ----------------------------------------------------------------------------
+# Lead capacitor
+# ----------------------------------------------------------------------------
+
+# A square MIM above the block box, bottom plate (Metal5) to one net and top
+# plate (TopMetal1) to another, both brought down to Metal3 beside it.
+# Returns the height of the top plate's tap.
+proc lead_cap {name side block bottom top} {
+    lassign $block bx1 by1 bx2 by2
+    set half [expr {$side / 2.0}]
+    set x [expr {$bx1 + 5 + $half}]
+    set y [clear_of_tracks [expr {$by2 + 5 + $half}] [list 0 [expr {$half + 1.9}]]]
+    device $name cap_cmim [expr {$x - $half - 0.6}] [expr {$y - $half - 0.6}] w $side l $side
+    rect metal5 [expr {$x - $half - 3.6}] [expr {$y - 1}] [expr {$x - $half - 0.6}] [expr {$y + 1}]
+    via via4 [expr {$x - $half - 2.6}] $y
+    via via3 [expr {$x - $half - 2.6}] $y
+    rect metal4 [expr {$x - $half - 2.9}] [expr {$y - 0.3}] [expr {$x - $half - 2.3}] [expr {$y + 0.3}]
+    tap_track $bottom $y [expr {$x - $half - 2.6}]
+
+    set plate [expr {$y + $half + 4.1}]
+    rect metal6 [expr {$x - 2}] $y [expr {$x + 2}] [expr {$plate + 2}]
+    rect metal5 [expr {$x - 1}] [expr {$plate - 3}] [expr {$x + 1}] [expr {$plate + 1}]
+    via via5 $x $plate 0.45
+    via via4 $x [expr {$plate - 2.2}]
+    via via3 $x [expr {$plate - 2.2}]
+    rect metal4 [expr {$x - 0.3}] [expr {$plate - 2.5}] [expr {$x + 0.3}] [expr {$plate - 1.9}]
+    tap_track $top [expr {$plate - 2.2}] $x
+    return $plate
+}
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
@@ -384,3 +415,16 @@ for cell in layout.each_cell():
 layout.write(sys.argv[1])
 } $gds
 }
+
+# ----------------------------------------------------------------------------
+# Run one leaf
+# ----------------------------------------------------------------------------
+
+# Magic exits with status 0 after a script error, so the leaf runs under
+# catch, and an error or a script that does not end in finish exits with 2
+if {[catch {source layout/$env(LEAF).tcl} problem]} {
+    puts stderr "$env(LEAF).tcl: $problem"
+    exit 2
+}
+puts stderr "$env(LEAF).tcl: ended without exit \[finish\]"
+exit 2

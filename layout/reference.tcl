@@ -2,17 +2,6 @@
 # reference.tcl    Mid-supply reference layout, divider and follower
 # ----------------------------------------------------------------------------
 
-# Magic exits with status 0 after a script error, so the body runs again
-# under catch and any error ends Magic with status 2
-if {![info exists building]} {
-    set building 1
-    if {[catch {source [info script]} problem]} {
-        puts stderr "reference.tcl: $problem"
-        exit 2
-    }
-}
-
-source layout/draw.tcl
 begin reference
 
 # ----------------------------------------------------------------------------

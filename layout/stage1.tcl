@@ -1,21 +1,7 @@
 # ----------------------------------------------------------------------------
 # stage1.tcl    Stage-1 layout from the kit's device generators
 # ----------------------------------------------------------------------------
-# Run from the project root (make layout). Source and drain strips drop on
-# Metal2 to Metal3 tracks below their row, gates rise to tracks above it, and
-# Metal4 spines right of the rows join the tracks of each net. Units are um.
 
-# Magic exits with status 0 after a script error, so the body runs again
-# under catch and any error ends Magic with status 2
-if {![info exists building]} {
-    set building 1
-    if {[catch {source [info script]} problem]} {
-        puts stderr "stage1.tcl: $problem"
-        exit 2
-    }
-}
-
-source layout/draw.tcl
 begin stage1
 
 # ----------------------------------------------------------------------------
@@ -176,28 +162,7 @@ res_drop RFB 17 2 ref
 # Lead capacitor
 # ----------------------------------------------------------------------------
 
-# Bottom plate (Metal5) to inn, top plate (TopMetal1) to fb1, both brought
-# down to Metal3 beside the MIM
-lassign $block bx1 by1 bx2 by2
-set cf_side 19.8
-set half [expr {$cf_side / 2}]
-set cap_x [expr {$bx1 + 5 + $half}]
-set cap_y [clear_of_tracks [expr {$by2 + 5 + $half}] [list 0 [expr {$half + 1.9}]]]
-device CF cap_cmim [expr {$cap_x - $half - 0.6}] [expr {$cap_y - $half - 0.6}] w $cf_side l $cf_side
-rect metal5 [expr {$cap_x - $half - 3.6}] [expr {$cap_y - 1}] [expr {$cap_x - $half - 0.6}] [expr {$cap_y + 1}]
-via via4 [expr {$cap_x - $half - 2.6}] $cap_y
-via via3 [expr {$cap_x - $half - 2.6}] $cap_y
-rect metal4 [expr {$cap_x - $half - 2.9}] [expr {$cap_y - 0.3}] [expr {$cap_x - $half - 2.3}] [expr {$cap_y + 0.3}]
-tap_track inn $cap_y [expr {$cap_x - $half - 2.6}]
-
-set top_plate [expr {$cap_y + $half + 4.1}]
-rect metal6 [expr {$cap_x - 2}] $cap_y [expr {$cap_x + 2}] [expr {$top_plate + 2}]
-rect metal5 [expr {$cap_x - 1}] [expr {$top_plate - 3}] [expr {$cap_x + 1}] [expr {$top_plate + 1}]
-via via5 $cap_x $top_plate 0.45
-via via4 $cap_x [expr {$top_plate - 2.2}]
-via via3 $cap_x [expr {$top_plate - 2.2}]
-rect metal4 [expr {$cap_x - 0.3}] [expr {$top_plate - 2.5}] [expr {$cap_x + 0.3}] [expr {$top_plate - 1.9}]
-tap_track fb1 [expr {$top_plate - 2.2}] $cap_x
+set top_plate [lead_cap CF 19.8 $block inn fb1]
 
 # ----------------------------------------------------------------------------
 # Tracks, spines and port labels

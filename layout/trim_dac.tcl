@@ -2,17 +2,6 @@
 # trim_dac.tcl    Trim DAC layout, common-centroid unit array
 # ----------------------------------------------------------------------------
 
-# Magic exits with status 0 after a script error, so the body runs again
-# under catch and any error ends Magic with status 2
-if {![info exists building]} {
-    set building 1
-    if {[catch {source [info script]} problem]} {
-        puts stderr "trim_dac.tcl: $problem"
-        exit 2
-    }
-}
-
-source layout/draw.tcl
 begin trim_dac
 
 # ----------------------------------------------------------------------------
