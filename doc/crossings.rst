@@ -5,7 +5,7 @@ The specification's three corners move transistors, passives, supply and
 temperature together. The channel was also simulated where they cross,
 once, outside CI: slow transistors hot, fast transistors cold and at the
 low supply, and each process with the opposite rppd and MIM skew. Every
-bench listed below ran at each crossing, with ``stage1`` extracted from its layout and the other cells as schematics.
+bench listed below ran at each crossing, with every cell extracted from its layout.
 
 1. Crossings
 ------------
@@ -64,65 +64,65 @@ and whether the row holds there. Stretch rows gate nothing.
      - ss_fast_passives
      - ff_slow_passives
    * - gain (59.5 to 60.5 dB)
-     - 59.92 met
+     - 59.91 met
      - 60.04 met
-     - 59.96 met
-     - 60.04 met
+     - 59.95 met
+     - 60.03 met
      - 59.92 met
    * - thd (at most -60 dB)
-     - -103.3 met
-     - -89.73 met
-     - -102.8 met
-     - -103.8 met
-     - -91.85 met
+     - -103.5 met
+     - -89.32 met
+     - -102.7 met
+     - -104.1 met
+     - -91.47 met
    * - thd_stretch (at most -70 dB)
-     - -103.3 met (stretch)
-     - -89.73 met (stretch)
-     - -102.8 met (stretch)
-     - -103.8 met (stretch)
-     - -91.85 met (stretch)
+     - -103.5 met (stretch)
+     - -89.32 met (stretch)
+     - -102.7 met (stretch)
+     - -104.1 met (stretch)
+     - -91.47 met (stretch)
    * - noise (at most 2 uV rms)
-     - 1.599 met
-     - 1.109 met
-     - 1.476 met
-     - 1.158 met
-     - 1.533 met
+     - 1.601 met
+     - 1.11 met
+     - 1.478 met
+     - 1.159 met
+     - 1.536 met
    * - noise_stretch (at most 1.5 uV rms)
-     - 1.599 MISSED (stretch)
-     - 1.109 met (stretch)
-     - 1.476 met (stretch)
-     - 1.158 met (stretch)
-     - 1.533 MISSED (stretch)
+     - 1.601 MISSED (stretch)
+     - 1.11 met (stretch)
+     - 1.478 met (stretch)
+     - 1.159 met (stretch)
+     - 1.536 MISSED (stretch)
    * - pm_stage1 (at least 55 deg)
-     - 94.97 met
-     - 90.46 met
-     - 91.23 met
-     - 90.76 met
-     - 94.59 met
+     - 95.16 met
+     - 90.71 met
+     - 91.37 met
+     - 91.02 met
+     - 94.77 met
    * - pm_stage2 (at least 55 deg)
-     - 93.3 met
-     - 90.18 met
-     - 90.82 met
-     - 90.46 met
-     - 92.99 met
+     - 93.31 met
+     - 90.43 met
+     - 90.97 met
+     - 90.65 met
+     - 93.06 met
    * - pm_reference (at least 55 deg)
-     - 82.62 met
-     - 82.89 met
-     - 83.6 met
-     - 82.54 met
-     - 82.84 met
+     - 78.92 met
+     - 79.26 met
+     - 79.98 met
+     - 78.85 met
+     - 79.19 met
    * - startup (at most 50 us)
-     - 17.34 met
-     - 16.23 met
-     - 16.29 met
-     - 15.51 met
-     - 18.28 met
+     - 17.72 met
+     - 16.49 met
+     - 16.54 met
+     - 15.75 met
+     - 18.61 met
    * - supply_current (at most 500 uA)
-     - 373.3 met
-     - 380.8 met
-     - 487.7 met
-     - 383.1 met
-     - 370.3 met
+     - 371.3 met
+     - 376.7 met
+     - 484.3 met
+     - 379.6 met
+     - 367.8 met
    * - dc_start (at least 2 uA)
      - 5.528 met
      - 4.498 met
@@ -130,23 +130,23 @@ and whether the row holds there. Stretch rows gate nothing.
      - 4.572 met
      - 5.43 met
    * - dc_start_ref (at most 20 mV)
-     - 1.53 met
-     - 0.4106 met
-     - 2.743 met
-     - 1.025 met
-     - 0.2111 met
+     - 1.45 met
+     - 0.4545 met
+     - 2.447 met
+     - 0.961 met
+     - 0.2508 met
    * - null_accuracy (at most 10 uV)
-     - 0.006 met
-     - 0.002 met
+     - 0.005 met
+     - 0.001 met
      - 0 met
      - 0 met
      - 0 met
    * - trim_span (at least 0 uV)
-     - 2471 met
-     - 196.9 met
-     - 2380 met
-     - 168.1 met
-     - 2529 met
+     - 2506 met
+     - 237.1 met
+     - 2423 met
+     - 201.1 met
+     - 2572 met
    * - trim_weights (at most 0)
      - 0 met
      - 0 met
@@ -154,11 +154,11 @@ and whether the row holds there. Stretch rows gate nothing.
      - 0 met
      - 0 met
    * - trim span, codes 0 and 63 (mV)
-     - -5.491 / +5.471
-     - -3.204 / +3.197
-     - -5.396 / +5.380
-     - -3.180 / +3.168
-     - -5.543 / +5.529
+     - -5.526 / +5.506
+     - -3.244 / +3.237
+     - -5.439 / +5.423
+     - -3.213 / +3.201
+     - -5.586 / +5.572
    * - trim span, every cell a schematic (mV)
      - -5.491 / +5.471 met
      - -3.204 / +3.197 met
@@ -171,7 +171,7 @@ Every bound row holds at every crossing.
 3. Runs
 -------
 
-The runs were made on 2026-12-25 on the netlists of commit 96b3efa and the working
+The runs were made on 2026-12-25 on the netlists of commit db0e792 and the working
 tree, with the commands below. ``benches/crossings.toml`` holds the two
 crossings of process against passives.
 

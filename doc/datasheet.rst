@@ -6,19 +6,20 @@ DC-coupled thermopile readout channel, 60 dB, IHP SG13G2 (sg13_hv devices)
 1. Features
 -----------
 
-- Closed-loop gain of 60 dB (59.97 dB to 60.00 dB over the corners), DC-coupled,
+- Closed-loop gain of 60 dB (59.96 dB to 59.99 dB over the corners), DC-coupled,
   referred to a mid-supply reference that also takes the thermopile's low end
-- Input noise of 1.36 uV rms from 1 Hz to 1 kHz with the 20 kohm thermopile
+- Input noise of 1.37 uV rms from 1 Hz to 1 kHz with the 20 kohm thermopile
   included, 1.47 uV at the fast corner
 - THD of -102 dB for a 0.5 mV peak, 100 Hz input
-- Six-pin offset-binary trim with a span of plus or minus 4.4 mV, 139 uV a
+- Six-pin offset-binary trim with a span of plus or minus 4.4 mV, 140 uV a
   step, and no switch in the signal path
-- 375 uA at typical, 282 uA to 499 uA over the corners of 3.0 V to 3.6 V and
+- 372 uA at typical, 280 uA to 495 uA over the corners of 3.0 V to 3.6 V and
   -40 C to 85 C
 - Dynamic range of 55 dB over 1 Hz to 1 kHz, up to a 1.1 mV peak input at
   -60 dB THD
-- First stage drawn and extracted (295 um by 288 um), Verilog-A model for
-  system simulation
+- Settles into a switched 2 pF sample-and-hold within 4.8 us
+- Every leaf drawn and extracted (223,314 um2 of leaves), Verilog-A model
+  for system simulation
 
 2. Description
 --------------
@@ -91,11 +92,13 @@ line.
 The table below gives each row at the typical corner (tt, 3.3 V, 27 C) and
 its worst value over the three corners of the specification (typical;
 ss, 3.0 V, -40 C with slow passives; ff, 3.6 V, 85 C with fast passives).
-The source says whether the figure comes from the transistors with stage 1
-extracted from its layout (extracted), from the schematics (schematic) or
-from the Verilog-A model (model), and names its run (section 10). In the
-extracted runs the other blocks are schematics. Offsets are input-referred
-and are the worst of 20 mismatch samples at typical.
+The source says whether the figure comes from the transistors with all five
+leaves extracted from their layouts (extracted), from the schematics
+(schematic) or from the Verilog-A model (model), and names its run
+(section 10). Offsets are input-referred and are the worst of 20 mismatch
+samples at typical. The gain, noise and offset rows are figures of
+``out - ref`` and assume an ADC referred to ``ref`` (section 7.1). The
+linear range and full swing hold for a trimmed part (section 7.2).
 
 .. list-table::
    :header-rows: 1
@@ -107,111 +110,136 @@ and are the worst of 20 mismatch samples at typical.
      - Limit
      - Source
    * - Gain, 100 Hz
-     - 59.97 dB
-     - 59.97 dB to 60.00 dB
+     - 59.96 dB
+     - 59.96 dB to 59.99 dB
      - 59.5 dB to 60.5 dB
-     - extracted, run A
+     - extracted, run D
    * - Gain, 40 uV droplet step through the 5 ms thermopile, from power-up
-     - 59.93 dB
-     - 59.93 dB to 59.95 dB
+     - 59.92 dB
+     - 59.92 dB to 59.95 dB
      - 59.5 dB to 60.5 dB
-     - extracted, run A
+     - extracted, run D
    * - THD, 0.5 mV peak at 100 Hz
-     - -102.1 dB
-     - -96.5 dB
+     - -101.6 dB
+     - -96.0 dB
      - -60 dB (stretch -70 dB)
-     - extracted, run A
+     - extracted, run D
    * - Input noise, 1 Hz to 1 kHz, 20 kohm source included
-     - 1.36 uV rms
+     - 1.37 uV rms
      - 1.47 uV rms
      - 2 uV rms (stretch 1.5 uV rms)
-     - extracted, run A
+     - extracted, run D
    * - Offset before trim, mid-code
-     -
-     - 508 uV
+     - 
+     - 461 uV
      - reported
-     - extracted, run A
+     - extracted, run D
    * - Offset after trim, 27 C
-     -
-     - 67.8 uV
+     - 
+     - 71.6 uV
      - 100 uV
-     - extracted, run A
+     - extracted, run D
    * - Offset with the 27 C code held, -40 C and 85 C
-     -
-     - 77.9 uV and 109.6 uV
+     - 
+     - 73.1 uV and 125.8 uV
      - 300 uV
-     - extracted, run A
+     - extracted, run D
+   * - Offset drift after trim, box method over -40 C to 85 C
+     - 0.42 uV/C mean
+     - 1.44 uV/C (worst seed)
+     - 
+     - schematic, run C
    * - Trim step (LSB)
-     - 139 uV
-     - 102 uV to 173 uV
-     -
-     - extracted, run A
+     - 140 uV
+     - 103 uV to 174 uV
+     - 
+     - extracted, run D
    * - Trim span, codes 0 and 63
-     - -4.38 mV, +4.37 mV
-     - -3.21 mV, +3.20 mV
+     - -4.42 mV, +4.40 mV
+     - -3.24 mV, +3.23 mV
      - plus or minus 3 mV
-     - extracted, run A
+     - extracted, run D
    * - ``ref`` from mid-supply, no mismatch
-     - -0.38 mV
-     - -0.58 mV
-     -
-     - extracted, run A
+     - -0.33 mV
+     - -0.52 mV
+     - 
+     - extracted, run D
    * - Phase margin, stage 1
-     - 93.0 deg
-     - 91.0 deg
+     - 93.2 deg
+     - 91.2 deg
      - 55 deg
-     - extracted, run A
+     - extracted, run D
    * - Phase margin, stage 2, 10 pF and 12 pF
-     - 91.9 deg
-     - 90.7 deg
+     - 92.0 deg
+     - 90.8 deg
      - 55 deg
-     - extracted, run A
+     - extracted, run D
    * - Phase margin, reference
-     - 82.6 deg
-     - 82.3 deg
+     - 78.9 deg
+     - 78.5 deg
      - 55 deg
-     - extracted, run A
+     - extracted, run D
    * - Start-up from the start of a 10 us supply ramp
-     - 16.8 us
-     - 17.1 us
+     - 17.2 us
+     - 17.4 us
      - 50 us
-     - extracted, run A
+     - extracted, run D
    * - Supply current, mid-code
-     - 375 uA
-     - 499 uA (fast corner)
+     - 372 uA
+     - 495 uA (fast corner), 484 uA at ff 3.0 V 85 C
      - 500 uA at typical
-     - extracted, run A
-   * - Stage-2 output swing, room to ``vdd`` and to ``vss``
-     - 0.12 V, 0.08 V
-     - 0.18 V, 0.12 V
-     -
-     - schematic, run A
+     - extracted, runs D and X
+   * - Supply rejection of ``out - ref``, 100 Hz and 1 kHz
+     - 39.8 dB, 20.2 dB
+     - 39.6 dB, 20.2 dB
+     - reported
+     - extracted, run D
+   * - Supply rejection of ``out`` alone, 100 Hz and 1 kHz
+     - 5.9 dB, 5.8 dB
+     - 5.9 dB, 5.8 dB
+     - reported
+     - extracted, run D
+   * - Linear input range, gain within 1 % of its value at zero, trimmed
+     - -1.18 mV to +0.96 mV
+     - -1.10 mV to +0.95 mV
+     - reported
+     - extracted, run D
+   * - Output at the edges of the linear range, ``out - ref``
+     - -1.11 V to +1.02 V
+     - -1.05 V to +1.00 V
+     - 
+     - extracted, run D
+   * - Track time into a switched 2 pF sampling capacitor, 1 mV
+     - 4.81 us
+     - 4.81 us
+     - 5 us (own row)
+     - extracted, run D
    * - Input at THD of -60 dB, 100 Hz
      - 1.105 mV peak
      - 1.088 mV peak
-     -
+     - 
      - model, run B
    * - Dynamic range, 1 Hz to 1 kHz
      - 55.2 dB
      - 54.4 dB
-     -
+     - 
      - model, run B
    * - THD of the model, 0.5 mV peak at 100 Hz
-     - -102.1 dB
-     - -96.6 dB
+     - -101.7 dB
+     - -96.1 dB
      - -60 dB (own row)
-     - model, run A
+     - model, run D
    * - THD of the model against the transistors
-     - 0.05 dB
-     - 0.12 dB
+     - 0.13 dB
+     - 
      - 3 dB at typical
-     - model, run A
+     - model, run D
 
 5. Error budget
 ---------------
 
-The budget splits each figure by block at the typical corner, from run A
-unless stated.
+The budget splits each figure by block at the typical corner, from run D
+with all five leaves extracted, unless stated.
 
 5.1 Gain
 ~~~~~~~~
@@ -229,18 +257,18 @@ The ideal gain is set by unit ratios, and the rest is the two loop gains at
    * - Ideal, 32 x 33
      - 60.47
      - unit ratios of Rf1 to Rg1 and Rf2 to Rg2
-   * - Stage 1, loop gain 28.4
+   * - Stage 1, loop gain 28.2
      - -0.30
      - extracted, stability bench
-   * - Stage 2, loop gain 42.1
-     - -0.20
+   * - Stage 2, loop gain 41.8
+     - -0.21
      - extracted, stability bench
    * - Reference
      - 0
      - ``ref`` is common to input and output
    * - Total
-     - 59.97
-     - extracted, gain bench 59.969 dB
+     - 59.96
+     - extracted, gain bench 59.965 dB
 
 The ratio of identical rppd units in one array holds over process and
 temperature, so the gain moves only with the loop gains, by 0.03 dB over
@@ -266,8 +294,8 @@ are given together, as the quadrature remainder.
      - uV
      - Source
    * - Systematic, no mismatch
-     - 62.5
-     - extracted, run A (model bench)
+     - 63.1
+     - extracted (model bench)
    * - Every device, rms over the seeds, systematic included
      - 195.0
      - schematic, run C
@@ -278,8 +306,8 @@ are given together, as the quadrature remainder.
      - 95.5
      - schematic, run C
    * - Reference, largest over 20 seeds, at the input
-     - 2.4
-     - extracted, run A
+     - 3.5
+     - extracted
    * - Thermopile source
      - 0
      - its own voltage is the signal
@@ -296,7 +324,7 @@ left after trim and with the code held.
      - Source
    * - Trim residual bound, half an LSB
      - 70
-     - extracted, run A
+     - extracted
    * - After trim, largest of 200 (mean 34.2)
      - 71.3
      - schematic, run C
@@ -320,7 +348,7 @@ drift's variance at 85 C with the code held (``doc/mismatch.rst``).
 ~~~~~~~~~
 
 The noise bench groups the contributions of ``.noise`` by block, with
-stage 1 extracted (run A). The table below gives the input-referred rms over
+every leaf extracted (run D). The table below gives the input-referred rms over
 1 Hz to 1 kHz, which add in quadrature. The stage-1 mirrors' row is what is
 left of stage 1's total after the pair, Rg1 and Rf1.
 
@@ -365,7 +393,7 @@ left of stage 1's total after the pair, Rg1 and Rf1.
      - 0.01
      - 0.01
    * - Total
-     - 1.36
+     - 1.37
      - 1.47
      - 1.20
 
@@ -386,30 +414,30 @@ channel's.
      - HD3 (dB)
      - Source
    * - Stage 1, 16 mV peak at out1
-     - -134.1
-     - -148.1
-     - extracted, run A
+     - -130.5
+     - -152.2
+     - extracted
    * - Stage 2, 0.5 V peak at out
-     - -107.4
-     - -104.7
-     - schematic, run A
-   * - Channel, transistors
-     - -106.8
-     - -104.5
-     - extracted, run A
-   * - Channel, model
-     - -107.2
+     - -106.6
      - -104.4
-     - model, run A
+     - extracted
+   * - Channel, transistors
+     - -106.0
+     - -104.1
+     - extracted
+   * - Channel, model
+     - -106.3
+     - -104.3
+     - model
 
 6. Typical curves
 -----------------
 
 The curves below are drawn by ``make plots`` (``doc/plots.py``) from the runs
-of run A, except the sweeps (run B) and the offset histogram (run C).
+of run D, except the sweeps (run B) and the offset histogram (run C).
 
 Closed-loop gain and phase from 1 Hz to 10 MHz at the three corners, with
-stage 1 extracted:
+every leaf extracted:
 
 .. image:: gain.png
 
@@ -452,6 +480,12 @@ characterised with a 20 kohm, 50 pF thermopile. A larger source resistance
 adds its own thermal noise (0.58 uV for 20 kohm over 1 Hz to 1 kHz) and lowers
 the input pole, and a cable screen belongs on ``ref``.
 
+The gain, noise and offset rows are figures of ``out - ref``, and they
+assume an ADC that takes ``ref`` as its reference or negative input.
+``ref`` is vdd/2 from a divider, so ``out`` alone carries half of any
+supply ripple (about 6 dB of rejection, section 4) and the reference's own
+noise. An ADC referred to ground sees both.
+
 7.2 Trim code
 ~~~~~~~~~~~~~
 
@@ -461,8 +495,14 @@ keep it where ``out - ref`` stays below zero, then compare the code with its
 neighbour across zero and keep the smaller residual. Mid-code (32) is the
 untrimmed state. Choose the code at the temperature where the channel
 runs most, because with the code held the offset reached 126 uV at 85 C
-over 200 seeds (section 5.2). The step is 173 uV at the fast corner and
-102 uV at the slow one, and the span stays beyond plus or minus 3.2 mV.
+over 200 seeds (section 5.2). The step is 174 uV at the fast corner and
+103 uV at the slow one, and the span stays beyond plus or minus 3.2 mV.
+
+The linear input range of section 4 holds for a trimmed part. An untrimmed
+offset of up to 461 uV (20 seeds, run D) or 533 uV (200 seeds, run C)
+shifts it by as much, so a 0.5 mV peak tone on an untrimmed part can reach
+the edge of the 1 % range (-1.09 mV to +0.95 mV at the slow corner). Trim
+before characterising distortion or full swing.
 
 7.3 Load
 ~~~~~~~~
@@ -471,9 +511,21 @@ over 200 seeds (section 5.2). The step is 173 uV at the fast corner and
 are characterised with 10 Mohm in parallel with 10 pF or 12 pF (the ADC's
 2 pF sample-and-hold included). A heavier resistive load lowers stage 2's
 loop gain and so the gain. Stage 2 is compensated at its output, so more
-load capacitance lowers its crossover. Its margin is at least 90.7 degrees
+load capacitance lowers its crossover. Its margin is at least 90.8 degrees
 with 10 pF and with 12 pF over the corners. ``ref`` carries the return current
 of both gain networks and may take an ADC's reference input, but no DC load.
+
+A SAR ADC switches its sampling capacitor onto ``out`` for a track window
+and may reset it between samples. The ``sample_hold`` bench resets 2 pF to
+vss for 1 us, then connects it to ``out`` through 500 ohm for 20 us, at
+10 kS/s, with 10 Mohm and 10 pF on ``out`` throughout. The capacitor first
+pulls ``out`` down by about 115 mV. The least track time after which the
+held value stays within 1 mV of the settled ``out`` (1 uV at the input) is
+4.62 us to 4.81 us over the corners (own row, at most 5 us, run D). It
+grows when hot and with slow passives. At the crossing corners (run H) it reads 3.60 us to 4.51 us
+where cold or with fast passives, but 5.55 us at ss, 3.0 V, 85 C and
+5.96 us at ff, 3.6 V, 85 C with slow passives, so a track window of 6 us
+covers every corner and crossing.
 
 7.4 Model
 ~~~~~~~~~
@@ -492,6 +544,19 @@ lose as their cascodes leave saturation. The noise is white and 1/f at
 the input of each stage, the offset follows the trim code through the
 measured DAC weights, and the supply current is drawn from ``vdd``. Section
 8 gives the sweeps made with it.
+
+7.5 Supply
+~~~~~~~~~~
+
+The supply current is 372 uA at typical and rises with the bias at the
+fast process and when hot. It reaches 495 uA at ff, 3.6 V, 85 C and
+484 uA at ff, 3.0 V, 85 C (doc/crossings.rst, run X), close to the 500 uA limit.
+A cut of stage 2's mirror ratio that brings every corner under 450 uA was
+tried and not kept, because it put the track time above 5 us (design
+review, R13). Supply ripple reaches ``out - ref`` attenuated by about
+40 dB at 100 Hz and 20 dB at 1 kHz, which is 60 dB more
+referred to the input. The ripple on ``out`` alone is about half the
+supply's, because ``ref`` follows vdd/2.
 
 8. Sweeps on the model
 ----------------------
@@ -542,16 +607,51 @@ bench's deck and read -68.3 dB, and at 1.5 mV, with the output clipped,
 9. Layout
 ---------
 
-Stage 1, with its feedback network and lead capacitor, is drawn by
-``layout/stage1.tcl`` from the kit's device generators. It is 295 um by
-288 um (84799 um2). The pair is 24 units of 500 um in four rows of six,
-point-symmetric about the array centre, each row in an n-well on ``tail``.
-The mirrors are interdigitated, their degeneration resistors share one array,
-and Rg1 sits at the centre of the feedback array between Rf1's units, with
-dummies at both ends. The cell is clean in Magic's DRC and the kit's KLayout
-deck and matches its schematic in netgen (run A).
+Every leaf is drawn by its own Magic Tcl script from the kit's device
+generators, with the shared helpers of ``layout/draw.tcl``, and every channel
+row is simulated on the five extracted netlists. The leaves are shown below
+at one scale, with their sizes and areas in the table after them (areas from
+signoff's LVS, run D).
 
-.. image:: stage1_layout.png
+.. image:: layout.png
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 20 30
+
+   * - Leaf
+     - Size
+     - Area
+     - Matching
+   * - stage1
+     - 294.9 um by 287.3 um
+     - 84,799 um2
+     - pair ABBA common-centroid, mirrors interdigitated, Rg1 centred in the feedback array
+   * - stage2
+     - 303.4 um by 148.4 um
+     - 45,113 um2
+     - pair common-centroid, mirrors interdigitated, Rg2 centred in the feedback array
+   * - trim_dac
+     - 323.6 um by 128.8 um
+     - 41,762 um2
+     - every bit common-centroid in one unit array with the diode
+   * - reference
+     - 299.5 um by 88.1 um
+     - 26,450 um2
+     - RT and RB interleaved ABBA, pair and mirror common-centroid
+   * - bias
+     - 148.2 um by 169.8 um
+     - 25,190 um2
+     - MN1 centred among MN2 units, MP1 and MP2 interdigitated
+   * - all five
+     -
+     - 223,314 um2
+     -
+
+Every device row sits in a p+ ring on vss or in an n-well ring with its n+
+tie, and every resistor array in its own p+ ring. Each leaf is clean in
+Magic's DRC and the kit's KLayout deck, matches its schematic in netgen,
+and meets its own row on its extracted netlist (run D).
 
 Stage 1's schematic, typed by ``xschem/draw.py`` from its device list, is
 below.
@@ -572,14 +672,29 @@ cores with one thread per ngspice run.
      - Command
    * - A
      - ``.ci/run`` on a clean clone of commit a0b29fc with an empty ``HOME``
-       (1752 s), which runs ``signoff run signoff/curdrop.toml`` with stage 1
-       extracted in every channel bench, and ``signoff run
-       signoff/stage1.toml``. Both ended in SIGNOFF PASS.
+       (1752 s), with stage 1 extracted in every channel bench. The
+       design review quotes it for the earlier repairs.
    * - B
      - ``make -j 3 sweeps`` on commit 5cb53dc: the model bench at each corner,
-       then ``doc/sweeps.py`` (``doc/sweeps.rst`` gives its commands).
+       then ``doc/sweeps.py`` (``doc/sweeps.rst`` gives its commands). It ran
+       with stage 1 extracted and the other leaves as schematics.
    * - C
-     - ``make mismatch`` on the netlists of commit a0b29fc, 200 seeds at
-       typical with every leaf as its schematic. Its three runs on
-       ``doc/mismatch.toml`` were repeated at ``-j 8`` after the fix of
-       doc/failures.rst, entry 15 (``doc/mismatch.rst`` gives every command).
+     - ``make mismatch`` on the schematic netlists, 200 seeds at typical and
+       50 at ss and at ff (``doc/mismatch.rst`` gives every command, its
+       commit and the samples that failed).
+   * - D
+     - ``.ci/run`` on a clean clone of commit db0e792 with an empty ``HOME``
+       (3805 s), which runs ``signoff run`` on ``signoff/curdrop.toml``
+       with all five leaves extracted in every channel bench, and on the
+       five leaf configurations. Each ended in SIGNOFF PASS.
+   * - H
+     - ``signoff sim signoff/curdrop.toml sample_hold`` at each crossing
+       corner of ``doc/crossings.rst`` (``--corner slow_cold --at temp=85``,
+       ``--corner fast_hot --at temp=-40``, ``--corner fast_hot --at
+       vdd=3.0``, and ``benches/crossings.toml`` with ``--corner
+       ss_fast_passives`` and ``--corner ff_slow_passives``) on commit
+       db0e792.
+   * - X
+     - ``make crossings``, started on commit da20129 with every leaf
+       extracted. Its netlists and layouts equal those of commit db0e792
+       (``doc/crossings.rst`` gives every command).

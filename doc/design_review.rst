@@ -55,7 +55,8 @@ of them changes the architecture: they change sizes, bias drops and benches.
        earlier line here gave -90.80 dB at reltol 1e-5 and 1e-3 alike from
        runs whose logs did not show the tolerance in force, and is
        withdrawn. ``make thd-solver`` on the present circuit (run T, R11)
-       reads THD_SOLVER_SHORT, with each tolerance shown in force in its log.
+       reads -101.59 dB, -101.59 dB and -101.58 dB at reltol 1e-4, 1e-5 and
+       1e-6, with each tolerance shown in force in its log.
    * - 4
      - Non-dominant poles at 4x the crossover cost 42 to 48 degrees, and the
        10 pF load raises stage 2's crossover.
@@ -163,7 +164,9 @@ of them changes the architecture: they change sizes, bias drops and benches.
 ----------------------------------
 
 The table below gives each repair made after the first landing, what was
-wrong, the fix, and the run or test that shows it.
+wrong, the fix, and the run or test that shows it. Run D is the CI run of
+the README, section 6, with all five leaves extracted in every channel
+bench. Run T is ``make thd-solver`` (R11).
 
 .. list-table::
    :header-rows: 1
@@ -236,12 +239,13 @@ wrong, the fix, and the run or test that shows it.
      - The three corners move every parameter together.
      - Every bench once at ss 3.0 V 85 C, ff 3.6 V -40 C, ff 3.0 V 85 C and
        with the passives skewed both ways, outside CI (``make crossings``).
-     - doc/crossings.rst, on commit 96b3efa with stage 1 extracted: every
-       bound row holds at every crossing. The tightest are the supply
-       current at ff 3.0 V 85 C (488 uA, a row at typical only) and the trim
-       span at ss with fast passives (168 uV beyond 3 mV). The stretch noise
-       row is missed at ss 3.0 V 85 C (1.60 uV) and at ff with slow passives
-       (1.53 uV).
+     - doc/crossings.rst, rerun with all five leaves extracted (``make
+       crossings`` started on commit da20129): every bound row holds at every
+       crossing, and the span bench now converges on the extracted netlists
+       at all five. The tightest are the supply current at ff 3.0 V 85 C
+       (484 uA, a row at typical only) and the trim span at ss with fast
+       passives (201 uV beyond 3 mV). The stretch noise row is missed at ss
+       3.0 V 85 C (1.60 uV) and at ff with slow passives (1.54 uV).
    * - R7
      - The README read stage 1's margin rise on extraction as the estimated
        wire loads being too large, while the estimates left in the other
@@ -259,8 +263,9 @@ wrong, the fix, and the run or test that shows it.
        ``out - ref`` and of ``out`` at 100 Hz and 1 kHz, as reported rows.
        The datasheet states that the noise and offset rows assume an ADC
        referred to ``ref``.
-     - Run D: ``out - ref`` PSRR_D100 at 100 Hz and PSRR_D1K at 1 kHz, ``out``
-       alone PSRR_O (half the ripple).
+     - Run D: ``out - ref`` 39.6 dB to 40.2 dB at 100 Hz and 20.2 dB to
+       20.7 dB at 1 kHz over the corners, ``out`` alone 5.8 dB to 5.9 dB
+       (half the ripple).
    * - R9
      - The stage-1 pair's wells sit on ``tail``, yet the extraction holds no
        capacitance from ``tail`` to the substrate.
@@ -281,22 +286,34 @@ wrong, the fix, and the run or test that shows it.
        of its value at zero, as reported rows. The datasheet gives it, the
        untrimmed caveat, the 499 uA and 488 uA currents, and the drift in
        uV/C from ``make mismatch``.
-     - Run D: linear input LIN_TYP at typical, LIN_WORST worst. doc/mismatch.rst:
-       drift DRIFT_TEXT.
+     - Run D: linear input -1.18 mV to +0.96 mV at typical, -1.10 mV to
+       +0.95 mV at the slow corner. doc/mismatch.rst: drift 0.42 uV/C mean
+       and 1.41 uV/C worst over the 200 typical seeds, 1.44 uV/C worst at ss.
    * - R11
      - Case 3 read -90.80 dB at reltol 1e-5 and 1e-3 alike, which suggests
        that the option never reached the solver.
      - ``make thd-solver`` reruns the THD deck at three reltol values, lists
        the solver's options after each transient and stops unless the value
        in force is the one asked for. Case 3 is corrected.
-     - Run T: THD_SOLVER_TEXT
+     - Run T, ``make thd-solver`` on commit da20129 with every leaf
+       extracted: -101.59 dB at reltol 1e-4, -101.59 dB at 1e-5 and
+       -101.58 dB at 1e-6, each log listing the tolerance in force.
    * - R12
      - Every bench hung the 2 pF sample-and-hold on ``out`` for good, while a
        SAR ADC switches it on for a track window and often resets it.
      - Bench ``sample_hold``: 2 pF reset to vss for 1 us before each 20 us
        window, 10 kS/s, 10 Mohm and 10 pF on ``out``. Own row
        ``track_time``: at most 5 us.
-     - Run D: TRACK_TEXT.
+     - Run D: 4.81 us typical, 4.72 us slow, 4.62 us fast. The capacitor
+       first pulls ``out`` down by 105 mV to 122 mV. At the crossing corners
+       (the same bench, once each, on commit db0e792) it reads 3.60 us to
+       4.51 us, but 5.55 us at ss 3.0 V 85 C and 5.96 us at ff with slow
+       passives, over the row's 5 us, which binds at the three corners
+       only. The tail that sets it decays with a time constant near 1.5 us,
+       and about half of it is stage 1's output recovering. Three changes
+       tried at typical on the extracted netlists did not shorten it:
+       stage 2's pair at half width (5.04 us), 6 pF more on ``out``
+       (5.29 us) and 10 pF or 30 pF on ``ref`` (4.85 us and 4.92 us).
    * - R13
      - The supply current reaches 499 uA at ff 3.6 V 85 C and 488 uA at ff
        3.0 V 85 C.
@@ -309,7 +326,10 @@ wrong, the fix, and the run or test that shows it.
      - The 200-seed offsets were taken at typical only.
      - ``make mismatch`` also runs 50 seeds at ss and at ff, trimmed at
        27 C with the code held at -40 C and 85 C.
-     - doc/mismatch.rst: MISMATCH_TEXT.
+     - doc/mismatch.rst: trimmed at most 69.4 uV at ss (49 of 50 seeds)
+       and 67.0 uV at ff (50), held at most 133.5 uV at 85 C (ss). At ss
+       the operating point at -40 C failed for seed 37 in both runs and for
+       seed 34 in the drift run; the page lists them.
    * - Layout
      - Stage 1 was not drawn.
      - ``layout/stage1.tcl`` in Magic, the matching groups of the README.
@@ -318,6 +338,19 @@ wrong, the fix, and the run or test that shows it.
        metal spaces 0.16 um or more over their limits. The planted fault
        ``tests/faults/rf1_unit_short.patch`` (a Metal2 strap across one Rf1
        unit) fails LVS.
+   * - Leaves
+     - Four leaves of five were schematics, so most of each figure was a
+       schematic's and the channel could not be placed as a hard block.
+     - Stage 2, the reference, the bias and the trim DAC drawn in Magic Tcl
+       on the shared helpers of ``layout/draw.tcl``, each with its matching
+       groups (README, section 4) and its own configuration. Every channel
+       bench runs on the five extracted leaves. The two channel faults now
+       patch the layout scripts (Rg2 shorted, RCN a dropped digit), and a
+       second layout fault swaps two units of trim bits 4 and 5.
+     - Run D: every configuration SIGNOFF PASS, each leaf with zero KLayout
+       DRC errors and an LVS match; loop margins 90.1 (stage 2) and 82.8
+       (reference) degrees worst alone, bias start-up 17.1 us worst, trim
+       span 195 uV beyond 3 mV at ss. All four faults caught.
 
 3. Model
 --------

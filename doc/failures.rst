@@ -338,3 +338,31 @@ which costs gain accuracy and THD margin, and the track time misses its
 transconductance. The attempt was not kept. The current stays under the
 specification's limit at every corner, and the datasheet flags the fast
 corner.
+
+22. Offset search at ss and -40 C
+---------------------------------
+
+The 50-seed mismatch runs at ss, 3.0 V (``make mismatch``) lost two seeds
+with the code held at -40 C. Near the null, gmin and source stepping both
+fail there, and the 1 ms transient fallback lands about 1.64 mV higher at
+``out`` than the Newton solution of the step before. The secant search then
+moves between the two solutions: seed 34 ran out of its 12 steps in the
+drift run, and seed 37 ended in a transient fallback that stopped on
+``timestep too small``, in both runs. The same seeds pass at typical and at
+ff. It is not mended yet. The page lists both seeds with their errors and
+takes its ss figures over the seeds that completed. A mend would start each
+operating point of the search from the last converged one before falling
+back to the transient.
+
+23. Channel faults on a drawn leaf
+----------------------------------
+
+The channel's two planted faults patched the device lists of stage 2 (Rg2
+returned to vss) and of the bias (RCN drawn 12.8 um long). Once both leaves
+had ``layout`` keys, every channel bench simulated their extractions, so a
+change to the lists reached no simulation and neither fault could be
+caught. Both now patch the layout scripts: a Metal2 link shorts the two Rg2
+units (``rg2_shorted``), and the RCN array is drawn with 12.8 um units
+(``rcn_dropped_digit``). Each rebuilds only its leaf (``make layout-LEAF``).
+Rg2 to vss was not kept as the stage-2 fault, because the drawn ref port
+then has no wire and the script stops before it writes a layout.

@@ -92,12 +92,17 @@ def netlist(folders):
         path = os.path.join(folder, "cells.spice")
         if not os.path.isfile(path):
             raise PlotError(f"{path}: missing, so the netlist of the run is not known")
-        extracted = []
+        cells, extracted = [], []
         for line in open(path, errors="replace"):
-            match = re.match(r"^\*\s+(\w+), extracted", line)
-            if match:
-                extracted.append(match.group(1))
-        labels.add(f"{', '.join(sorted(extracted))} extracted" if extracted else "schematic")
+            match = re.match(r"^\*\s+(\w+)(, extracted)?", line)
+            if match and match.group(1) != "The":
+                cells.append(match.group(1))
+                if match.group(2):
+                    extracted.append(match.group(1))
+        if extracted and len(extracted) == len(cells):
+            labels.add("every leaf extracted")
+        else:
+            labels.add(f"{', '.join(sorted(extracted))} extracted" if extracted else "schematic")
     if len(labels) != 1:
         raise PlotError(f"runs in {os.path.dirname(folders[0])} differ in netlist: {', '.join(sorted(labels))}")
     return labels.pop()

@@ -34,8 +34,9 @@ ref <--- reference --buf/buf_fb--+------------------+
 The leaves are xschem schematics typed from the device lists in `xschem/`
 by `xschem/draw.py`, each device with the reason for its size. The top cell
 `curdrop` and the open-loop core `channel` are hand-written SPICE in
-`spice/curdrop.spice`. Stage 1 is also drawn (section 4) and signed off on
-its own from its extracted layout.
+`spice/curdrop.spice`. Every leaf is also drawn (section 4), signed off on
+its own from its extracted layout, and simulated from that extraction in
+every channel bench.
 
 | Leaf | Contents | Current budget |
 |---|---|---|
@@ -64,40 +65,72 @@ A higher code raises `out - ref`. Mid-code is 32 (trim5 high).
 The table below gives each row at the typical corner (tt, 3.3 V, 27 C) and
 as the worst of the three corners of the specification (typical, ss 3.0 V
 -40 C, ff 3.6 V 85 C). The extracted columns come from the CI run named in
-section 6 (run A), where every channel bench has stage 1 extracted from its
-layout and the other leaves as schematics, and the offsets are the worst of
-20 mismatch samples at typical. The schematic columns come from
-`signoff sim -j 2 --schematic signoff/curdrop.toml gain noise stability power droplet thd dcstart`
-on the same commit (run S, 2026-12-25), with every leaf as its schematic.
-The model column comes from the model bench of run A, which fits the
+section 6 (run D), where every channel bench runs on the five leaves
+extracted from their layouts, and the offsets are the worst of 20 mismatch
+samples at typical. The schematic columns come from
+`signoff sim -j 2 --schematic signoff/curdrop.toml gain noise stability power droplet thd dcstart psrr swing sample_hold`
+on commit da20129 (run S, 2026-12-25), with every leaf as its schematic.
+The model column comes from the model bench of run D, which fits the
 Verilog-A model at each corner and runs it on the channel's decks.
 
 | Row | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Model, typical | Limit |
 |---|---|---|---|---|---|---|
-| Droplet step gain (function) | 59.93 dB | 59.93 dB to 59.95 dB | 59.93 dB | 59.93 dB to 59.95 dB | | 59.5 dB to 60.5 dB |
-| Gain at 100 Hz | 59.97 dB | 59.97 dB to 60.00 dB | 59.97 dB | 59.97 dB to 60.00 dB | 59.97 dB | 59.5 dB to 60.5 dB |
-| THD, 0.5 mV peak at 100 Hz | -102.1 dB | -96.5 dB | -102.1 dB | -96.5 dB | -102.1 dB | at most -60 dB |
-| Input noise, 1 Hz to 1 kHz, source included | 1.36 uV rms | 1.47 uV rms | 1.36 uV rms | 1.47 uV rms | 1.36 uV rms | at most 2 uV rms |
-| Offset after trim, 27 C | | not run | | 67.8 uV | | at most 100 uV |
-| Offset with the code held, -40 C / 85 C | | not run | | 77.9 uV / 109.6 uV | | at most 300 uV |
-| Offset before trim (reported) | | not run | | 508.1 uV | | |
-| Offset at mid-code, no mismatch | | | 62.5 uV | | 62.5 uV | |
-| Phase margin, stage 1 | 89.3 deg | 87.2 deg | 93.0 deg | 91.0 deg | | at least 55 deg |
-| Phase margin, stage 1 alone (`signoff/stage1.toml`, run A) | | | 93.0 deg | 91.0 deg | | at least 55 deg |
-| Phase margin, stage 2, 10 pF and 12 pF | 91.5 deg | 90.1 deg | 91.9 deg | 90.7 deg | | at least 55 deg |
-| Phase margin, reference | 86.2 deg | 86.0 deg | 82.6 deg | 82.3 deg | | at least 55 deg |
-| Start-up from the ramp start | 16.9 us | 17.2 us | 16.8 us | 17.1 us | | at most 50 us |
-| Supply current, mid-code | 375 uA | | 375 uA | | 375 uA | at most 500 uA |
-| Model THD against the transistors | | | | | 0.05 dB (0.12 dB worst) | at most 3 dB at typical |
-| Trim span (own row) | | | plus or minus 4.37 mV | plus or minus 3.20 mV | | at least 3 mV |
+| Droplet step gain (function) | 59.93 dB | 59.93 dB to 59.95 dB | 59.92 dB | 59.92 dB to 59.95 dB | | 59.5 dB to 60.5 dB |
+| Gain at 100 Hz | 59.97 dB | 59.97 dB to 60.00 dB | 59.96 dB | 59.96 dB to 59.99 dB | 59.97 dB | 59.5 dB to 60.5 dB |
+| THD, 0.5 mV peak at 100 Hz | -102.1 dB | -96.5 dB | -101.6 dB | -96.0 dB | -101.7 dB | at most -60 dB |
+| Input noise, 1 Hz to 1 kHz, source included | 1.36 uV rms | 1.47 uV rms | 1.37 uV rms | 1.47 uV rms | 1.37 uV rms | at most 2 uV rms |
+| Offset after trim, 27 C | | not run | | 71.6 uV | | at most 100 uV |
+| Offset with the code held, -40 C / 85 C | | not run | | 73.1 uV / 125.8 uV | | at most 300 uV |
+| Offset before trim (reported) | | not run | | 460.8 uV | | |
+| Offset at mid-code, no mismatch | | | 63.1 uV | | 63.1 uV | |
+| Phase margin, stage 1 | 89.4 deg | 87.2 deg | 93.2 deg | 91.2 deg | | at least 55 deg |
+| Phase margin, stage 2, 10 pF and 12 pF | 91.5 deg | 90.2 deg | 92.0 deg | 90.8 deg | | at least 55 deg |
+| Phase margin, reference | 86.2 deg | 86.0 deg | 78.9 deg | 78.5 deg | | at least 55 deg |
+| Start-up from the ramp start | 16.8 us | 17.1 us | 17.2 us | 17.4 us | | at most 50 us |
+| Supply current, mid-code | 375 uA | 499 uA (fast) | 372 uA | 495 uA (fast) | 372 uA | at most 500 uA at typical |
+| Model THD against the transistors | | | | | 0.13 dB | at most 3 dB at typical |
+| Trim span (own row) | | | plus or minus 4.40 mV | plus or minus 3.23 mV | | at least 3 mV |
+| Track time into a switched 2 pF (own row) | 4.71 us | 4.71 us | 4.81 us | 4.81 us | | at most 5 us |
+| Linear input range, gain within 1 % (reported) | -1.17 mV to +0.96 mV | -1.09 mV to +0.95 mV | -1.18 mV to +0.96 mV | -1.10 mV to +0.95 mV | | |
+| Supply rejection of out - ref, 100 Hz / 1 kHz (reported) | 40.1 dB / 20.5 dB | 39.7 dB / 20.5 dB | 39.8 dB / 20.2 dB | 39.6 dB / 20.2 dB | | |
+| Supply rejection of out alone, 100 Hz / 1 kHz (reported) | 5.9 dB / 5.8 dB | 5.9 dB / 5.8 dB | 5.9 dB / 5.8 dB | 5.9 dB / 5.8 dB | | |
 
-Every row is met with stage 1 extracted, and so are both stretch rows: THD
-with 26 dB to spare, noise by 0.03 uV at the fast corner. The gain and noise
-do not move with extraction, because the extracted stage 1 adds only
-capacitance. The schematic's estimated wire loads are larger than the drawn
-ones, so the stage-1 margin rises by 3.7 degrees when extracted.
+Every row is met on the five extracted leaves, and so are both stretch rows:
+THD with 26 dB to spare, noise by 0.03 uV at the fast corner. The worst
+supply current is given for the fast corner, although the row binds only at
+typical, and it reaches 484 uA at ff 3.0 V 85 C (doc/crossings.rst, run X).
 `doc/datasheet.rst` gives the error budget by block and the typical curves,
 and `doc/sweeps.rst` the SNDR and dynamic range on the model.
+
+The rows moved with extraction as follows, each read from the extracted
+netlists of run D.
+
+- The gain and noise move by under 0.01 dB and 0.01 uV, because extraction
+  adds capacitance and changes no resistor ratio.
+- Stage 1's margin rises by 3.9 degrees. With the 1085 wiring capacitors of
+  the extracted stage 1 deleted, it reads 98.1 degrees at typical, so the
+  drawn devices alone give 8.7 degrees more than the schematic and the wiring
+  takes 4.9 back. The drawn fingers share their source and drain strips, so
+  their junctions are smaller than the schematic's estimate for separate
+  fingers, which is the likely reason, though it was not run apart. The
+  schematic's estimated wire loads were not the cause: stage 1 has carried
+  none since it was drawn, and those left in the other leaves were 6 to 60
+  times smaller than the extracted wiring (doc/failures.rst, entry 17).
+- The reference's margin falls by 7.3 degrees, to 78.9 degrees. With the
+  reference alone extracted (its own configuration) it reads 83.0 degrees,
+  so 3.2 degrees go with its own layout and the rest with the other leaves'.
+  With every wiring capacitor of the five leaves deleted it reads
+  80.3 degrees, so the wiring takes 1.4 degrees and the drawn devices the
+  rest. It keeps 23.5 degrees over its limit.
+- Stage 2's margin rises by 0.5 degrees, and reads 1.5 degrees higher again
+  with the wiring deleted.
+- The offsets over 20 samples changed (trimmed 71.6 uV against 67.8 uV with
+  stage 1 alone extracted). Every extracted leaf numbers its devices anew,
+  so the same seeds most likely draw other mismatch values; this was not
+  checked device by device. Over 200 seeds on the schematics
+  (doc/mismatch.rst) the trimmed offset reaches 71.3 uV.
+- The supply current falls by 3 uA and the start-up lengthens by 0.3 us.
+  These were not traced further.
 
 Changes since the first landing, each with the run that shows it
 (doc/design_review.rst, section 2, gives each in full):
@@ -110,52 +143,90 @@ Changes since the first landing, each with the run that shows it
 | R4, gain centring | stage 2's ratio of whole units, now 64 over 2 (ideal gain 33, channel 1056), offsets the two loop gains | run A: 59.97 dB to 60.00 dB at 100 Hz, 59.93 dB to 59.95 dB on the droplet step |
 | R5, stretch noise | three attempts recorded, the third kept: 20 kohm stage-1 units, one more Rf2 unit, a pair of 12 units a side (doc/failures.rst, entry 12) | run A: 1.36 uV typical, 1.47 uV fast; no current, 11781 um2 of area |
 | R6, distortion at the fast corner | stage 2's cascode replicas hold its mirrors 0.5 V and 0.6 V from the rails | run A: THD -96.5 dB at the fast corner (doc/failures.rst, entry 8) |
-| Crossings | every bench once at five crossing corners with stage 1 extracted, outside CI | doc/crossings.rst (commit 96b3efa): every bound row holds |
-| Model | Verilog-A model fitted by the model bench at each corner, rail terms past its fitted swing (doc/failures.rst, entries 13 and 14) | run A: model THD within 0.12 dB of the transistors at every corner; doc/sweeps.rst (run B) |
+| R7, wire loads | the README's reading of stage 1's margin rise corrected; the estimates gone from every list; the shortfall recorded (doc/failures.rst, entry 17) | `signoff extract` on each leaf: extracted nets carry 6 to 60 times the estimates |
+| R8, supply rejection | bench `psrr`, rejection of `out - ref` and of `out` at 100 Hz and 1 kHz as reported rows; the datasheet says that noise and offset assume an ADC referred to `ref` | run D: `out - ref` 39.6 dB at 100 Hz and 20.2 dB at 1 kHz worst, `out` alone 5.8 dB |
+| R9, the pairs' n-wells | the kit's Magic rules extract no well junction, so `psrr` carries the kit's n-well diode on each tail, sized from the drawn wells | about 1.0 pF on stage 1's tail and 0.2 pF on stage 2's; the rejection moves by under 0.001 dB |
+| R10, datasheet conditions | bench `swing` for the 1 %-linear input range, the untrimmed caveat, the fast-corner current, and the drift in uV/C | run D: -1.10 mV to +0.95 mV at the slow corner; doc/mismatch.rst: 0.42 uV/C mean and 1.41 uV/C worst over 200 seeds |
+| R11, THD solver | `make thd-solver` runs the THD deck at reltol 1e-4, 1e-5 and 1e-6 and stops unless its log shows the value in force; review case 3 corrected | run T: -101.59 dB, -101.59 dB and -101.58 dB |
+| R12, switched sample-and-hold | bench `sample_hold`, 2 pF reset to vss before each 20 us window at 10 kS/s; own row `track_time`, at most 5 us | run D: 4.62 us to 4.81 us; at the crossing corners up to 5.96 us (ff, slow passives, hot), over the row, which binds at the three corners only |
+| R13, supply current | one attempt, stage 2's mirror ratio from 3 to 2, not kept (doc/failures.rst, entry 21) | 445.9 uA worst, but the track time rose to 6.60 us and stage 2's loop gain fell by a third |
+| R14, mismatch at ss and ff | `make mismatch` adds 50 seeds at ss and at ff | doc/mismatch.rst: trimmed at most 69.4 uV (ss) and 67.0 uV (ff), held at most 133.5 uV; three ss samples failed to converge at -40 C and are listed |
+| Layout | the other four leaves drawn in Magic Tcl on shared helpers, each signed off alone, every channel row on five extracted leaves; a second layout fault, two trim bits' units swapped | run D: every configuration SIGNOFF PASS |
+| Crossings | every bench once at five crossing corners on the five extracted leaves, outside CI | doc/crossings.rst (run X): every bound row holds; the tightest are the supply current at ff 3.0 V 85 C (484 uA) and the trim span at ss with fast passives (201 uV beyond 3 mV); the stretch noise row is missed at ss 3.0 V 85 C (1.60 uV) and at ff with slow passives (1.54 uV) |
+| Model | Verilog-A model fitted by the model bench at each corner, rail terms past its fitted swing (doc/failures.rst, entries 13 and 14) | run D: model THD within 0.13 dB of the transistors at every corner, and the model's defaults are its typical fit; doc/sweeps.rst (run B, stage 1 alone extracted) |
 
 ![Droplet step](doc/droplet.png)
 
 ![Harmonics](doc/thd.png)
 
-The plots are made by `make plots` (`doc/plots.py`) from the runs of run A.
+The plots are made by `make plots` (`doc/plots.py`) from the runs of run D.
 
-## 4. Stage-1 layout
+## 4. Layout
 
-Stage 1 with its feedback resistors is drawn by `layout/stage1.tcl`, which
-`make layout` runs in Magic from source. It places the kit's device
-generators and wires them on Metal1 to Metal4, prints Magic's DRC count and
-fails unless it is zero, and writes `build/layout/stage1.gds`. Nothing that
-it builds is committed. The cell is 295 um by 288 um (84799 um2 by signoff's
-LVS).
+Each leaf is drawn by its own Magic Tcl script, `layout/LEAF.tcl`, which
+`make layout` runs from source. The scripts share the drawing helpers of
+`layout/draw.tcl` (rectangles, vias, a kit generator cell and its pins,
+device rows, rings, resistor arrays, tracks and port pins), and each places
+and wires its own devices on Metal1 to Metal4. Source and drain strips drop
+to Metal3 tracks below each row, gates rise to tracks above it, and Metal4
+spines beside the rows join the tracks of each net and rise to a row of port
+pins. Every script prints Magic's DRC count, fails unless it is zero, and
+writes `build/layout/LEAF.gds`. Nothing that they build is committed.
 
-![Stage-1 layout](doc/stage1_layout.png)
+![The five leaves at one scale](doc/layout.png)
+
+The leaves above are drawn at one scale by `make layout-plot`
+(`layout/plot.py`). The table below gives each leaf's size, from Magic, and
+its area from signoff's LVS in run D (section 6).
+
+| Leaf | Size | Area |
+|---|---|---|
+| stage1 | 294.9 um by 287.3 um | 84,799 um2 |
+| stage2 | 303.4 um by 148.4 um | 45,113 um2 |
+| trim_dac | 323.6 um by 128.8 um | 41,762 um2 |
+| reference | 299.5 um by 88.1 um | 26,450 um2 |
+| bias | 148.2 um by 169.8 um | 25,190 um2 |
+| all five | | 223,314 um2 |
 
 The matching groups are drawn as follows.
 
-| Group | Arrangement |
-|---|---|
-| Input pair | 24 units of 500 um (25 um fingers) in four rows of six, ABBAAB over BAABBA twice, point-symmetric about the array centre, a shorted dummy at each row end, each row in an n-well on `tail` apart from the vdd wells, inside a p+ ring on vss |
-| NMOS mirror | 16 units of 20/8 um in one row, OA OB OA DA DB OB OA OB and its mirror image, dummies at the ends, cascodes outside them |
-| PMOS mirror | 12 units of 20/6 um, MPX and MPO alternating and mirrored about the centre, dummies at the ends, cascodes outside them, n-well on vdd with an n+ ring and a p+ ring |
-| Degeneration | all 14 units in one rppd array, PMOS units at the ends, NMOS units mirrored about the centre |
-| Feedback | RD1, Rf1 units 1 to 16, Rg1, units 17 to 31, RD2 in one array, Rg1 at the centre |
-| MOS load | two rows of 25 um fingers inside p+ rings |
+| Leaf | Group | Arrangement |
+|---|---|---|
+| stage1 | input pair | 24 units of 500 um (25 um fingers) in four rows of six, ABBAAB over BAABBA twice, point-symmetric about the array centre, a shorted dummy at each row end, each row in an n-well on `tail` apart from the vdd wells, inside a p+ ring on vss |
+| stage1 | NMOS mirror | 16 units of 20/8 um in one row, OA OB OA DA DB OB OA OB and its mirror image, dummies at the ends, cascodes outside them |
+| stage1 | PMOS mirror | 12 units of 20/6 um, MPX and MPO alternating and mirrored about the centre, dummies at the ends, cascodes outside them |
+| stage1 | degeneration | all 14 units in one rppd array, PMOS units at the ends, NMOS units mirrored about the centre |
+| stage1 | feedback | RD1, Rf1 units 1 to 16, Rg1, units 17 to 31, RD2 in one array, Rg1 at the centre |
+| stage2 | input pair | 12 units of 100/1 um (ten 10 um fingers) in two rows, MP MM MM MP MP MM over MM MP MP MM MM MP, point-symmetric, a shorted dummy at each row end, each row in an n-well on `tail` apart from the vdd wells |
+| stage2 | NMOS mirror | 16 units of 20/8 um, OA OB OB DA DB OA OA OB and its mirror image, dummies at the ends, cascodes outside them |
+| stage2 | PMOS mirror | 12 units of 20/6 um, MPX and MPO alternating and mirrored about the centre, dummies at the ends, cascodes outside them, with MT in the same vdd well |
+| stage2 | feedback | RD1, Rf2 units 1 to 32, Rg2 (two units), units 33 to 64, RD2 in one array of 68, Rg2 at the centre |
+| reference | divider | 24 units of 0.5/77 um in one array, dummy, ABBA six times (A in RT, B in RB), dummy, both halves centred on the array centre |
+| reference | follower pair | MP MM MM MP MP MM MM MP in 20/4 um units, between dummies |
+| reference | mirror | MDA MOB MOB MDA in 2/8 um units, between dummies |
+| bias | NMOS units | MN2 units 1 to 4, MN1, MN2 units 5 to 8, all 5/2 um, between dummies |
+| bias | PMOS units | MP1 MP2 MP2 MP1 in 5/2 um halves, between dummies |
+| bias | RB | dummy, RB, dummy in one array |
+| trim_dac | unit sources | 63 bit units and the diode's 8 units, 2/20 um each, in one 7 by 11 array in one vdd well, each row the reverse of its mirror row so that every bit's centroid is the centre unit (bit 0, inside the diode's ring of eight), a dummy at each row end and a dummy row above and below |
+| trim_dac | switches | the twelve steering switches in one row above the array, `a` and `b` leaving at the left, `trim0` to `trim5` and `ref` at the right, so that the routes to stage 1 never cross the trim pins |
 
-`signoff run signoff/stage1.toml` checks the drawn cell alone: zero errors in
-the kit's KLayout deck, the netgen LVS match, capacitance extraction, and the
-stage-1 loop margin on the extracted netlist under its real load (bench
-`loop`, with stage 2, the trim DAC and the reference as schematics).
+Every device row sits in a p+ ring on vss or an n-well ring with its n+ tie,
+and every resistor array in its own p+ ring. `signoff run signoff/LEAF.toml`
+checks each drawn leaf alone: zero errors in the kit's KLayout deck, the
+netgen LVS match, capacitance extraction, and one row on the leaf's own
+bench with the other leaves as schematics (section 6).
 
-`make rules` measures two of the kit's rules with a script of our own,
-`layout/rules.py`, and fails on a violation. In run A (section 6) it printed
+`make rules` measures two of the kit's rules on every leaf with a script of
+our own, `layout/rules.py`, and fails on a violation. In run D it printed
 the figures below. signoff's DRC stays the check.
 
-| Rule | Figure | Limit | Margin |
+| Leaf | LU.b, farthest N+ outside an n-well from a substrate tie (limit 20 um) | Metal3 and Metal4 beside a line wider than 0.39 um, run above 1 um (limit 0.24 um) | Metal5, same |
 |---|---|---|---|
-| LU.b, farthest N+ outside an n-well from a substrate tie | 19.225 um | 20 um | 0.775 um |
-| Metal3 beside a line wider than 0.39 um, run above 1 um | 0.400 um | 0.24 um | 0.160 um |
-| Metal4, same | 0.400 um | 0.24 um | 0.160 um |
-| Metal5, same | 0.500 um | 0.24 um | 0.260 um |
+| stage1 | 19.225 um | 0.400 um | 0.500 um |
+| stage2 | 16.025 um | 0.400 um | 0.500 um |
+| trim_dac | 3.325 um | 0.400 um | none wider than 0.39 um |
+| reference | 10.225 um | 0.400 um | none wider than 0.39 um |
+| bias | 11.425 um | 0.400 um | none wider than 0.39 um |
 
 Metal1 and Metal2 have no wide line with a run above 1 um, and no layer has a
 line wider than 10 um or any TopMetal2. The script takes the farthest point
@@ -215,44 +286,41 @@ The long runs are make targets outside CI, and their pages are generated:
 
 | Target | Runs | Page |
 |---|---|---|
-| `make mismatch` | offset bench on 200 seeds at typical, every device and stage-1 mirrors only | doc/mismatch.rst |
+| `make mismatch` | offset bench on 200 seeds at typical, every device and stage-1 mirrors only, and on 50 seeds at ss and at ff | doc/mismatch.rst |
 | `make crossings` | the shortest benches at five crossing corners | doc/crossings.rst |
 | `make -j 3 sweeps` | the model bench at the three corners, then SNDR, dynamic range and a 64-period record on the model | doc/sweeps.rst, doc/sweeps.csv, doc/sweeps.png |
 | `make plots` | datasheet curves from the last sign-off run | doc/*.png |
-| `make layout-plot` | stage-1 layout picture | doc/stage1_layout.png |
+| `make thd-solver` | the THD deck at reltol 1e-4, 1e-5 and 1e-6, each shown in force in its log | printed; doc/design_review.rst, R11 |
+| `make layout-plot` | the five drawn leaves at one scale | doc/layout.png |
 | `make schematic-plot` | stage-1 schematic picture, through SVG (needs `rsvg-convert` from librsvg2-bin) | doc/stage1_schematic.png |
 
 ## 6. CI
 
 `.ci/run` is the CI job. It installs the system packages, builds everything
-from source (netlists, layout, Python environment, model), runs `make test`
-and `make rules`, then `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending` and its own time. On a clean clone of commit a0b29fc
-with an empty `HOME` (2026-12-25, run A) it took 1752 s on 8 cores, of which
-the channel's rows took 1271 s and its two planted faults 381 s. Both
-configurations ended in SIGNOFF PASS:
+from source (netlists, the five layouts, Python environment, model), runs
+`make test` and `make rules`, then `signoff run` on each configuration in
+`signoff/`, and prints `signoff/pending` and its own time. On a clean
+clone of commit db0e792 in the project's working folder, where `signoff`
+compares the lock, with an empty `HOME` (2026-12-25, run D), it took 3805 s on 8 cores, over the 45 minutes aimed
+at, and every configuration ended in SIGNOFF PASS, the lock item included.
+Part of the channel's rows ran beside other simulations on the same
+machine. The longest single run is the model bench at slow_cold, about
+16 minutes, and it runs again under the RCN fault.
 
 | Configuration | Checks | Result |
 |---|---|---|
-| `signoff/curdrop.toml` | 20 rows at their corners, stage 1 extracted; faults `rg2_to_vss` and `rcn_dropped_digit` | every row met; both faults caught (`function_typical`, `model_thd`) |
-| `signoff/stage1.toml` | KLayout DRC, netgen LVS, extraction, `loop` bench; fault `rf1_unit_short` | zero DRC errors, LVS match, pm_stage1 91.0 deg to 94.8 deg; fault caught by LVS |
+| `signoff/curdrop.toml` | lock, 21 rows at their corners on the five extracted leaves (2585 s); faults `rg2_shorted` and `rcn_dropped_digit` (1006 s) | every row met; both faults caught (`function_typical`, `model_thd`) |
+| `signoff/stage1.toml` | lock, KLayout DRC, netgen LVS, extraction, `loop`; fault `rf1_unit_short` | zero DRC errors, LVS match, pm_stage1 91.0 deg to 94.8 deg; fault caught by LVS |
+| `signoff/stage2.toml` | lock, KLayout DRC, netgen LVS, extraction, `loop` | zero DRC errors, LVS match, pm_stage2 90.1 deg to 92.4 deg |
+| `signoff/reference.toml` | lock, KLayout DRC, netgen LVS, extraction, `loop` | zero DRC errors, LVS match, pm_reference 82.8 deg to 83.3 deg |
+| `signoff/bias.toml` | lock, KLayout DRC, netgen LVS, extraction, `startup` | zero DRC errors, LVS match, start-up 16.4 us to 17.1 us |
+| `signoff/trim_dac.toml` | lock, KLayout DRC, netgen LVS, extraction, `span`; fault `trim_dac_bit_swap` | zero DRC errors, LVS match, span 195.5 uV to 2419 uV beyond 3 mV; fault caught by LVS |
 
-In run A, `signoff/pending` held one row, the datasheet, which was written
-next and its row removed. `signoff run signoff/curdrop.toml --release` was
-then run once, with the pending list empty, and its verdict is recorded
-below.
-
-| Date | Command | Commit | Verdict |
-|---|---|---|---|
-| 2026-12-25 | `signoff run signoff/curdrop.toml --release` | aaed915, in the working copy | SIGNOFF PASS: the lock matches `../shared/lock`, 20 of 20 rows met (906 s), both planted faults caught (360 s) |
-
-Its figures equal those of run A.
-
-The CI job was run again on clean clones with an empty `HOME` (2026-12-25):
-on commit c56421f in 1414 s, and on commit c90528b, which carries the last
-change to a bench and the model (doc/failures.rst, entry 16), in 1377 s.
-Each time both configurations ended in SIGNOFF PASS with the figures of
-run A, and `signoff/pending` was empty. Later commits change only documents.
+`signoff/pending` was empty. Run A, which the design review quotes for the
+earlier repairs, was the same job on commit a0b29fc with stage 1 alone
+drawn (1752 s). Of the runs outside CI named above, run S is given in
+section 3, run X is `make crossings`, started on commit da20129, whose netlists and layouts
+equal those of run D, and run T is `make thd-solver` on commit da20129.
 
 ## 7. Layout of the repository
 
@@ -260,7 +328,7 @@ run A, and `signoff/pending` was empty. Later commits change only documents.
 |---|---|
 | `xschem/` | device lists, the schematics typed from them, `draw.py`, the `curdrop` symbol and its example |
 | `spice/` | top cell, open-loop core and the example deck |
-| `layout/` | stage-1 layout script, its plot and the kit-rule script |
+| `layout/` | one Magic Tcl script a leaf, their shared drawing helpers, the plot and the kit-rule script |
 | `benches/` | ngspice testbenches, and the crossing corners' configuration |
 | `curdrop/` | Python package: raw-file reader, THD by FFT, noise split, trim search, offset, drift and model benches |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
