@@ -50,10 +50,16 @@ meas tran dip min v(out) from = 101u to = 121u
 let dip_mv = (settled - dip) * 1e3
 print dip_mv
 
-* last time the sampled value leaves the 1 mV band in the second window
+* Last entry of the sampled value into the 1 mV band in the second window.
+* A value still outside the band as the window closes reads as the whole
+* 20 us window, so a late excursion cannot pass as an early entry.
 let error = abs(v(hold) - settled)
-meas tran leaves when error = 1m cross = last from = 101.06u to = 121u
-let track_us = (leaves - 101.06u) * 1e6
+meas tran error_end find error at = 120.9u
+meas tran enters when error = 1m fall = last from = 101.06u to = 121u
+let track_us = (enters - 101.06u) * 1e6
+if error_end > 1m
+  let track_us = 20
+end
 print track_us
 write sample_hold.raw v(out) v(hold) v(ref)
 .endc
