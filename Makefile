@@ -57,13 +57,19 @@ schematic-plot: xschem/stage1.sch venv
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# every layout/LEAF.tcl but the shared helpers; each works in its own folder
-DRAWN := $(sort $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))))
+# every layout/LEAF.tcl but the shared helpers and the channel; each works in
+# its own folder
+DRAWN := $(sort $(basename $(notdir $(filter-out layout/draw.tcl layout/channel.tcl,$(wildcard layout/*.tcl)))))
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl </dev/null
 
-layout: $(DRAWN:%=layout-%)
+layout: layout-channel
 
 layout-%:
-	LEAF=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl </dev/null
+	LEAF=$* $(MAGIC)
+
+# the channel places the leaves' GDS and writes channel.gds and curdrop.gds
+layout-channel: $(DRAWN:%=layout-%)
+	LEAF=channel $(MAGIC)
 
 # the five leaves at one scale, stage 1 alone in the first column
 PLOTTED := stage1 stage2 trim_dac reference bias
@@ -113,15 +119,15 @@ test: netlists venv
 # Sign-off
 # ----------------------------------------------------------------------------
 
-# the channel, then each drawn leaf alone
-CONFIGS := curdrop $(DRAWN)
+# the channel's rows, the drawn channel, then each drawn leaf alone
+CONFIGS := curdrop channel $(DRAWN)
 
 signoff: netlists layout venv model
 	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
-# latch-up and wide-metal spacing figures on every drawn leaf
+# latch-up and wide-metal spacing figures on every drawn leaf and the block
 rules: venv
-	for leaf in $(DRAWN); do echo "---- $$leaf ----"; $(PYTHON) layout/rules.py build/layout/$$leaf.gds || exit 1; done
+	for cell in $(DRAWN) curdrop; do echo "---- $$cell ----"; $(PYTHON) layout/rules.py build/layout/$$cell.gds || exit 1; done
 
 # THD deck at three solver tolerances, each shown in its run's log (outside CI)
 THD_SOLVER := signoff sim -j 1 --corner typical --out build/thd_solver/deck signoff/curdrop.toml thd

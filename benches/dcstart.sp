@@ -3,8 +3,6 @@ Curdrop DC start-up from the zero-current state of the bias
 * dcstart.sp    Operating point started from the dead bias
 * ----------------------------------------------------------------------------
 
-.include spice/curdrop.spice
-
 * supply and mid-code trim
 vdd  vdd 0 {vdd}
 vss  vss 0 0

@@ -3,8 +3,6 @@ Curdrop droplet step, 40 uV through the 5 ms thermopile lag, from power-up
 * droplet.sp    Droplet step gain from power-up
 * ----------------------------------------------------------------------------
 
-.include spice/curdrop.spice
-
 * supply ramp and mid-code trim
 vdd  vdd 0 pwl(0 0 10u {vdd})
 vss  vss 0 0

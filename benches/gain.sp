@@ -3,8 +3,6 @@ Curdrop gain at 100 Hz, thermopile terminal source to out
 * gain.sp    Closed-loop gain at 100 Hz
 * ----------------------------------------------------------------------------
 
-.include spice/curdrop.spice
-
 * supply and mid-code trim
 vdd  vdd 0 {vdd}
 vss  vss 0 0

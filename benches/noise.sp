@@ -3,8 +3,6 @@ Curdrop input-referred noise, 1 Hz to 1 kHz, 20 kohm source included
 * noise.sp    Input-referred noise from .noise
 * ----------------------------------------------------------------------------
 
-.include spice/curdrop.spice
-
 * supply and mid-code trim
 vdd  vdd 0 {vdd}
 vss  vss 0 0

@@ -3,8 +3,6 @@ Curdrop start-up and supply current on a 10 us supply ramp
 * power.sp    Start-up time and supply current
 * ----------------------------------------------------------------------------
 
-.include spice/curdrop.spice
-
 * supply ramp and mid-code trim
 vdd  vdd 0 pwl(0 0 10u {vdd})
 vss  vss 0 0

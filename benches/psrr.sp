@@ -3,8 +3,6 @@ Curdrop supply rejection of out - ref and of out
 * psrr.sp    Supply rejection at 100 Hz and 1 kHz
 * ----------------------------------------------------------------------------
 
-.include spice/curdrop.spice
-
 * supply with the ripple source, mid-code trim from the same supply
 vdd  vdd 0 dc {vdd} ac 1
 vss  vss 0 0

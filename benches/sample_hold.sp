@@ -3,8 +3,6 @@ Curdrop output into a switched 2 pF sample-and-hold at 10 kS/s
 * sample_hold.sp    Track time into a switched sampling capacitor
 * ----------------------------------------------------------------------------
 
-.include spice/curdrop.spice
-
 * supply and mid-code trim
 vdd  vdd 0 {vdd}
 vss  vss 0 0

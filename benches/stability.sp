@@ -6,8 +6,6 @@ Curdrop loop stability by Tian's double injection at the split pins
 * feedback input (f1, out, ref). A probe with both sources at zero is a
 * closed loop, so only the loop under test is opened.
 
-.include spice/curdrop.spice
-
 * supply and mid-code trim
 vdd  vdd 0 {vdd}
 vss  vss 0 0

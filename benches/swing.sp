@@ -3,8 +3,6 @@ Curdrop linear swing, DC transfer from the thermopile terminals
 * swing.sp    Input range where the gain holds within 1 %
 * ----------------------------------------------------------------------------
 
-.include spice/curdrop.spice
-
 * supply and mid-code trim
 vdd  vdd 0 {vdd}
 vss  vss 0 0

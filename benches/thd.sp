@@ -3,8 +3,6 @@ Curdrop THD, 0.5 mV peak at 100 Hz at the thermopile terminals
 * thd.sp    Harmonic distortion transient, FFT in the post script
 * ----------------------------------------------------------------------------
 
-.include spice/curdrop.spice
-
 * supply ramp and mid-code trim
 * The run starts from power-up because a DC operating point at reltol 1e-6
 * does not converge at the slow corner.

@@ -26,11 +26,11 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import least_squares, nnls
 
 from curdrop import noise, rawfile, thd
+from curdrop.netlist import TOP, flat_probes, is_flat
 
 OSDI = "build/model/curdrop.osdi"
 MODULE = "curdrop"
 CARD = "curdrop_fit"
-TOP = "spice/curdrop.spice"
 THD_DECK = "benches/thd.sp"
 CONFIG = "signoff/curdrop.toml"
 PINS = "vdd vss inp ref out trim0 trim1 trim2 trim3 trim4 trim5"
@@ -125,7 +125,9 @@ class Runner:
         lines = [title, *self.header]
         if model is None:
             lines += self.netlist
-            if channel:
+            if channel and is_flat(self.netlist):
+                body = flat_probes("\n".join(body)).splitlines()
+            elif channel:
                 with open(TOP) as handle:
                     lines += handle.read().splitlines()
         else:

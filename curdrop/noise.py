@@ -12,6 +12,8 @@ prints the figures below, in uV rms, and the ten largest devices as text:
     source_uv    = 0.573      thermopile resistance
     pair_uv      = 1.021      stage-1 input pair, both halves
     ...
+
+and, for a flat curdrop, shared_uv for the devices on no leaf's inner net.
 """
 
 import argparse
@@ -20,23 +22,29 @@ import re
 import sys
 
 from curdrop import rawfile
+from curdrop.netlist import is_flat
 
 PREFIX = "inoise_total_"
 
-# figure name and the device-name pattern it gathers
-GROUPS = [
-    ("source_uv",    r"^rtp$"),
-    ("stage1_uv",    r"\.xstage1\."),
-    ("trim_uv",      r"\.xtrim\."),
-    ("stage2_uv",    r"\.xstage2\."),
-    ("reference_uv", r"\.xreference\."),
-    ("bias_uv",      r"\.xbias\."),
-]
+# block figures, by the instance name of each leaf
+BLOCKS = {
+    "xstage1":    "stage1_uv",
+    "xtrim":      "trim_uv",
+    "xstage2":    "stage2_uv",
+    "xreference": "reference_uv",
+    "xbias":      "bias_uv",
+}
+SOURCE = "rtp"
 
 # Stage-1 groups are found by net, because an extracted stage 1 renumbers
 # its devices and splits them into units.
 ROLES = ("pair_uv", "rg1_uv", "rf1_uv")
-STAGE1_DEVICE = re.compile(r"\.xstage1\.([^.]+)\.")
+HIERARCHICAL = re.compile(r"\.xchannel\.(x[a-z0-9]+)\.([^.]+)\.")
+
+# The drawn curdrop is one flat subcircuit: its devices sit right under the
+# bench's instance, and a leaf's inner nets carry the leaf's instance name.
+FLAT = re.compile(r"^n\.xdut\.([^.]+)\.")
+FLAT_NET = re.compile(r"^xchannel_(x[a-z0-9]+)_")
 
 # the device total: a MOS or rppd instance, or a plain resistor
 DEVICE = re.compile(r"^(n\..*\.(nsg13_hv_[np]mos|nr1)|r[a-z0-9]+)$")
@@ -82,14 +90,18 @@ def instances(lines, cell):
 
 def stage1_roles(lines):
     """Stage-1 instance name to its group: pair, Rg1 or Rf1, by the nets it touches."""
-    devices = instances(lines, "stage1")
+    if is_flat(lines):
+        devices, inner = instances(lines, "curdrop"), "xchannel_xstage1_"
+    else:
+        devices, inner = instances(lines, "stage1"), ""
+    inn = inner + "inn"
     roles = {}
     resistors = {name: nets[:2] for name, (model, nets) in devices.items() if model == "rppd"}
     for name, (model, nets) in devices.items():
-        if model == "sg13_hv_pmos" and nets[1] in ("inp", "inn"):
+        if model == "sg13_hv_pmos" and nets[1] in ("inp", inn):
             roles[name] = "pair_uv"
     for name, nets in resistors.items():
-        if set(nets) == {"inn", "ref"}:
+        if set(nets) == {inn, "ref"}:
             roles[name] = "rg1_uv"
 
     # Rf1 is every unit reached from fb1 through resistors, stopping at inn
@@ -100,7 +112,7 @@ def stage1_roles(lines):
             if net in nets and name not in roles:
                 roles[name] = "rf1_uv"
                 other = nets[1] if nets[0] == net else nets[0]
-                if other not in reached and other != "inn":
+                if other not in reached and other != inn:
                     reached.add(other)
                     frontier.append(other)
     for figure in ROLES:
@@ -109,19 +121,58 @@ def stage1_roles(lines):
     return roles
 
 
-def grouped(devices, roles):
-    sums = {}
-    for figure, pattern in GROUPS:
-        expression = re.compile(pattern)
-        sums[figure] = math.sqrt(sum(value**2 for device, value in devices.items() if expression.search(device)))
-    for figure in ROLES:
-        power = 0.0
-        for device, value in devices.items():
-            match = STAGE1_DEVICE.search(device)
-            if match and roles.get(match[1]) == figure:
-                power += value**2
-        sums[figure] = math.sqrt(power)
-    return sums
+def flat_blocks(lines):
+    """Instance name to leaf instance, for a flat curdrop, by the inner nets of each device.
+
+    A net that Magic named by place (net_...) joins units in series inside
+    one leaf, so a device on such a net goes with the device it shares it with.
+    """
+    devices, blocks = instances(lines, "curdrop"), {}
+    for name, (model, nets) in devices.items():
+        leaves = {match[1] for match in map(FLAT_NET.match, nets) if match}
+        if len(leaves) > 1:
+            raise ValueError(f"{name} touches the inner nets of {', '.join(sorted(leaves))}")
+        if leaves:
+            blocks[name] = leaves.pop()
+    placed = True
+    while placed:
+        placed = False
+        series = {net: blocks[name] for name, (model, nets) in devices.items() if name in blocks
+                  for net in nets if net.startswith("net_")}
+        for name, (model, nets) in devices.items():
+            leaf = next((series[net] for net in nets if net in series), None)
+            if name not in blocks and leaf:
+                blocks[name] = leaf
+                placed = True
+    return blocks
+
+
+def locate(device, blocks):
+    """(leaf instance, device instance) of a device total, or (None, None)."""
+    match = HIERARCHICAL.search(device)
+    if match:
+        return match[1], match[2]
+    match = FLAT.match(device)
+    if match and blocks is not None:
+        return blocks.get(match[1]), match[1]
+    return None, None
+
+
+def grouped(devices, roles, blocks=None):
+    """Figures from device totals. blocks maps the devices of a flat curdrop to their leaves."""
+    powers = dict.fromkeys(["source_uv", *BLOCKS.values(), "shared_uv", *ROLES], 0.0)
+    for device, value in devices.items():
+        if device == SOURCE:
+            powers["source_uv"] += value**2
+            continue
+        leaf, instance = locate(device, blocks)
+        if leaf in BLOCKS:
+            powers[BLOCKS[leaf]] += value**2
+        elif blocks is not None:
+            powers["shared_uv"] += value**2
+        if leaf == "xstage1" and roles.get(instance) in ROLES:
+            powers[roles[instance]] += value**2
+    return {figure: math.sqrt(power) for figure, power in powers.items()}
 
 
 def main(argv=None):
@@ -135,13 +186,15 @@ def main(argv=None):
         total = float(abs(raw["inoise_total"][0]))
         devices = contributions(raw)
         with open(args.netlist) as handle:
-            roles = stage1_roles(handle.read().splitlines())
+            lines = handle.read().splitlines()
+        roles = stage1_roles(lines)
+        blocks = flat_blocks(lines) if is_flat(lines) else None
     except (rawfile.RawFileError, ValueError, OSError) as error:
         print(f"curdrop.noise: error: {error}", file=sys.stderr)
         return 1
     device_sum = math.sqrt(sum(value**2 for value in devices.values()))
     print(f"noise_sum_uv = {device_sum * 1e6:.4f}")
-    for figure, value in grouped(devices, roles).items():
+    for figure, value in grouped(devices, roles, blocks).items():
         print(f"{figure} = {value * 1e6:.4f}")
     for device, value in sorted(devices.items(), key=lambda item: -item[1])[:10]:
         print(f"  {value * 1e6:8.4f} uV  {device}")

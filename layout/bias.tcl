@@ -127,10 +127,8 @@ draw_tracks
 set pin_y [expr {max($top_guard, $column_top) + 2}]
 pin_row $port_nets $pin_y
 
-# rtop is probed by the benches, so its spine carries a label but no port
-box values [grid [expr {$spine(rtop) - 0.3}]] [grid [expr {$spine_top(rtop) - 1}]] \
-    [grid [expr {$spine(rtop) + 0.3}]] [grid $spine_top(rtop)]
-label rtop c metal4
+# rtop is probed by the benches
+mark rtop
 
 # ----------------------------------------------------------------------------
 # Check and write

@@ -370,6 +370,13 @@ proc pin_row {nets pin_y} {
     }
 }
 
+# A net that benches probe keeps a label on the top of its spine, with no port
+proc mark {net} {
+    box values [grid [expr {$::spine($net) - 0.3}]] [grid [expr {$::spine_top($net) - 1}]] \
+        [grid [expr {$::spine($net) + 0.3}]] [grid $::spine_top($net)]
+    label $net c metal4
+}
+
 # ----------------------------------------------------------------------------
 # Check and write
 # ----------------------------------------------------------------------------

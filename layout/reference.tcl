@@ -114,10 +114,8 @@ draw_tracks
 set pin_y [expr {max($top_guard, [lindex $block 3]) + 2}]
 pin_row $port_nets $pin_y
 
-# mid is probed by the benches, so its spine carries a label but no port
-box values [grid [expr {$spine(mid) - 0.3}]] [grid [expr {$spine_top(mid) - 1}]] \
-    [grid [expr {$spine(mid) + 0.3}]] [grid $spine_top(mid)]
-label mid c metal4
+# mid is probed by the benches
+mark mid
 
 # ----------------------------------------------------------------------------
 # Check and write

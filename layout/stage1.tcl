@@ -174,6 +174,9 @@ draw_tracks
 set pin_y [expr {max($top_y, $top_plate + 3) + 2}]
 pin_row $port_nets $pin_y
 
+# the pair tail is probed by the benches
+mark tail
+
 # ----------------------------------------------------------------------------
 # Check and write
 # ----------------------------------------------------------------------------
