@@ -111,17 +111,32 @@ set column_x [expr {$x + 3}]
 # Degeneration array
 # ----------------------------------------------------------------------------
 
-# PMOS units at the ends, NMOS units mirrored about the centre
+# Each schematic unit is two 19 um halves in series, and every net holds
+# mirror slots (i and 27 - i), so that each centroid falls on the array
+# centre. A and B halves alternate to keep their spread about the centre
+# close. A unit is {name net slot slot}: the first half takes the net on top,
+# the second its rail on top, and the halves join at the bottom, on Metal2
+# when side by side and otherwise over a track of their own.
 set units {
-    RSPA spx RSPD spo RSPB spx RSOA soa RSOD sob RSOB soa RSA sa
-    RSB sb RSOE sob RSOC soa RSOF sob RSPE spo RSPC spx RSPF spo
+    RSPA spx  0 27    RSPD spo  1  2    RSPB spx  3  4    RSPE spo  5 22
+    RSOA soa  6 21    RSOD sob  7  8    RSOB soa  9 10    RSOE sob 11 16
+    RSB  sb  12 15    RSA  sa  13 14    RSOC soa 17 18    RSOF sob 19 20
+    RSPC spx 23 24    RSPF spo 25 26
 }
-set block [res_array RDEG $column_x 0 1 38 14 {sa sb soa sob spx spo} {vdd}]
-set i 0
-foreach {unit net} $units {
-    res_drop RDEG $i 1 $net
-    if {$net in {spx spo}} { res_drop RDEG $i 2 vdd } else { res_ring RDEG $i 2 }
-    incr i
+set links {}
+foreach {unit net first second} $units {
+    if {$second - $first > 1} { lappend links $unit }
+}
+set block [res_array RDEG $column_x 0 1 19 28 {sa sb soa sob spx spo vdd} $links]
+foreach {unit net first second} $units {
+    res_drop RDEG $first 1 $net
+    if {$net in {spx spo}} { res_drop RDEG $second 1 vdd } else { res_ring RDEG $second 1 }
+    if {$unit in $links} {
+        res_drop RDEG $first 2 $unit
+        res_drop RDEG $second 2 $unit
+    } else {
+        res_link RDEG $first $second 2
+    }
 }
 set column_y [expr {[lindex $block 3] + 3}]
 
