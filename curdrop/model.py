@@ -9,6 +9,10 @@ The block benches (benches/model_*.sp) run on $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST in $SIGNOFF_DIR. The fitted model and the transistors
 then run the same channel deck and the THD deck of benches/thd.sp, and
 the figures are printed side by side with the fitted parameters.
+
+Runs that need no result of another go side by side, at most four ngspice
+processes of one thread each: the transistor channel and THD decks beside
+the fit, the reference beside stage 1, and three of stage 2's tones at once.
 """
 
 import math
@@ -17,8 +21,10 @@ import re
 import shlex
 import subprocess
 import sys
+import threading
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields
 
 import numpy as np
@@ -52,6 +58,8 @@ HARMONIC_FLOOR = 1e-9
 RAIL_SLOPE_SHARE = 0.5
 RAIL_FLOOR = 1e-12
 RAIL_POINTS = 3
+# stage 2's tones side by side, beside the transistor decks
+TONE_WORKERS = 3
 
 
 class ModelError(Exception):
@@ -119,6 +127,7 @@ class Runner:
         self.netlist = netlist
         self.log = log
         self.seconds = {}
+        self.lock = threading.Lock()
 
     def run(self, name, title, body, parameters=None, model=None, channel=False):
         """Run a deck body in the folder, on the transistors or on a model card."""
@@ -142,11 +151,14 @@ class Runner:
 
         began = time.monotonic()
         done = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True)
-        self.seconds[name] = time.monotonic() - began
+        seconds = time.monotonic() - began
         with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
             handle.write(done.stdout)
             handle.write(done.stderr)
-        self.log.write(f"{name}: {self.seconds[name]:.1f} s\n")
+        with self.lock:
+            self.seconds[name] = seconds
+            self.log.write(f"{name}: {seconds:.1f} s\n")
+            self.log.flush()
         found = errors(done.stdout + "\n" + done.stderr)
         if done.returncode != 0 or found:
             detail = "; ".join(found[:3]) or f"exit code {done.returncode}"
@@ -595,13 +607,18 @@ def stage2_block(runner, supply, tone, drive):
     frequencies, densities = noise_densities(runner.raw("stage2_noise.raw"), {"stage2": r"\.xstage2\."})
 
     title, body = deck_body("benches/model_stage2_tone.sp")
-    records = []
-    for index, shift in enumerate(STAGE2_SHIFTS):
-        drive = {"drive_dc": level + shift / gain_dc, "drive_amplitude": amplitude, "source_ohms": source_ohms}
+
+    def tone_run(index):
+        drive = {"drive_dc": level + STAGE2_SHIFTS[index] / gain_dc, "drive_amplitude": amplitude,
+                 "source_ohms": source_ohms}
         runner.run(f"stage2_tone{index}", title, [line.replace("stage2_tone.raw", f"stage2_tone{index}.raw") for line in body], drive)
         record = runner.raw(f"stage2_tone{index}.raw")
-        records.append(harmonic_phasors(record["time"], record["out"] - record["ref2"], tone.frequency, tone.periods,
-                                        max(FIT_HARMONICS)))
+        return harmonic_phasors(record["time"], record["out"] - record["ref2"], tone.frequency, tone.periods,
+                                max(FIT_HARMONICS))
+
+    # each tone writes its own deck and raw file, so they run side by side
+    with ThreadPoolExecutor(TONE_WORKERS) as pool:
+        records = list(pool.map(tone_run, range(len(STAGE2_SHIFTS))))
     conductance, charge = fit_swing(stage, STAGE2_LOAD, tone.frequency, records)
 
     # The load's DC current from mid-supply shifts out in the bench and
@@ -651,11 +668,17 @@ def stage_parameters(number, stage, offset, headroom, levels, conductance, charg
 
 
 def fit_blocks(runner, supply, tone):
-    """Every block bench in turn, and the model parameters fitted to them."""
-    stage1, notes, currents1, stage, (level, amplitude) = stage1_block(runner, supply, tone)
+    """Every block bench, and the model parameters fitted to them.
+
+    Stage 2 is driven at stage 1's level and source impedance, so it follows
+    stage 1; the reference runs beside stage 1.
+    """
+    with ThreadPoolExecutor(1) as pool:
+        reference_run = pool.submit(reference_block, runner)
+        stage1, notes, currents1, stage, (level, amplitude) = stage1_block(runner, supply, tone)
+        reference, current_reference = reference_run.result()
     source_ohms = float(response(stage, [tone.frequency]).impedance[0].real)
     stage2, notes2, currents2 = stage2_block(runner, supply, tone, (level, amplitude, source_ohms))
-    reference, current_reference = reference_block(runner)
     parameters = {"supply_current": 1e-6 * (currents1 + currents2 + current_reference), **reference, **stage1, **stage2}
     return parameters, {**notes, **notes2, "source_ohms": source_ohms}
 
@@ -690,16 +713,19 @@ def main():
         tone = thd_tone()
         with open(os.path.join(folder, "model.log"), "w") as log:
             runner = Runner(folder, header, netlist, log)
-            parameters, notes = fit_blocks(runner, supply, tone)
-            card = model_card(parameters)
-            with open(os.path.join(folder, "curdrop_fit.lib"), "w") as handle:
-                handle.write("\n".join(card) + "\n")
-
-            transistors = channel_figures(runner)
+            # the transistor channel needs no fitted parameter, so it runs
+            # beside the block benches; the model runs wait for it, as the
+            # THD decks of both write into the same folder
+            with ThreadPoolExecutor(1) as pool:
+                transistor_runs = pool.submit(lambda: (channel_figures(runner), channel_thd(runner, tone)))
+                parameters, notes = fit_blocks(runner, supply, tone)
+                card = model_card(parameters)
+                with open(os.path.join(folder, "curdrop_fit.lib"), "w") as handle:
+                    handle.write("\n".join(card) + "\n")
+                transistors, transistor_thd = transistor_runs.result()
             if transistors["idd_ua"] < DEAD_SUPPLY_SHARE * parameters["supply_current"] * 1e6 \
                     or abs(transistors["ref_offset_mv"]) > DEAD_REF_MV:
                 raise ModelError(f"channel is dead: {transistors['idd_ua']:.4g} uA, ref {transistors['ref_offset_mv']:.4g} mV from mid-supply")
-            transistor_thd = channel_thd(runner, tone)
             model = channel_figures(runner, card)
             model_thd = channel_thd(runner, tone, card)
             error_db = thd_error_db(model_thd.thd_db, transistor_thd.thd_db)

@@ -98,7 +98,9 @@ leaves extracted from their layouts (extracted), from the schematics
 (section 10). Offsets are input-referred and are the worst of 20 mismatch
 samples at typical. The gain, noise and offset rows are figures of
 ``out - ref`` and assume an ADC referred to ``ref`` (section 7.1). The
-linear range and full swing hold for a trimmed part (section 7.2).
+linear range and full swing are simulated on a channel without mismatch at
+mid-code, which has the near-zero offset of a trimmed part; an untrimmed
+part's offset shifts them (section 7.2).
 
 .. list-table::
    :header-rows: 1
@@ -498,7 +500,9 @@ runs most, because with the code held the offset reached 126 uV at 85 C
 over 200 seeds (section 5.2). The step is 174 uV at the fast corner and
 103 uV at the slow one, and the span stays beyond plus or minus 3.2 mV.
 
-The linear input range of section 4 holds for a trimmed part. An untrimmed
+The linear input range of section 4 is simulated on a channel without
+mismatch at mid-code, so it stands for a part trimmed to near-zero offset;
+its bench runs no trim. An untrimmed
 offset of up to 461 uV (20 seeds, run D) or 533 uV (200 seeds, run C)
 shifts it by as much, so a 0.5 mV peak tone on an untrimmed part can reach
 the edge of the 1 % range (-1.09 mV to +0.95 mV at the slow corner). Trim

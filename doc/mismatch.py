@@ -204,12 +204,20 @@ def date_of(folder):
     return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
 
+# the folders whose files reach a simulation run
+SOURCES = ["xschem", "spice", "layout", "benches", "curdrop", "model", "signoff", "Makefile"]
+
+
 def commit():
+    """The commit of the sources, and whether they held uncommitted changes."""
     try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                               check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], capture_output=True,
+                                 text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
-        return "unknown"
+        return "unknown commit"
+    return f"commit {head}" + (" with uncommitted changes to its sources" if changed else "")
 
 
 # ----------------------------------------------------------------------------
@@ -412,7 +420,7 @@ def report(root, output):
         "-------",
         "",
         "Every run used the sign-off configuration's ngspice options on the",
-        f"schematic netlists of commit {commit()} and the working tree. The drift runs'",
+        f"schematic netlists of {commit()}. The drift runs'",
         "27 C residuals match the offset runs' trimmed offsets at every seed that both completed"
         + (", to the printed 0.001 uV." if agreement < 0.0005 else f", within {agreement:.3f} uV."),
         "The ss and ff runs set temp=27 because those corners carry -40 C and 85 C",

@@ -272,7 +272,11 @@ left out of the pair's comparison only.
 -------
 
 Every run used the sign-off configuration's ngspice options on the
-schematic netlists of commit da20129 and the working tree. The drift runs'
+schematic netlists of commit da20129, with uncommitted changes then in the
+working tree that the run did not record. Every file of xschem, spice, benches,
+curdrop and signoff, all that reaches a schematic run, is the same at da20129 and
+at 4a5918b, the commit that holds this page (this sentence corrected by hand on 2026-12-26, with
+no run repeated; ``doc/mismatch.py`` now writes it from ``git status``). The drift runs'
 27 C residuals match the offset runs' trimmed offsets at every seed that both completed, to the printed 0.001 uV.
 The ss and ff runs set temp=27 because those corners carry -40 C and 85 C
 of their own. The benches then hold the code at -40 C and 85 C themselves.

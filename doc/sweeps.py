@@ -639,7 +639,7 @@ def page(path, state):
         "6. Runs",
         "-------",
         "",
-        f"The runs were made on {state['date']} on commit {state['commit']} and the working tree,",
+        f"The runs were made on {state['date']} on {state['commit']},",
         "with ``make sweeps``. Each corner's fit comes from",
         "``signoff sim -j 1 signoff/curdrop.toml model --out build/sweeps/fit_CORNER --corner CORNER``,",
         "and every ngspice run uses one thread. The table below gives the simulation",

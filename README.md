@@ -192,10 +192,10 @@ The matching groups are drawn as follows.
 
 | Leaf | Group | Arrangement |
 |---|---|---|
-| stage1 | input pair | 24 units of 500 um (25 um fingers) in four rows of six, ABBAAB over BAABBA twice, point-symmetric about the array centre, a shorted dummy at each row end, each row in an n-well on `tail` apart from the vdd wells, inside a p+ ring on vss |
+| stage1 | input pair | 24 units of 500 um (25 um fingers) in four rows of six, ABBAAB over BAABBA twice, point-symmetric about the array centre, a shorted dummy at each row end, the four rows in one n-well on `tail` apart from the vdd wells, inside a p+ ring on vss |
 | stage1 | NMOS mirror | 16 units of 20/8 um in one row, OA OB OA DA DB OB OA OB and its mirror image, dummies at the ends, cascodes outside them |
 | stage1 | PMOS mirror | 12 units of 20/6 um, MPX and MPO alternating and mirrored about the centre, dummies at the ends, cascodes outside them |
-| stage1 | degeneration | all 14 units in one rppd array, PMOS units at the ends, NMOS units mirrored about the centre |
+| stage1 | degeneration | each of the 14 units drawn as two 19 um halves in series, 28 halves in one rppd array, each net's halves in slots mirrored about the array centre (spx, spo, soa, sob, sa and sb all centred there), A and B halves alternating |
 | stage1 | feedback | RD1, Rf1 units 1 to 16, Rg1, units 17 to 31, RD2 in one array, Rg1 at the centre |
 | stage2 | input pair | 12 units of 100/1 um (ten 10 um fingers) in two rows, MP MM MM MP MP MM over MM MP MP MM MM MP, point-symmetric, a shorted dummy at each row end, each row in an n-well on `tail` apart from the vdd wells |
 | stage2 | NMOS mirror | 16 units of 20/8 um, OA OB OB DA DB OA OA OB and its mirror image, dummies at the ends, cascodes outside them |
