@@ -7,8 +7,11 @@
     python -m curdrop.offset span       trim DAC span and bit weights, no mismatch
 
 The circuit comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the top
-cell in spice/curdrop.spice. Offsets are input-referred: minus the DC value
-of the thermopile terminal source that returns out to ref.
+cell in spice/curdrop.spice. Where $SIGNOFF_NETLIST defines the top cell
+curdrop itself, as a flat extraction of the drawn channel, spice/curdrop.spice
+is left out and inner nets take their flattened names (xchannel_xbias_rtop).
+Offsets are input-referred: minus the DC value of the thermopile terminal
+source that returns out to ref.
 
 With --leaves DIR, each DIR/*.spice whose subcircuit the netlist lacks is
 added, so that a configuration listing one drawn leaf runs the other leaves
@@ -23,8 +26,10 @@ its operating points failed and its transient fallback rang.)
 
 import argparse
 import glob
+import math
 import os
 import sys
+from dataclasses import dataclass
 
 from curdrop import trim
 from curdrop.ngspice import Session, SimulationError
@@ -87,33 +92,70 @@ def solve_null(error_at, guess, slope=NOMINAL_GAIN, tolerance=NULL_TOLERANCE, st
 # Circuit
 # ----------------------------------------------------------------------------
 
-PLANTED = "v.xdut.xchannel.xstage1.vplanted"
-PLANTED_VOLTS = 1e-3
+PLANTED_VOLTS = (1e-3, -1e-3)
+PORTS = ["vdd", "vss", "inp", "ref", "out", *(f"trim{bit}" for bit in range(BITS))]
 
 
-def plant_source(lines):
+@dataclass(frozen=True)
+class Form:
+    """Where the nets that the benches reach sit in one form of the netlist."""
+
+    cell: str
+    inn: str
+    planted: str
+    rtop: str
+
+
+HIERARCHICAL = Form("stage1", "inn", "v.xdut.xchannel.xstage1.vplanted", "xdut.xchannel.xbias.rtop")
+FLAT = Form("curdrop", "xchannel_xstage1_inn", "v.xdut.vplanted", "xdut.xchannel_xbias_rtop")
+
+
+def netlist_form(lines):
+    """FLAT where lines define the top cell curdrop with its ports, else HIERARCHICAL."""
+    for line in lines:
+        words = line.lower().split()
+        if words[:2] == [".subckt", "curdrop"]:
+            if words[2:] != PORTS:
+                raise SimulationError(f"top cell curdrop has ports {' '.join(words[2:])}, not {' '.join(PORTS)}")
+            return FLAT
+    return HIERARCHICAL
+
+
+def plant_source(lines, form=HIERARCHICAL):
     """Netlist copy with a DC source in series with the stage-1 pair gates on inn.
 
     The gates are found by net, not by name, because an extracted stage 1
-    renumbers its devices and may split the pair into units.
+    renumbers its devices and may split the pair into units. A source of V
+    holds those gates V below inn, which is an input offset of +V.
     """
     planted, inside, moved = [], False, 0
     for line in lines:
         words = line.split()
-        if words[:2] == [".subckt", "stage1"]:
+        lowered = line.lower().split()
+        if lowered[:2] == [".subckt", form.cell]:
             inside = True
-        elif words[:1] == [".ends"]:
+        elif lowered[:1] == [".ends"]:
             if inside and moved:
-                planted.append("vplanted inn_planted inn dc 0")
+                planted.append(f"vplanted {form.inn} {form.inn}_planted dc 0")
             inside = False
-        if inside and len(words) > 5 and words[0][:1].lower() == "x" and "sg13_hv_pmos" in words and words[2] == "inn":
-            planted.append(" ".join([words[0], words[1], "inn_planted", *words[3:]]))
+        if inside and len(words) > 5 and lowered[0][:1] == "x" and "sg13_hv_pmos" in lowered and lowered[2] == form.inn:
+            planted.append(" ".join([words[0], words[1], f"{form.inn}_planted", *words[3:]]))
             moved += 1
             continue
         planted.append(line)
     if not moved:
-        raise SimulationError("no stage-1 pair gate on inn to plant the test source at")
+        raise SimulationError(f"no stage-1 pair gate on {form.inn} in {form.cell} to plant the test source at")
     return planted
+
+
+def planted_error(readings):
+    """Worst error of signed readings of planted offsets, readings {planted: read} in volts."""
+    if not readings:
+        raise SimulationError("no planted offset read")
+    errors = [abs(read - planted) for planted, read in readings.items()]
+    if not all(math.isfinite(error) for error in errors):
+        raise SimulationError(f"planted offsets read {readings}")
+    return max(errors)
 
 
 def subcircuits(lines):
@@ -146,23 +188,35 @@ def add_leaves(lines, folder):
     return lines
 
 
+def deck(header, netlist, vdd, planted=False, leaves=None, top="spice/curdrop.spice"):
+    """Deck lines of the channel in its fixture, and the form of netlist.
+
+    A netlist with its own flat top cell takes neither the leaves nor top.
+    """
+    form = netlist_form(netlist)
+    lines = header + netlist
+    if leaves and form is HIERARCHICAL:
+        lines = add_leaves(lines, leaves)
+    if planted:
+        lines = plant_source(lines, form)
+    if form is HIERARCHICAL:
+        with open(top) as handle:
+            lines += handle.read().splitlines()
+    lines += FIXTURE.replace("{vdd}", repr(vdd)).splitlines()
+    lines.append(".end")
+    return lines, form
+
+
 class Channel:
     """The channel in one ngspice session, with its trim pins and source."""
 
     def __init__(self, log, planted=False, leaves=None):
         vdd = float(os.environ["SIGNOFF_VDD"])
-        lines = []
-        for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            with open(os.environ[variable]) as handle:
-                lines += handle.read().splitlines()
-        if leaves:
-            lines = add_leaves(lines, leaves)
-        if planted:
-            lines = plant_source(lines)
-        with open("spice/curdrop.spice") as handle:
-            lines += handle.read().splitlines()
-        lines += FIXTURE.replace("{vdd}", repr(vdd)).splitlines()
-        lines.append(".end")
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            header = handle.read().splitlines()
+        with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+            netlist = handle.read().splitlines()
+        lines, self.form = deck(header, netlist, vdd, planted, leaves)
         self.vdd = vdd
         self.session = Session(lines, log)
         self.code = None
@@ -205,7 +259,7 @@ class Channel:
     def alive(self, label=""):
         """Bias current in uA and ref - vdd/2 in mV, printed; a dead channel raises."""
         self.null()
-        ibias_ua = self.session.value("xdut.xchannel.xbias.rtop") / BIAS_RESISTOR * 1e6
+        ibias_ua = self.session.value(self.form.rtop) / BIAS_RESISTOR * 1e6
         ref_offset_mv = (self.session.value("ref") - self.vdd / 2) * 1e3
         print(f"ibias{label}_ua = {ibias_ua:.4g}")
         print(f"ref_offset{label}_mv = {ref_offset_mv:.4g}")
@@ -225,6 +279,16 @@ class Channel:
     def forget(self):
         """Drop the nulls found so far, after a change to the circuit."""
         self.nulls = {}
+
+    def plant(self, volts):
+        """Set the planted source, an input offset of volts."""
+        self.session.command(f"alter {self.form.planted} dc = {volts!r}")
+        self.forget()
+
+    def held_error(self, code, source):
+        """out - ref at code with the terminal source held at source."""
+        self.set_code(code)
+        return self.error_at(source)
 
     def offset(self, code):
         """Input offset at a code: minus the terminal source that nulls out - ref.
@@ -273,19 +337,44 @@ def search(channel):
     return 0
 
 
+def read_planted(channel, volts=PLANTED_VOLTS, code=MID_CODE):
+    """Signed change of the offset at code for each planted source, {planted: read}.
+
+    The source is set back to zero afterwards.
+    """
+    before = channel.offset(code)
+    readings = {}
+    for planted in volts:
+        channel.plant(planted)
+        readings[planted] = channel.offset(code) - before
+    channel.plant(0.0)
+    return readings
+
+
+def code_steps(channel, code=MID_CODE):
+    """out - ref one code below and one above code, the input held at its null."""
+    source = -channel.offset(code)
+    return channel.held_error(code - 1, source), channel.held_error(code + 1, source)
+
+
 def span(channel):
-    # a known 1 mV in series with one pair gate must read as exactly 1 mV
-    before = channel.offset(MID_CODE)
-    channel.session.command(f"alter {PLANTED} dc = {PLANTED_VOLTS!r}")
-    channel.forget()
-    after = channel.offset(MID_CODE)
-    channel.session.command(f"alter {PLANTED} dc = 0")
-    channel.forget()
-    print(f"planted_read_uv = {abs(after - before) * 1e6:.3f}")
-    print(f"planted_error_uv = {abs(abs(after - before) - PLANTED_VOLTS) * 1e6:.3f}")
+    # a higher code raises out - ref, read at a held input
+    problems = []
+    below, above = code_steps(channel)
+    print(f"step_below_mv = {below * 1e3:.3f}")
+    print(f"step_above_mv = {above * 1e3:.3f}")
+    if not below < 0 < above:
+        problems.append(f"out - ref at codes {MID_CODE - 1} and {MID_CODE + 1} is {below * 1e3:.3f} mV and {above * 1e3:.3f} mV about the null of {MID_CODE}, not rising")
+
+    # known offsets of both signs in series with the inn pair gates
+    readings = read_planted(channel)
+    for planted, read in readings.items():
+        side = "plus" if planted > 0 else "minus"
+        print(f"planted_{side}_read_uv = {read * 1e6:.3f}")
+    print(f"planted_error_uv = {planted_error(readings) * 1e6:.3f}")
 
     low, high, weights = trim.weights(channel.offset, BITS)
-    problems = trim.check_weights(weights)
+    problems += trim.check_weights(weights)
     for bit, weight in enumerate(weights):
         print(f"weight{bit}_uv = {weight * 1e6:.3f}")
     print(f"span_low_mv = {low * 1e3:.4f}")
@@ -298,6 +387,13 @@ def span(channel):
         print(f"trim problem: {problem}", file=sys.stderr)
     print(f"span_margin_uv = {margin * 1e6:.2f}")
     print(f"weight_errors = {len(problems)}")
+
+    offsets = {code: channel.offset(code) for code in trim.carry_codes(BITS)}
+    steps, worst = trim.carry_steps(offsets, BITS)
+    print(f"lsb_uv = {(high - low) / ((1 << BITS) - 1) * 1e6:.3f}")
+    for upper, step in steps.items():
+        print(f"carry_step_{upper}_lsb = {step:.3f}")
+    print(f"carry_step_worst_lsb = {worst:.3f}")
     return 0
 
 
@@ -313,7 +409,7 @@ def main(argv=None):
             channel.set_code(MID_CODE)
             channel.alive()
             return search(channel) if args.bench == "search" else span(channel)
-    except (SimulationError, trim.NullError, KeyError, OSError) as error:
+    except (SimulationError, trim.NullError, KeyError, OSError, ValueError) as error:
         print(f"curdrop.offset: error: {error}", file=sys.stderr)
         return 1
 

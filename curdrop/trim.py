@@ -6,7 +6,7 @@
 A higher code raises out - ref. The code search is MSB-first successive
 approximation on the sign of out - ref, then a comparison with the code
 across zero, which catches a DAC whose carry (31 to 32, say) steps by more
-than one LSB.
+than one LSB. The span bench bounds each carry step on its own.
 """
 
 import math
@@ -91,6 +91,39 @@ def check_weights(bit_weights, tolerance=0.25):
         elif abs(weight - expected) > tolerance * abs(expected):
             problems.append(f"bit {bit} weight {weight:.4g} is {weight / unit:.3g} units, not {2**bit}")
     return problems
+
+
+def carry_codes(bits=6):
+    """Codes that carry_steps needs: 0, all ones and both sides of every carry."""
+    codes = {0, (1 << bits) - 1}
+    for bit in range(bits):
+        codes |= {(1 << bit) - 1, 1 << bit}
+    return sorted(codes)
+
+
+def carry_steps(offsets, bits=6):
+    """Offset step at every carry in LSB, and the step farthest from 1 LSB.
+
+    offsets maps a code to its nulled input offset and must hold every code
+    of carry_codes(bits). A carry is the step from 2**k - 1 to 2**k (0 to 1
+    for k = 0), and the LSB is the span from code 0 to all ones over
+    2**bits - 1. Returns (steps, worst), steps mapping the upper code of
+    each carry to its step.
+    """
+    codes = carry_codes(bits)
+    missing = [code for code in codes if code not in offsets]
+    if missing:
+        raise ValueError(f"no offset at codes {missing}")
+    garbled = [code for code in codes if not math.isfinite(offsets[code])]
+    if garbled:
+        raise ValueError(f"offset at codes {garbled} is not a number")
+    top = (1 << bits) - 1
+    lsb = (offsets[top] - offsets[0]) / top
+    if not lsb > 0:
+        raise ValueError(f"offset falls from code 0 to {top} ({lsb:.4g} a code), no LSB to step in")
+    steps = {1 << bit: (offsets[1 << bit] - offsets[(1 << bit) - 1]) / lsb for bit in range(bits)}
+    worst = max(steps.values(), key=lambda step: abs(step - 1))
+    return steps, worst
 
 
 def _measured(function, x):

@@ -2,6 +2,8 @@
 # test_offset.py    Known-offset source planted in a netlist copy
 # ----------------------------------------------------------------------------
 
+import math
+
 import pytest
 
 from curdrop import offset
@@ -33,7 +35,7 @@ def test_source_in_series_with_stage1_gate_only():
     planted = offset.plant_source(NETLIST)
     assert planted[1] == NETLIST[1]
     assert "XMM a inn_planted tail tail sg13_hv_pmos w=4000u l=1u ng=40 m=1" in planted
-    assert "vplanted inn_planted inn dc 0" in planted
+    assert "vplanted inn inn_planted dc 0" in planted
     assert "XRG inn ref vss rppd w=0.5u l=77u m=1 b=0" in planted
     assert len(planted) == len(NETLIST) + 1
 
@@ -41,13 +43,95 @@ def test_source_in_series_with_stage1_gate_only():
 def test_source_moves_every_pair_unit_on_inn():
     planted = offset.plant_source(EXTRACTED)
     assert [line.split()[2] for line in planted if line.startswith("XM")] == ["inn_planted", "inp", "inn_planted"]
-    assert planted[-2:] == ["vplanted inn_planted inn dc 0", ".ends"]
+    assert planted[-2:] == ["vplanted inn inn_planted dc 0", ".ends"]
     assert "C5 inn vss 2f" in planted
 
 
 def test_no_gate_to_plant_fails():
     with pytest.raises(SimulationError, match="no stage-1 pair gate"):
         offset.plant_source(NETLIST[:3])
+
+
+# ----------------------------------------------------------------------------
+# Flat top cell
+# ----------------------------------------------------------------------------
+
+PORTS = "vdd vss inp ref out trim0 trim1 trim2 trim3 trim4 trim5"
+
+# a drawn channel extracted flat: inner nets carry their instance path
+FLAT = [
+    "* curdrop, extracted by Magic",
+    f".subckt curdrop {PORTS}",
+    "X0 xchannel_xstage1_tail xchannel_xstage1_inn xchannel_xstage1_a xchannel_xstage1_tail sg13_hv_pmos ad=4.75p w=25u l=1u pre_layout=0",
+    "X1 xchannel_xstage1_b inp xchannel_xstage1_tail xchannel_xstage1_tail sg13_hv_pmos ad=4.75p w=25u l=1u pre_layout=0",
+    "X2 xchannel_xstage1_a xchannel_xstage1_inn xchannel_xstage1_tail xchannel_xstage1_tail sg13_hv_pmos ad=4.75p w=25u l=1u pre_layout=0",
+    "X3 xchannel_xstage1_inn xchannel_xstage1_x vdd vdd sg13_hv_pmos ad=4.75p w=2u l=1u pre_layout=0",
+    "X4 xchannel_xstage2_a xchannel_xstage2_inn xchannel_xstage2_tail xchannel_xstage2_tail sg13_hv_pmos w=100u l=1u pre_layout=0",
+    "X5 xchannel_xstage1_inn ref vss rppd l=77u w=0.5u",
+    "X6 xchannel_xbias_rtop xchannel_xbias_rbot vss rppd l=40u w=1u",
+    "C7 xchannel_xstage1_inn vss 2.1f",
+    ".ends curdrop",
+]
+
+
+def test_flat_top_cell_is_recognised():
+    assert offset.netlist_form(FLAT) is offset.FLAT
+    assert offset.netlist_form(NETLIST) is offset.HIERARCHICAL
+    assert offset.netlist_form([line.upper() if line.startswith(".") else line for line in FLAT]) is offset.FLAT
+
+
+def test_flat_top_cell_with_other_ports_fails():
+    garbled = [".subckt curdrop vdd vss inp out ref trim0 trim1 trim2 trim3 trim4 trim5", *FLAT[2:]]
+    with pytest.raises(SimulationError, match="ports"):
+        offset.netlist_form(garbled)
+
+
+def test_flat_source_moves_only_stage1_gates_on_inn():
+    planted = offset.plant_source(FLAT, offset.FLAT)
+    gates = {line.split()[0]: line.split()[2] for line in planted if line.startswith("X")}
+    assert gates == {
+        "X0": "xchannel_xstage1_inn_planted",
+        "X1": "inp",
+        "X2": "xchannel_xstage1_inn_planted",
+        "X3": "xchannel_xstage1_x",
+        "X4": "xchannel_xstage2_inn",
+        "X5": "ref",
+        "X6": "xchannel_xbias_rbot",
+    }
+    assert planted[3] == FLAT[3].replace(" xchannel_xstage1_inn ", " xchannel_xstage1_inn_planted ")
+    assert FLAT[5] in planted and FLAT[6] in planted and FLAT[7] in planted and "C7 xchannel_xstage1_inn vss 2.1f" in planted
+    assert planted[-2:] == ["vplanted xchannel_xstage1_inn xchannel_xstage1_inn_planted dc 0", ".ends curdrop"]
+    assert len(planted) == len(FLAT) + 1
+
+
+def test_flat_netlist_without_the_flattened_inn_fails():
+    hierarchical_names = [line.replace("xchannel_xstage1_inn", "inn") for line in FLAT]
+    with pytest.raises(SimulationError, match="xchannel_xstage1_inn in curdrop"):
+        offset.plant_source(hierarchical_names, offset.FLAT)
+
+
+def test_flat_deck_takes_neither_top_nor_leaves(tmp_path):
+    (tmp_path / "stage1.spice").write_text("\n".join(NETLIST[3:]) + "\n")
+    lines, form = offset.deck(["* header"], FLAT, 3.3, planted=True, leaves=str(tmp_path), top=str(tmp_path / "absent.spice"))
+    assert form is offset.FLAT
+    assert offset.subcircuits(lines) == {"curdrop"}
+    assert "xdut  vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 curdrop" in lines
+    assert lines[-1] == ".end"
+
+    # the probe and the planted source name nets and devices of the flat cell
+    assert form.rtop == "xdut." + FLAT[8].split()[1]
+    body = lines[lines.index(FLAT[1]):lines.index(".ends curdrop")]
+    assert form.planted == "v.xdut." + [line for line in body if line.startswith("vplanted")][0].split()[0]
+
+
+def test_hierarchical_deck_takes_the_top_cell(tmp_path):
+    top = tmp_path / "curdrop.spice"
+    top.write_text(".subckt curdrop vdd vss inp ref out trim0 trim1 trim2 trim3 trim4 trim5\n.ends curdrop\n")
+    lines, form = offset.deck(["* header"], NETLIST, 3.0, planted=True, top=str(top))
+    assert form is offset.HIERARCHICAL
+    assert offset.subcircuits(lines) == {"stage1", "stage2", "curdrop"}
+    assert "vplanted inn inn_planted dc 0" in lines
+    assert "vdd   vdd 0 dc 3.0" in lines
 
 
 # ----------------------------------------------------------------------------
@@ -119,3 +203,107 @@ def test_null_with_a_falling_output_fails():
     # a channel wired the other way round runs away from its null
     with pytest.raises(offset.trim.NullError):
         offset.solve_null(lambda source: -1040.0 * (source - 1e-4), 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Span bench on a model channel
+# ----------------------------------------------------------------------------
+
+class ModelChannel:
+    """Channel with a binary trim DAC and a planted source, nulled exactly.
+
+    out - ref = gain (source + offset), and the offset is the untrimmed one,
+    plus the DAC, plus plant_sign times the planted source.
+    """
+
+    def __init__(self, units=(1, 2, 4, 8, 16, 32), lsb=140e-6, plant_sign=1, gain=1040.0):
+        self.units, self.lsb, self.plant_sign, self.gain = units, lsb, plant_sign, gain
+        self.planted = 0.0
+
+    def offset(self, code):
+        dac = sum(unit for bit, unit in enumerate(self.units) if code >> bit & 1)
+        return 61e-6 + self.lsb * (dac - 31.5) + self.plant_sign * self.planted
+
+    def plant(self, volts):
+        self.planted = volts
+
+    def held_error(self, code, source):
+        return self.gain * (source + self.offset(code))
+
+
+def figures(text):
+    return {name: float(value) for name, _, value in (line.partition(" = ") for line in text.splitlines())}
+
+
+def run_span(channel, capsys):
+    assert offset.span(channel) == 0
+    printed = capsys.readouterr()
+    return figures(printed.out), printed.err
+
+
+def test_span_of_a_correct_channel(capsys):
+    channel = ModelChannel()
+    printed, problems = run_span(channel, capsys)
+    assert printed["planted_plus_read_uv"] == 1000.0
+    assert printed["planted_minus_read_uv"] == -1000.0
+    assert printed["planted_error_uv"] == 0.0
+    assert printed["step_below_mv"] == pytest.approx(-145.6, abs=0.01)
+    assert printed["step_above_mv"] == pytest.approx(145.6, abs=0.01)
+    assert printed["weight_errors"] == 0 and problems == ""
+    assert printed["lsb_uv"] == 140.0
+    assert [printed[f"carry_step_{1 << bit}_lsb"] for bit in range(6)] == [1.0] * 6
+    assert printed["carry_step_worst_lsb"] == 1.0
+    assert channel.planted == 0.0
+
+
+def test_span_with_a_swapped_plant_reads_2000_uv(capsys):
+    printed, _ = run_span(ModelChannel(plant_sign=-1), capsys)
+    assert printed["planted_plus_read_uv"] == -1000.0
+    assert printed["planted_minus_read_uv"] == 1000.0
+    assert printed["planted_error_uv"] == 2000.0
+
+
+def test_span_with_a_gain_error_on_one_sign(capsys):
+    class Lopsided(ModelChannel):
+        def offset(self, code):
+            return super().offset(code) + (3e-6 if self.planted < 0 else 0.0)
+
+    printed, _ = run_span(Lopsided(), capsys)
+    assert printed["planted_minus_read_uv"] == -997.0
+    assert printed["planted_error_uv"] == 3.0
+
+
+def test_span_with_the_bit_swap(capsys):
+    printed, problems = run_span(ModelChannel(units=(1, 2, 4, 8, 14, 34)), capsys)
+    assert printed["weight_errors"] == 0 and problems == ""
+    assert printed["carry_step_16_lsb"] == -1.0
+    assert printed["carry_step_32_lsb"] == 5.0
+    assert printed["carry_step_worst_lsb"] == 5.0
+
+
+def test_span_with_the_code_running_backwards(capsys):
+    # the DAC wired the other way round lowers out - ref with the code
+    channel = ModelChannel(lsb=-140e-6)
+    with pytest.raises(ValueError, match="no LSB"):
+        offset.span(channel)
+    printed = capsys.readouterr()
+    assert figures(printed.out)["step_above_mv"] < 0
+    assert figures(printed.out)["weight_errors"] == 2
+    assert "not rising" in printed.err and "not either side of zero" in printed.err
+
+
+def test_planted_error_is_the_worse_signed_error():
+    assert offset.planted_error({1e-3: 1.004e-3, -1e-3: -0.993e-3}) == pytest.approx(7e-6)
+    assert offset.planted_error({-1e-3: -0.993e-3, 1e-3: 1.004e-3}) == pytest.approx(7e-6)
+    assert offset.planted_error({1e-3: 1.009e-3, -1e-3: -0.995e-3}) == pytest.approx(9e-6)
+
+
+def test_planted_error_of_an_unsigned_reading():
+    # readings taken as absolute values fail on the minus side
+    assert offset.planted_error({1e-3: 1e-3, -1e-3: 1e-3}) == pytest.approx(2e-3)
+
+
+@pytest.mark.parametrize("readings", [{}, {1e-3: math.nan, -1e-3: -1e-3}])
+def test_planted_error_without_readings_fails(readings):
+    with pytest.raises(SimulationError):
+        offset.planted_error(readings)

@@ -142,3 +142,80 @@ def test_wrong_sign_and_zero_unit_are_flagged():
     problems = trim.check_weights([LSB, 2 * LSB, -4 * LSB, 8 * LSB, 16 * LSB, 32 * LSB])
     assert len(problems) == 1 and "other sign" in problems[0]
     assert trim.check_weights([0.0, 2 * LSB, 4 * LSB]) == ["bit 0 weight is 0.0, no unit to compare with"]
+
+
+# ----------------------------------------------------------------------------
+# Carry steps
+# ----------------------------------------------------------------------------
+
+def carry_offsets(steps_lsb, low=-31.5 * LSB):
+    """Offsets at the codes of carry_steps, 1 LSB a code but for the carries given."""
+    offsets = {0: low, 63: low + 63 * LSB}
+    for bit, step in enumerate(steps_lsb):
+        below = offsets.setdefault((1 << bit) - 1, low + ((1 << bit) - 1) * LSB)
+        offsets[1 << bit] = below + step * LSB
+    return offsets
+
+
+def test_carry_codes():
+    assert trim.carry_codes() == [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63]
+    assert trim.carry_codes(3) == [0, 1, 2, 3, 4, 7]
+
+
+def test_carry_steps_of_a_correct_dac():
+    null_at_code, _ = binary_dac([1, 2, 4, 8, 16, 32])
+    steps, worst = trim.carry_steps({code: null_at_code(code) for code in trim.carry_codes()})
+    assert steps == pytest.approx({1: 1, 2: 1, 4: 1, 8: 1, 16: 1, 32: 1})
+    assert worst == pytest.approx(1)
+
+
+def test_bit_swap_passes_the_weights_and_fails_the_carry():
+    # two bit-4 units wired to bit 5: 14 and 34 units, span still 63
+    null_at_code, _ = binary_dac([1, 2, 4, 8, 14, 34])
+    assert trim.check_weights(trim.weights(null_at_code)[2]) == []
+    steps, worst = trim.carry_steps({code: null_at_code(code) for code in trim.carry_codes()})
+    assert steps == pytest.approx({1: 1, 2: 1, 4: 1, 8: 1, 16: -1, 32: 5})
+    assert worst == pytest.approx(5)
+
+
+def test_heavy_msb_carry_in_lsb_of_the_span():
+    # MSB 0.5 LSB heavy: the span is 63.5 units, so the LSB is 63.5 / 63 units
+    null_at_code, _ = binary_dac([1, 2, 4, 8, 16, 32.5])
+    steps, worst = trim.carry_steps({code: null_at_code(code) for code in trim.carry_codes()})
+    assert steps[32] == pytest.approx(1.5 * 63 / 63.5)
+    assert steps[1] == pytest.approx(63 / 63.5)
+    assert worst == steps[32]
+
+
+@pytest.mark.parametrize("steps_lsb, worst", [
+    ([0.4, 1, 1, 1, 1, 1.3], 0.4),
+    ([1.3, 1, 1, 1, 1, 0.4], 0.4),
+    ([0.8, 1, 1, 1, 1, 1.45], 1.45),
+    ([1.45, 1, 1, 1, 1, 0.8], 1.45),
+])
+def test_worst_carry_is_farthest_from_one_lsb(steps_lsb, worst):
+    steps, found = trim.carry_steps(carry_offsets(steps_lsb))
+    assert list(steps.values()) == pytest.approx(steps_lsb)
+    assert found == pytest.approx(worst)
+
+
+def test_missing_carry_code_fails():
+    offsets = carry_offsets([1] * 6)
+    del offsets[31]
+    with pytest.raises(ValueError, match=r"no offset at codes \[31\]"):
+        trim.carry_steps(offsets)
+
+
+def test_garbled_carry_offset_fails():
+    offsets = carry_offsets([1] * 6)
+    offsets[15] = math.nan
+    with pytest.raises(ValueError, match="not a number"):
+        trim.carry_steps(offsets)
+
+
+@pytest.mark.parametrize("span", [0.0, -63 * LSB])
+def test_span_that_does_not_rise_fails(span):
+    offsets = carry_offsets([1] * 6)
+    offsets[63] = offsets[0] + span
+    with pytest.raises(ValueError, match="no LSB"):
+        trim.carry_steps(offsets)
