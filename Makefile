@@ -71,11 +71,9 @@ layout-%:
 layout-channel: $(DRAWN:%=layout-%)
 	LEAF=channel $(MAGIC)
 
-# the five leaves at one scale, stage 1 alone in the first column
-PLOTTED := stage1 stage2 trim_dac reference bias
-
+# the drawn curdrop with its leaves named
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py doc/layout.png $(PLOTTED:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/plot.py doc/layout.png build/layout/curdrop.gds
 
 # ----------------------------------------------------------------------------
 # Behavioural model
@@ -171,33 +169,24 @@ mismatch: netlists venv
 	echo '$(MISMATCH_CORNER) --corner fast_hot --out build/mismatch/fast_hot_drift -D netlist=build/netlist doc/mismatch.toml drift' > build/mismatch/fast_hot_drift/command.txt
 	$(PYTHON) doc/mismatch.py report build/mismatch doc/mismatch.rst
 
-# shortest benches once at the crossing corners (outside CI)
-CROSSING_BENCHES := gain stability noise dcstart power span thd
+# every bench with a row at all corners, once at each crossing corner, on the
+# built layout (outside CI). The five crossings are independent, so
+# make -j 5 crossings runs them side by side, two ngspice runs each.
+CROSSING_BENCHES := gain stability noise dcstart power droplet psrr swing sample_hold span thd model
 CROSSING         := signoff sim -j 2 --out build/crossings
+CROSSING_RUNS    := ss_3v0_85c ff_3v6_m40c ff_3v0_85c ss_fast_passives ff_slow_passives
+CROSSING_AT_ss_3v0_85c       := signoff/curdrop.toml $(CROSSING_BENCHES) --corner slow_cold --at temp=85
+CROSSING_AT_ff_3v6_m40c      := signoff/curdrop.toml $(CROSSING_BENCHES) --corner fast_hot --at temp=-40
+CROSSING_AT_ff_3v0_85c       := signoff/curdrop.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=3.0
+CROSSING_AT_ss_fast_passives := benches/crossings.toml $(CROSSING_BENCHES) --corner ss_fast_passives
+CROSSING_AT_ff_slow_passives := benches/crossings.toml $(CROSSING_BENCHES) --corner ff_slow_passives
 
-crossings: netlists venv
-	-$(CROSSING)/ss_3v0_85c signoff/curdrop.toml $(CROSSING_BENCHES) --corner slow_cold --at temp=85
-	-echo '$(CROSSING)/ss_3v0_85c signoff/curdrop.toml $(CROSSING_BENCHES) --corner slow_cold --at temp=85' > build/crossings/ss_3v0_85c/command.txt
-	-$(CROSSING)/ff_3v6_m40c signoff/curdrop.toml $(CROSSING_BENCHES) --corner fast_hot --at temp=-40
-	-echo '$(CROSSING)/ff_3v6_m40c signoff/curdrop.toml $(CROSSING_BENCHES) --corner fast_hot --at temp=-40' > build/crossings/ff_3v6_m40c/command.txt
-	-$(CROSSING)/ff_3v0_85c signoff/curdrop.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=3.0
-	-echo '$(CROSSING)/ff_3v0_85c signoff/curdrop.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=3.0' > build/crossings/ff_3v0_85c/command.txt
-	-$(CROSSING)/ss_fast_passives benches/crossings.toml $(CROSSING_BENCHES) --corner ss_fast_passives
-	-echo '$(CROSSING)/ss_fast_passives benches/crossings.toml $(CROSSING_BENCHES) --corner ss_fast_passives' > build/crossings/ss_fast_passives/command.txt
-	-$(CROSSING)/ff_slow_passives benches/crossings.toml $(CROSSING_BENCHES) --corner ff_slow_passives
-	-echo '$(CROSSING)/ff_slow_passives benches/crossings.toml $(CROSSING_BENCHES) --corner ff_slow_passives' > build/crossings/ff_slow_passives/command.txt
-	# span again with every cell as a schematic, beside the extracted stage 1
-	-$(CROSSING)/ss_3v0_85c_schematic_span signoff/curdrop.toml span --schematic --corner slow_cold --at temp=85
-	-echo '$(CROSSING)/ss_3v0_85c_schematic_span signoff/curdrop.toml span --schematic --corner slow_cold --at temp=85' > build/crossings/ss_3v0_85c_schematic_span/command.txt
-	-$(CROSSING)/ff_3v6_m40c_schematic_span signoff/curdrop.toml span --schematic --corner fast_hot --at temp=-40
-	-echo '$(CROSSING)/ff_3v6_m40c_schematic_span signoff/curdrop.toml span --schematic --corner fast_hot --at temp=-40' > build/crossings/ff_3v6_m40c_schematic_span/command.txt
-	-$(CROSSING)/ff_3v0_85c_schematic_span signoff/curdrop.toml span --schematic --corner fast_hot --at vdd=3.0
-	-echo '$(CROSSING)/ff_3v0_85c_schematic_span signoff/curdrop.toml span --schematic --corner fast_hot --at vdd=3.0' > build/crossings/ff_3v0_85c_schematic_span/command.txt
-	-$(CROSSING)/ss_fast_passives_schematic_span benches/crossings.toml span --schematic --corner ss_fast_passives
-	-echo '$(CROSSING)/ss_fast_passives_schematic_span benches/crossings.toml span --schematic --corner ss_fast_passives' > build/crossings/ss_fast_passives_schematic_span/command.txt
-	-$(CROSSING)/ff_slow_passives_schematic_span benches/crossings.toml span --schematic --corner ff_slow_passives
-	-echo '$(CROSSING)/ff_slow_passives_schematic_span benches/crossings.toml span --schematic --corner ff_slow_passives' > build/crossings/ff_slow_passives_schematic_span/command.txt
+crossings: $(CROSSING_RUNS:%=crossing-%)
 	$(PYTHON) doc/crossings.py build/crossings doc/crossings.rst
+
+crossing-%: netlists venv model
+	-$(CROSSING)/$* $(CROSSING_AT_$*)
+	echo '$(CROSSING)/$* $(CROSSING_AT_$*)' > build/crossings/$*/command.txt
 
 clean:
 	rm -rf build

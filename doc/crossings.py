@@ -27,7 +27,8 @@ CROSSINGS = [
     ("ff_slow_passives", "ff", "wcs", "3.6 V", "85 C"),
 ]
 
-BENCHES = ["gain", "stability", "noise", "dcstart", "power", "span", "thd"]
+BENCHES = ["gain", "stability", "noise", "dcstart", "power", "droplet", "psrr", "swing", "sample_hold",
+           "span", "thd", "model"]
 
 # span bench figures that are not rows of their own
 SPAN_FIGURES = ("span_low_mv", "span_high_mv")
@@ -146,26 +147,12 @@ def main(argv=None):
             missing.append((folder, "span"))
     body.append(span_cells)
 
-    schematic_cells = ["trim span, every cell a schematic (mV)"]
-    for folder, *_ in CROSSINGS:
-        run = os.path.join(args.runs, f"{folder}_schematic_span")
-        found = printed(run, "span", SPAN_FIGURES)
-        margin = read_values(run).get("trim_span")
-        if len(found) == len(SPAN_FIGURES) and margin:
-            schematic_cells.append(f"{found['span_low_mv']:.3f} / +{found['span_high_mv']:.3f} "
-                                   f"{verdict(specs['trim_span'], margin[0])}")
-        else:
-            schematic_cells.append("no value")
-            missing.append((folder, "span on the schematic"))
-    body.append(schematic_cells)
-
     commands = []
-    for folder in [name for name, *_ in CROSSINGS] + [f"{name}_schematic_span" for name, *_ in CROSSINGS]:
+    for folder, *_ in CROSSINGS:
         path = os.path.join(args.runs, folder, "command.txt")
         commands.append([folder, f"``{open(path).read().strip()}``" if os.path.exists(path) else "not run"])
         if not os.path.exists(path):
-            missing.append((folder.removesuffix("_schematic_span"),
-                            "span on the schematic (not run)" if folder.endswith("_span") else "every bench (not run)"))
+            missing.append((folder, "every bench (not run)"))
 
     stamp = max((os.path.getmtime(os.path.join(args.runs, folder, "spec", "values.csv"))
                  for folder, *_ in CROSSINGS
@@ -216,12 +203,6 @@ def main(argv=None):
         unique = sorted(set(missing), key=lambda item: (order.index(item[0]), missing.index(item)))
         lines += table(["Crossing", "Bench"], [list(item) for item in unique], [40, 60])
         lines.append("")
-        if any(bench == "span" for _, bench in unique):
-            lines += ["The span bench holds one ngspice session through about twenty operating",
-                      "points. On the extracted netlists it stopped at its 20-minute limit inside",
-                      "an operating point at the crossings above. With every cell as a",
-                      "schematic it met its rows at all five crossings (last row of the table),",
-                      "so the stall on the extracted netlist is one of convergence.", ""]
     lines += [
         "3. Runs",
         "-------",

@@ -366,3 +366,53 @@ units (``rg2_shorted``), and the RCN array is drawn with 12.8 um units
 (``rcn_dropped_digit``). Each rebuilds only its leaf (``make layout-LEAF``).
 Rg2 to vss was not kept as the stage-2 fault, because the drawn ref port
 then has no wire and the script stops before it writes a layout.
+
+24. Leaves loaded twice into the channel
+----------------------------------------
+
+The first ``layout/channel.tcl`` loaded each leaf from the ``.mag`` files
+that its script had left in the build folder. Magic then made empty
+duplicate cells with a ``__0`` suffix beside cells of the same name, and
+the written channel was not the drawn leaves. The channel now reads each leaf
+from the GDS that the leaf's own configuration signs off (``gds read``,
+then ``load``), so every device cell comes once, from one source.
+
+25. Stage-1 degeneration array not centred (review R15)
+-------------------------------------------------------
+
+``layout/stage1.tcl`` placed the 14 degeneration units of 38 um as spx spo
+spx soa sob soa sa, then sb sob soa sob spo spx spo: a reflection, which
+swaps each A net with its B net, so no net was centred (in unit pitches
+about 6.5: spx 4.67 against spo 8.33, soa 5.67 against sob 7.33, sa 6
+against sb 7) and a linear gradient entered the two mirror currents with
+opposite signs. Fix: each unit drawn as two 19 um halves in series, 28
+halves in one array, each net's halves in slots mirrored about the array
+centre (13.5 in half pitches for every net). The kit's netgen setup merges
+series rppd units, so the schematic is unchanged and LVS matches. The
+offsets before and after on 20 seeds are in doc/design_review.rst, R15.
+
+26. Bit weights checked only within 25 % (review R17)
+-----------------------------------------------------
+
+``trim_weights`` let each bit sit 25 % from 2^i units, so the MSB could be
+8 LSB off. The planted bit swap (bit 4 drawn with 14 units, bit 5 with 34)
+passed it, while its step from code 31 to 32 is 5 LSB and a part trimmed
+there could keep about 350 uV. Fix: own row ``carry_step`` bounds the step
+at every carry (0 to 1, 1 to 2, 3 to 4 up to 31 to 32) within 0.5 LSB to
+1.5 LSB at every corner, the LSB being the span from code 0 to 63 over 63.
+The bit-swap patch on a copy reads 4.991 LSB at 31 to 32 and -1.001 LSB at
+15 to 16 (span bench at typical, 2026-12-26, on commit 07e49d2 with the
+patch applied and the layout rebuilt), and misses the row.
+
+27. Null accuracy that could not fail (review R18)
+--------------------------------------------------
+
+``null_accuracy`` read 0.000 uV: the planted 1 mV sits at the input and is
+nulled by the same loop that reads it, and both sides were taken as
+absolute values, so a planted source of either sign passed. Fix: +1 mV and
+-1 mV are planted in turn and each is read back as a signed change of the
+null from mid-code; the row takes the worse error, so a sign swapped
+anywhere reads 2000 uV. The bench also fails unless a higher code raises
+``out - ref``. Since the source sits at the input, the row checks the sign
+and the search's resolution, not the channel's gain, which the gain rows
+hold.

@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------------
-# plot.py    PNG of the drawn leaves at one scale
+# plot.py    PNG of the drawn block, or of drawn leaves at one scale
 # ----------------------------------------------------------------------------
-"""Usage: plot.py IMAGE.png LEAF.gds [LEAF.gds ...]
+"""Usage: plot.py IMAGE.png BLOCK.gds
+       plot.py IMAGE.png LEAF.gds LEAF.gds [LEAF.gds ...]
 
-Leaves are set out in columns of at most two, in the order given, each
-named below its outline.
+One GDS is a block: it is drawn as placed, and each leaf that it holds two
+levels down (curdrop, channel, leaf) is named below the block at its left
+edge. Several are leaves, set out in columns of at most two, in the order
+given, each named below its outline.
 """
 
 import os
@@ -20,7 +23,7 @@ GAP_UM = 20.0
 NAME_UM = 8.0
 
 # Drawn layers shown, outlined ones hollow
-SHOWN = {(1, 0), (8, 0), (10, 0), (30, 0), (50, 0), (36, 0), (126, 0), (31, 0), (128, 0)}
+SHOWN = {(1, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (31, 0), (128, 0)}
 HOLLOW = {31, 36, 126}
 SOLID, EMPTY = 0, 1
 NAME_LAYER = (8, 0)
@@ -61,11 +64,37 @@ def assemble(paths):
     return target
 
 
+def assemble_block(path):
+    """The block as drawn, with the names of the leaves placed in it below it."""
+    target = db.Layout()
+    target.read(path)
+    tops = target.top_cells()
+    if len(tops) != 1:
+        raise SystemExit(f"plot.py: {path} has {len(tops)} top cells")
+    top = tops[0]
+    names = target.layer(*NAME_LAYER)
+    text = db.TextGenerator.default_generator()
+    bottom = top.dbbox().bottom
+    placed = 0
+    for instance in top.each_inst():
+        for leaf in instance.cell.each_inst():
+            if leaf.cell.child_cells() == 0:  # a device or a via, not a leaf
+                continue
+            box = leaf.dbbox().transformed(instance.dcplx_trans)
+            label = text.text(leaf.cell.name, target.dbu, NAME_UM / 0.7)
+            top.shapes(names).insert(label.moved(round(box.left / target.dbu),
+                                                 round((bottom - NAME_UM * 2) / target.dbu)))
+            placed += 1
+    if not placed:
+        raise SystemExit(f"plot.py: {path} holds no leaf two levels down")
+    return target
+
+
 def main():
     if len(sys.argv) < 3:
         raise SystemExit(__doc__)
     target, sources = sys.argv[1], sys.argv[2:]
-    combined = assemble(sources)
+    combined = assemble_block(sources[0]) if len(sources) == 1 else assemble(sources)
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "leaves.gds")
         combined.write(path)

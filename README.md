@@ -173,20 +173,61 @@ spines beside the rows join the tracks of each net and rise to a row of port
 pins. Every script prints Magic's DRC count, fails unless it is zero, and
 writes `build/layout/LEAF.gds`. Nothing that they build is committed.
 
-![The five leaves at one scale](doc/layout.png)
+`layout/channel.tcl`, which `make layout` runs after the leaves, places
+the five leaf cells as cells (instance names `xstage2`, `xbias`,
+`xreference`, `xstage1`, `xtrim`, as in the SPICE top cell) in one row,
+and joins them on Metal4 stubs and Metal5 tracks in a routing channel
+along their top edge, so that no wire crosses a leaf. It writes two cells:
+`channel`, the open-loop core with the split pairs (`out1` and `fb1`, `out2`
+and `out`, `buf` and `ref`) as separate pins, and `curdrop`, which holds
+`channel` and the three straps that close the pairs. Both are checked in
+`signoff/channel.toml`.
 
-The leaves above are drawn at one scale by `make layout-plot`
-(`layout/plot.py`). The table below gives each leaf's size, from Magic, and
-its area from signoff's LVS in run D (section 6).
+![The drawn curdrop with its leaves](doc/layout.png)
+
+The picture above is the drawn `curdrop`, from its built GDS, by
+`make layout-plot` (`layout/plot.py`), with each leaf named below it. The
+block is 1417.5 um by 313.6 um, 444,473 um2 (signoff's LVS in run R,
+section 6), with every pin on Metal4 at its top edge:
+
+| Pin | x from the left edge | Metal |
+|---|---|---|
+| vss | 2.0 um (2 um wide strap pin) | Metal4 |
+| vdd | 5.0 um (2 um wide strap pin) | Metal4 |
+| out | 231.3 um | Metal4 |
+| ref | 744.1 um, the root of the ref star | Metal4 |
+| inp | 1028.6 um, between two vss shields | Metal4 |
+| trim0 to trim5 | 1412.0 um to 1417.0 um, 1 um apart | Metal4 |
+
+The floorplan, left to right:
+
+- stage 2 (`xstage2`) at the far end from `inp`, with `out` leaving straight
+  up from its output;
+- the bias (`xbias`) next to it, its four bias lines on the lowest tracks,
+  below the supply and away from `out1`, `out` and `ref`;
+- the reference (`xreference`) in the middle, `ref` one star rooted at its
+  pin, with its own branches to Rg1, Rg2, the trim DAC and the follower's
+  sense input, and `buf` alone to its pin in `channel`;
+- stage 1 (`xstage1`) beside the trim DAC, `inp` rising alone to the edge
+  between two `vss` shields;
+- the trim DAC (`xtrim`) at the near end, `a` and `b` on short tracks to
+  stage 1 and its trim pins at the far right, away from them.
+
+The supply tracks are 4 um wide Metal5 straps along the whole block
+(sized for 500 uA), and a p+ ring in each gap between leaves is tied up to
+the `vss` strap. The nets that the benches probe (`rtop` of the bias, the
+pair tails, the reference's `mid`) are labelled in the top cell of both
+cells.
 
 | Leaf | Size | Area |
 |---|---|---|
-| stage1 | 294.9 um by 287.3 um | 84,799 um2 |
-| stage2 | 303.4 um by 148.4 um | 45,113 um2 |
-| trim_dac | 323.6 um by 128.8 um | 41,762 um2 |
-| reference | 299.5 um by 88.1 um | 26,450 um2 |
-| bias | 148.2 um by 169.8 um | 25,190 um2 |
+| stage1 | 294.9 um by 287.6 um | 84,799 um2 |
+| stage2 | 303.4 um by 148.7 um | 45,113 um2 |
+| trim_dac | 323.6 um by 129.1 um | 41,762 um2 |
+| reference | 299.5 um by 88.3 um | 26,450 um2 |
+| bias | 148.2 um by 170.0 um | 25,190 um2 |
 | all five | | 223,314 um2 |
+| curdrop, the block | 1417.5 um by 313.6 um | 444,473 um2 |
 
 The matching groups are drawn as follows.
 
