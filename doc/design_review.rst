@@ -352,6 +352,89 @@ bench. Run T is ``make thd-solver`` (R11).
        (reference) degrees worst alone, bias start-up 17.1 us worst, trim
        span 195 uV beyond 3 mV at ss. All four faults caught.
 
+   * - Channel
+     - The five leaves were drawn and signed off alone, but nothing joined
+       them in metal: the routes between them were neither drawn nor
+       extracted, and the hand-written top cell was seen by no LVS.
+     - ``layout/channel.tcl`` places the five leaf cells in one row and
+       joins them on Metal4 stubs and Metal5 tracks above them; it writes
+       ``channel`` (the split pairs as pins) and ``curdrop`` (the pairs
+       strapped). ``signoff/channel.toml`` checks both in the kit's DRC and
+       netgen LVS and runs the three loops on the extracted ``channel``.
+       Every closed-loop bench of ``signoff/curdrop.toml`` places the
+       extracted ``curdrop``, the stability bench the extracted
+       ``channel``. A route slip in the top cell (Rg2's return on the vss
+       track instead of the ``ref`` star) is planted as
+       ``rg2_return_to_vss``, and the leaf faults rebuild the whole layout.
+     - Run R: @@CHANNEL@@
+   * - R15
+     - The stage-1 degeneration array placed its 14 units as a reflection
+       that swaps each A net with its B net, so no net was centred and a
+       linear gradient entered the two mirror currents with opposite signs.
+     - Each unit drawn as two 19 um halves in series, each net's halves in
+       slots mirrored about the array centre (doc/failures.rst, entry 25).
+       The README's row is reworded.
+     - Centroids from the script's slot table: every net at 13.5 half
+       pitches, the array centre, where spx and spo had been 3.67 unit
+       pitches apart, soa and sob 1.67 and sa and sb 1. LVS matches (run R).
+       Run O, offsets over the same 20 seeds at typical on five extracted
+       leaves, before (commit 6eff220) and after (commit e52f6b0): trimmed at
+       most 71.6 uV and 57.9 uV, held at most 73.1 uV and 90.1 uV cold,
+       125.8 uV and 108.1 uV hot, untrimmed at most 460.8 uV and 448.0 uV
+       (sigma 116 uV and 129 uV). ngspice's mismatch draws each device on its
+       own with no gradient, and the redrawn leaf numbers its devices anew,
+       so the seeds draw other values: the runs show that the offsets stay
+       in the same range, not the gain from centring.
+   * - R16
+     - The crossings page, the README and this review said that every bound
+       row holds at every crossing, while ``sample_hold`` was not in the
+       crossings run, and the datasheet quoted it from an undefined run.
+     - ``make crossings`` runs every bench with a row at all corners
+       (``sample_hold``, ``droplet``, ``psrr``, ``swing`` and ``model``
+       added), the five crossings side by side, on the whole extraction;
+       ``doc/crossings.py`` lists each miss.
+     - Run Y: @@CROSSINGS@@
+   * - R17
+     - ``trim_weights`` let each bit sit 25 % from 2^i units, so the planted
+       bit swap passed it with a 5 LSB step from code 31 to 32.
+     - Own row ``carry_step``: the offset step at every carry within 0.5 LSB
+       to 1.5 LSB at every corner, the worst printed in LSB
+       (doc/failures.rst, entry 26).
+     - Run R: @@CARRY@@ Run B, the bit-swap patch on a copy with the layout
+       rebuilt (span bench at typical): 4.991 LSB from 31 to 32 and
+       -1.001 LSB from 15 to 16, a miss.
+   * - R18
+     - ``null_accuracy`` could not fail: the planted 1 mV is nulled by the
+       loop that reads it, and both sides were absolute values.
+     - +1 mV and -1 mV read back with their sign, the worse error judged;
+       the span bench also fails unless a higher code raises
+       ``out - ref`` (doc/failures.rst, entry 27). Review case 7 corrected.
+     - Run R: @@NULL@@ ``tests/test_offset.py`` feeds a reading with its
+       sign swapped and sees 2000 uV.
+   * - R19
+     - Stage 2's Cc2 is an NMOS capacitor that heads toward depletion at the
+       low edge of the linear range, and every loop was benched at
+       mid-scale only.
+     - The stability bench finds both edges of the linear range (gain
+       within 1 %) by DC sweeps, holds the input there and gives each
+       loop's margin with 10 pF and 12 pF; six own rows bind them at
+       55 degrees.
+     - Run R: @@EDGES@@ No margin was under 55 degrees, so nothing was
+       mended.
+   * - R20
+     - The documents named runs by "the working tree", gave two commits for
+       one run and an undefined run H, counted stage 1's wiring capacitors
+       from another netlist, labelled the linear range trimmed, and did not
+       say that a drawn leaf's schematic carries no wire loads.
+     - Pages written by ``doc/crossings.py``, ``doc/mismatch.py`` and
+       ``doc/sweeps.py`` name their commit and say when the sources held
+       uncommitted changes; the mismatch and sweeps pages' sentences are
+       corrected by hand, as their runs were not repeated. The README and
+       datasheet give every figure with its run and commit and state the
+       wire loads plainly (README, section 3).
+     - This review, the README and the datasheet, read through on
+       2026-12-26.
+
 3. Model
 --------
 

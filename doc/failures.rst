@@ -416,3 +416,18 @@ anywhere reads 2000 uV. The bench also fails unless a higher code raises
 ``out - ref``. Since the source sits at the input, the row checks the sign
 and the search's resolution, not the channel's gain, which the gain rows
 hold.
+
+28. DC sweeps hung at ss, -40 C after the degeneration redraw
+-------------------------------------------------------------
+
+After R15 each stage-1 degeneration unit is two 19 um halves in series,
+and the node between them has no other path. The first point of a DC
+sweep starts Newton from scratch; at ss, 3.0 V, -40 C both halves of one
+unit went into the rppd card's velocity saturation, where their slope is
+zero, the matrix was singular at that node, and dynamic gmin stepping ran
+past the bench's 30 minutes. The channel's stability bench timed out there
+in both configurations (first release attempt, 2026-12-26, commit 2b80e84),
+while every bench that starts from an operating point alone converged.
+Fix: ``rshunt=1e12`` in the channel's ngspice options, 1 Tohm from every
+node to ground, which keeps the matrix regular at 1.5 pA of leakage at
+mid-supply. The same deck then ran at ss, -40 C in minutes.

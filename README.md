@@ -302,7 +302,8 @@ copy of the kit's `libs.tech/ngspice/.spiceinit`, with `PDK_ROOT` set and
     xdut vdd 0 inp ref out 0 0 0 0 0 vdd curdrop
 
 Operating points need `.options method=gear noopiter` (doc/failures.rst,
-entry 9). While designing, one bench runs at one corner:
+entry 9), and DC sweeps on the extracted netlists also `rshunt=1e12`
+(entry 28). While designing, one bench runs at one corner:
 
     signoff sim signoff/curdrop.toml gain --corner typical
 
@@ -328,11 +329,11 @@ The long runs are make targets outside CI, and their pages are generated:
 | Target | Runs | Page |
 |---|---|---|
 | `make mismatch` | offset bench on 200 seeds at typical, every device and stage-1 mirrors only, and on 50 seeds at ss and at ff | doc/mismatch.rst |
-| `make crossings` | the shortest benches at five crossing corners | doc/crossings.rst |
+| `make -j 5 crossings` | every bench with a row at all corners, once at each of five crossing corners, side by side | doc/crossings.rst |
 | `make -j 3 sweeps` | the model bench at the three corners, then SNDR, dynamic range and a 64-period record on the model | doc/sweeps.rst, doc/sweeps.csv, doc/sweeps.png |
 | `make plots` | datasheet curves from the last sign-off run | doc/*.png |
 | `make thd-solver` | the THD deck at reltol 1e-4, 1e-5 and 1e-6, each shown in force in its log | printed; doc/design_review.rst, R11 |
-| `make layout-plot` | the five drawn leaves at one scale | doc/layout.png |
+| `make layout-plot` | the drawn curdrop with its leaves named | doc/layout.png |
 | `make schematic-plot` | stage-1 schematic picture, through SVG (needs `rsvg-convert` from librsvg2-bin) | doc/stage1_schematic.png |
 
 ## 6. CI
