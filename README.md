@@ -34,9 +34,10 @@ ref <--- reference --buf/buf_fb--+------------------+
 The leaves are xschem schematics typed from the device lists in `xschem/`
 by `xschem/draw.py`, each device with the reason for its size. The top cell
 `curdrop` and the open-loop core `channel` are hand-written SPICE in
-`spice/curdrop.spice`. Every leaf is also drawn (section 4), signed off on
-its own from its extracted layout, and simulated from that extraction in
-every channel bench.
+`spice/curdrop.spice`. Every leaf is also drawn and signed off on its own,
+and `layout/channel.tcl` joins the five drawn leaves into the drawn
+`channel` and `curdrop` cells (section 4), which LVS matches to those top
+cells. Every channel bench runs on the whole extraction of the drawn block.
 
 | Leaf | Contents | Current budget |
 |---|---|---|
