@@ -6,11 +6,11 @@ DC-coupled thermopile readout channel, 60 dB, IHP SG13G2 (sg13_hv devices)
 1. Features
 -----------
 
-- Closed-loop gain of 60 dB (59.96 dB to 59.99 dB over the corners), DC-coupled,
+- Closed-loop gain of 60 dB (59.97 dB to 59.99 dB over the corners), DC-coupled,
   referred to a mid-supply reference that also takes the thermopile's low end
-- Input noise of 1.37 uV rms from 1 Hz to 1 kHz with the 20 kohm thermopile
+- Input noise of 1.36 uV rms from 1 Hz to 1 kHz with the 20 kohm thermopile
   included, 1.47 uV at the fast corner
-- THD of -102 dB for a 0.5 mV peak, 100 Hz input
+- THD of -101.5 dB for a 0.5 mV peak, 100 Hz input
 - Six-pin offset-binary trim with a span of plus or minus 4.4 mV, 140 uV a
   step, and no switch in the signal path
 - 372 uA at typical, 280 uA to 495 uA over the corners of 3.0 V to 3.6 V and
@@ -18,8 +18,8 @@ DC-coupled thermopile readout channel, 60 dB, IHP SG13G2 (sg13_hv devices)
 - Dynamic range of 55 dB over 1 Hz to 1 kHz, up to a 1.1 mV peak input at
   -60 dB THD
 - Settles into a switched 2 pF sample-and-hold within 4.8 us
-- Every leaf drawn and extracted (223,314 um2 of leaves), Verilog-A model
-  for system simulation
+- Drawn and extracted as one block of 1417.5 um by 313.6 um, Verilog-A
+  model for system simulation
 
 2. Description
 --------------
@@ -92,15 +92,16 @@ line.
 The table below gives each row at the typical corner (tt, 3.3 V, 27 C) and
 its worst value over the three corners of the specification (typical;
 ss, 3.0 V, -40 C with slow passives; ff, 3.6 V, 85 C with fast passives).
-The source says whether the figure comes from the transistors with all five
-leaves extracted from their layouts (extracted), from the schematics
-(schematic) or from the Verilog-A model (model), and names its run
-(section 10). Offsets are input-referred and are the worst of 20 mismatch
-samples at typical. The gain, noise and offset rows are figures of
-``out - ref`` and assume an ADC referred to ``ref`` (section 7.1). The
-linear range and full swing are simulated on a channel without mismatch at
-mid-code, which has the near-zero offset of a trimmed part; an untrimmed
-part's offset shifts them (section 7.2).
+Limits are the specification's. The source names the netlist and the run
+(section 10). Drawn figures come from the transistors of the whole drawn
+block, extracted as one layout, and schematic figures from the leaf
+schematics. Model figures come from the Verilog-A model as fitted at each
+corner by the model bench of the named run. Offsets are input-referred and
+are the worst of 20 mismatch samples at typical. The gain, noise and offset
+rows are figures of ``out - ref`` and assume an ADC referred to ``ref``
+(section 7.1). The linear range and full swing are simulated on a channel
+without mismatch at mid-code, which has the near-zero offset of a trimmed
+part; an untrimmed part's offset shifts them (section 7.2).
 
 .. list-table::
    :header-rows: 1
@@ -112,40 +113,40 @@ part's offset shifts them (section 7.2).
      - Limit
      - Source
    * - Gain, 100 Hz
-     - 59.96 dB
-     - 59.96 dB to 59.99 dB
+     - 59.97 dB
+     - 59.97 dB to 59.99 dB
      - 59.5 dB to 60.5 dB
-     - extracted, run D
+     - drawn, run R
    * - Gain, 40 uV droplet step through the 5 ms thermopile, from power-up
      - 59.92 dB
      - 59.92 dB to 59.95 dB
      - 59.5 dB to 60.5 dB
-     - extracted, run D
+     - drawn, run R
    * - THD, 0.5 mV peak at 100 Hz
-     - -101.6 dB
-     - -96.0 dB
+     - -101.5 dB
+     - -96.1 dB
      - -60 dB (stretch -70 dB)
-     - extracted, run D
+     - drawn, run R
    * - Input noise, 1 Hz to 1 kHz, 20 kohm source included
-     - 1.37 uV rms
+     - 1.36 uV rms
      - 1.47 uV rms
      - 2 uV rms (stretch 1.5 uV rms)
-     - extracted, run D
+     - drawn, run R
    * - Offset before trim, mid-code
      - 
-     - 461 uV
+     - 358 uV
      - reported
-     - extracted, run D
+     - drawn, run R
    * - Offset after trim, 27 C
      - 
-     - 71.6 uV
+     - 66.9 uV
      - 100 uV
-     - extracted, run D
+     - drawn, run R
    * - Offset with the 27 C code held, -40 C and 85 C
      - 
-     - 73.1 uV and 125.8 uV
+     - 97.7 uV and 128.1 uV
      - 300 uV
-     - extracted, run D
+     - drawn, run R
    * - Offset drift after trim, box method over -40 C to 85 C
      - 0.42 uV/C mean
      - 1.44 uV/C (worst seed)
@@ -155,67 +156,82 @@ part's offset shifts them (section 7.2).
      - 140 uV
      - 103 uV to 174 uV
      - 
-     - extracted, run D
+     - drawn, run R
    * - Trim span, codes 0 and 63
-     - -4.42 mV, +4.40 mV
+     - -4.42 mV, +4.41 mV
      - -3.24 mV, +3.23 mV
      - plus or minus 3 mV
-     - extracted, run D
+     - drawn, run R
+   * - Trim carry step farthest from 1 LSB, carries 0 to 1 up to 31 to 32
+     - 0.995 LSB
+     - 0.995 LSB
+     - 0.5 LSB to 1.5 LSB
+     - drawn, run R
+   * - Null read-back error, +1 mV and -1 mV planted at the stage-1 input, read with their sign
+     - 0.000 uV
+     - 0.001 uV
+     - 10 uV
+     - drawn, run R
    * - ``ref`` from mid-supply, no mismatch
-     - -0.33 mV
-     - -0.52 mV
+     - -0.35 mV
+     - -0.54 mV
      - 
-     - extracted, run D
+     - drawn, run R
    * - Phase margin, stage 1
      - 93.2 deg
      - 91.2 deg
      - 55 deg
-     - extracted, run D
+     - drawn, run R
    * - Phase margin, stage 2, 10 pF and 12 pF
-     - 92.0 deg
-     - 90.8 deg
+     - 92.1 deg
+     - 90.9 deg
      - 55 deg
-     - extracted, run D
+     - drawn, run R
    * - Phase margin, reference
-     - 78.9 deg
-     - 78.5 deg
+     - 79.0 deg
+     - 78.6 deg
      - 55 deg
-     - extracted, run D
+     - drawn, run R
+   * - Phase margin at either edge of the linear range, stage 1, stage 2 and reference
+     - 92.8, 93.9 and 78.3 deg
+     - 91.3, 92.7 and 78.1 deg
+     - 55 deg each
+     - drawn, run R
    * - Start-up from the start of a 10 us supply ramp
      - 17.2 us
      - 17.4 us
      - 50 us
-     - extracted, run D
+     - drawn, run R
    * - Supply current, mid-code
      - 372 uA
-     - 495 uA (fast corner), 484 uA at ff 3.0 V 85 C
+     - 495 uA (fast corner)
      - 500 uA at typical
-     - extracted, runs D and X
+     - drawn, run R
    * - Supply rejection of ``out - ref``, 100 Hz and 1 kHz
-     - 39.8 dB, 20.2 dB
+     - 39.7 dB, 20.2 dB
      - 39.6 dB, 20.2 dB
      - reported
-     - extracted, run D
+     - drawn, run R
    * - Supply rejection of ``out`` alone, 100 Hz and 1 kHz
      - 5.9 dB, 5.8 dB
      - 5.9 dB, 5.8 dB
      - reported
-     - extracted, run D
+     - drawn, run R
    * - Linear input range, gain within 1 % of its value at zero, trimmed
      - -1.18 mV to +0.96 mV
      - -1.10 mV to +0.95 mV
      - reported
-     - extracted, run D
+     - drawn, run R
    * - Output at the edges of the linear range, ``out - ref``
      - -1.11 V to +1.02 V
      - -1.05 V to +1.00 V
      - 
-     - extracted, run D
+     - drawn, run R
    * - Track time into a switched 2 pF sampling capacitor, 1 mV
      - 4.81 us
      - 4.81 us
      - 5 us (own row)
-     - extracted, run D
+     - drawn, run R
    * - Input at THD of -60 dB, 100 Hz
      - 1.105 mV peak
      - 1.088 mV peak
@@ -228,20 +244,20 @@ part's offset shifts them (section 7.2).
      - model, run B
    * - THD of the model, 0.5 mV peak at 100 Hz
      - -101.7 dB
-     - -96.1 dB
+     - -96.0 dB
      - -60 dB (own row)
-     - model, run D
+     - model, run R
    * - THD of the model against the transistors
-     - 0.13 dB
+     - 0.22 dB
      - 
      - 3 dB at typical
-     - model, run D
+     - model, run R
 
 5. Error budget
 ---------------
 
-The budget splits each figure by block at the typical corner, from run D
-with all five leaves extracted, unless stated.
+The budget splits each figure by block at the typical corner, from run R
+on the whole drawn block, unless stated.
 
 5.1 Gain
 ~~~~~~~~
@@ -257,20 +273,20 @@ The ideal gain is set by unit ratios, and the rest is the two loop gains at
      - dB
      - Source
    * - Ideal, 32 x 33
-     - 60.47
+     - 60.473
      - unit ratios of Rf1 to Rg1 and Rf2 to Rg2
    * - Stage 1, loop gain 28.2
-     - -0.30
-     - extracted, stability bench
+     - -0.303
+     - drawn, stability bench
    * - Stage 2, loop gain 41.8
-     - -0.21
-     - extracted, stability bench
+     - -0.205
+     - drawn, stability bench
    * - Reference
      - 0
      - ``ref`` is common to input and output
    * - Total
-     - 59.96
-     - extracted, gain bench 59.965 dB
+     - 59.965
+     - drawn, gain bench 59.965 dB
 
 The ratio of identical rppd units in one array holds over process and
 temperature, so the gain moves only with the loop gains, by 0.03 dB over
@@ -296,8 +312,8 @@ are given together, as the quadrature remainder.
      - uV
      - Source
    * - Systematic, no mismatch
-     - 63.1
-     - extracted (model bench)
+     - 64.5
+     - five leaves extracted (model bench, run R)
    * - Every device, rms over the seeds, systematic included
      - 195.0
      - schematic, run C
@@ -308,8 +324,8 @@ are given together, as the quadrature remainder.
      - 95.5
      - schematic, run C
    * - Reference, largest over 20 seeds, at the input
-     - 3.5
-     - extracted
+     - 2.9
+     - drawn, offset bench
    * - Thermopile source
      - 0
      - its own voltage is the signal
@@ -326,7 +342,7 @@ left after trim and with the code held.
      - Source
    * - Trim residual bound, half an LSB
      - 70
-     - extracted
+     - drawn, span bench
    * - After trim, largest of 200 (mean 34.2)
      - 71.3
      - schematic, run C
@@ -349,10 +365,13 @@ drift's variance at 85 C with the code held (``doc/mismatch.rst``).
 5.3 Noise
 ~~~~~~~~~
 
-The noise bench groups the contributions of ``.noise`` by block, with
-every leaf extracted (run D). The table below gives the input-referred rms over
-1 Hz to 1 kHz, which add in quadrature. The stage-1 mirrors' row is what is
-left of stage 1's total after the pair, Rg1 and Rf1.
+The noise bench groups the contributions of ``.noise`` by block on the flat
+extraction of the drawn ``curdrop`` (run R). A device goes with the leaf
+whose inner nets it touches, so the bias devices that touch only the bias
+lines between leaves are counted with the reference and bias. The table
+below gives the input-referred rms over 1 Hz to 1 kHz, which add in
+quadrature. The stage-1 mirrors' row is what is left of stage 1's total
+after the pair, Rg1 and Rf1.
 
 .. list-table::
    :header-rows: 1
@@ -395,7 +414,7 @@ left of stage 1's total after the pair, Rg1 and Rf1.
      - 0.01
      - 0.01
    * - Total
-     - 1.37
+     - 1.36
      - 1.47
      - 1.20
 
@@ -403,9 +422,10 @@ left of stage 1's total after the pair, Rg1 and Rf1.
 ~~~~~~~~~~~~~~
 
 Stage 2 carries the full output swing and sets the distortion. The model
-bench measures each stage's harmonics on its own block bench, at the swing
-that the 0.5 mV peak tone gives it, and the table below gives them with the
-channel's.
+bench measures each stage's harmonics on its own block bench, with the leaf
+extracted alone, at the swing that the 0.5 mV peak tone gives it. The table
+below gives them with the channel's, from the THD bench on the drawn block
+and from the model.
 
 .. list-table::
    :header-rows: 1
@@ -416,56 +436,57 @@ channel's.
      - HD3 (dB)
      - Source
    * - Stage 1, 16 mV peak at out1
-     - -130.5
-     - -152.2
-     - extracted
+     - -131.5
+     - -147.2
+     - leaf extracted, run R
    * - Stage 2, 0.5 V peak at out
-     - -106.6
-     - -104.4
-     - extracted
+     - -106.4
+     - -104.3
+     - leaf extracted, run R
    * - Channel, transistors
-     - -106.0
+     - -105.9
      - -104.1
-     - extracted
+     - drawn, run R
    * - Channel, model
      - -106.3
-     - -104.3
-     - model
+     - -104.2
+     - model, run R
 
 6. Typical curves
 -----------------
 
-The curves below are drawn by ``make plots`` (``doc/plots.py``) from the runs
-of run D, except the sweeps (run B) and the offset histogram (run C).
+The curves below are drawn by ``make plots`` (``doc/plots.py``) from the
+benches of run R on the drawn block, except the sweeps (run B).
 
-Closed-loop gain and phase from 1 Hz to 10 MHz at the three corners, with
-every leaf extracted:
+Closed-loop gain and phase from 1 Hz to 10 MHz at the three corners
+(run R):
 
 .. image:: gain.png
 
-Input-referred noise density, with the 20 kohm source's own floor:
+Input-referred noise density, with the 20 kohm source's own floor (run R):
 
 .. image:: noise.png
 
-Harmonics of the 0.5 mV peak, 100 Hz tone at typical:
+Harmonics of the 0.5 mV peak, 100 Hz tone at typical (run R):
 
 .. image:: thd.png
 
 SNDR and THD against the terminal amplitude, on the model at the three
-corners (section 8):
+corners (run B, section 8):
 
 .. image:: sweeps.png
 
-Input offset over the 200 mismatch seeds at typical, before and after
-trim:
+Input offset over the 20 mismatch samples of run R at typical, before and
+after trim (section 5.2 gives the 200 seeds of run C):
 
 .. image:: offset.png
 
-Start-up from a 10 us supply ramp at the three corners:
+Start-up from a 10 us supply ramp at the three corners (run R):
 
 .. image:: startup.png
 
-Response to a 40 uV droplet step through the thermopile's 5 ms lag:
+Response to a 40 uV droplet step through the thermopile's 5 ms lag
+(run R):
 
 .. image:: droplet.png
 
@@ -500,13 +521,20 @@ runs most, because with the code held the offset reached 126 uV at 85 C
 over 200 seeds (section 5.2). The step is 174 uV at the fast corner and
 103 uV at the slow one, and the span stays beyond plus or minus 3.2 mV.
 
+The bit weights double in pin order, and the carry into the MSB (31 to 32)
+is the step farthest from one LSB (section 4). The lower carries are
+within 0.002 LSB of one LSB. The residual is read with its sign. The span
+bench checks this by planting +1 mV and then -1 mV in series with the
+stage-1 pair's gates on ``inn`` and reading each back as a signed shift of
+the null at mid-code.
+
 The linear input range of section 4 is simulated on a channel without
 mismatch at mid-code, so it stands for a part trimmed to near-zero offset;
-its bench runs no trim. An untrimmed
-offset of up to 461 uV (20 seeds, run D) or 533 uV (200 seeds, run C)
-shifts it by as much, so a 0.5 mV peak tone on an untrimmed part can reach
-the edge of the 1 % range (-1.09 mV to +0.95 mV at the slow corner). Trim
-before characterising distortion or full swing.
+its bench runs no trim. An untrimmed offset shifts it by as much, up to
+358 uV over the 20 samples of run R and 533 uV over the 200 seeds of
+run C. At 533 uV, a 0.5 mV peak tone on an untrimmed part passes the upper
+edge of the 1 % range (+0.95 mV at the fast corner). Trim before
+characterising distortion or full swing.
 
 7.3 Load
 ~~~~~~~~
@@ -515,21 +543,22 @@ before characterising distortion or full swing.
 are characterised with 10 Mohm in parallel with 10 pF or 12 pF (the ADC's
 2 pF sample-and-hold included). A heavier resistive load lowers stage 2's
 loop gain and so the gain. Stage 2 is compensated at its output, so more
-load capacitance lowers its crossover. Its margin is at least 90.8 degrees
-with 10 pF and with 12 pF over the corners. ``ref`` carries the return current
-of both gain networks and may take an ADC's reference input, but no DC load.
+load capacitance lowers its crossover. Section 4 gives each margin for the
+worse of 10 pF and 12 pF, at mid-scale and with the input held at either
+edge of the linear range. Stage 2's compensation capacitor is an NMOS
+capacitor that heads toward depletion at the low edge, where ``out`` sits
+0.44 V above vss at the slow corner. ``ref`` carries the return current of
+both gain networks and may take an ADC's reference input, but no DC load.
 
 A SAR ADC switches its sampling capacitor onto ``out`` for a track window
 and may reset it between samples. The ``sample_hold`` bench resets 2 pF to
 vss for 1 us, then connects it to ``out`` through 500 ohm for 20 us, at
 10 kS/s, with 10 Mohm and 10 pF on ``out`` throughout. The capacitor first
-pulls ``out`` down by about 115 mV. The least track time after which the
-held value stays within 1 mV of the settled ``out`` (1 uV at the input) is
-4.62 us to 4.81 us over the corners (own row, at most 5 us, run D). It
-grows when hot and with slow passives. At the crossing corners (run H) it reads 3.60 us to 4.51 us
-where cold or with fast passives, but 5.55 us at ss, 3.0 V, 85 C and
-5.96 us at ff, 3.6 V, 85 C with slow passives, so a track window of 6 us
-covers every corner and crossing.
+pulls ``out`` down by 105 mV to 122 mV over the corners. The least track
+time after which the held value stays within 1 mV of the settled ``out``
+(1 uV at the input) is 4.62 us to 4.81 us over the corners (own row, at
+most 5 us, run R). At the crossing corners, doc/crossings.rst gives the
+track time (run Y).
 
 7.4 Model
 ~~~~~~~~~
@@ -553,8 +582,9 @@ measured DAC weights, and the supply current is drawn from ``vdd``. Section
 ~~~~~~~~~~
 
 The supply current is 372 uA at typical and rises with the bias at the
-fast process and when hot. It reaches 495 uA at ff, 3.6 V, 85 C and
-484 uA at ff, 3.0 V, 85 C (doc/crossings.rst, run X), close to the 500 uA limit.
+fast process and when hot. It reaches 495 uA at ff, 3.6 V, 85 C, close to
+the specification's 500 uA, which binds at typical. doc/crossings.rst
+gives the supply current at the crossing corners (run Y).
 A cut of stage 2's mirror ratio that brings every corner under 450 uA was
 tried and not kept, because it put the track time above 5 us (design
 review, R13). Supply ripple reaches ``out - ref`` attenuated by about
@@ -612,10 +642,42 @@ bench's deck and read -68.3 dB, and at 1.5 mV, with the output clipped,
 ---------
 
 Every leaf is drawn by its own Magic Tcl script from the kit's device
-generators, with the shared helpers of ``layout/draw.tcl``, and every channel
-row is simulated on the five extracted netlists. The leaves are shown below
-at one scale, with their sizes and areas in the table after them (areas from
-signoff's LVS, run D).
+generators, with the shared helpers of ``layout/draw.tcl``.
+``layout/channel.tcl`` places the five leaves as cells in one row, left to
+right stage2, bias, reference, stage1 and trim_dac, and joins them on
+Metal4 stubs and Metal5 tracks in a routing channel along their top edge,
+so that no wire crosses a leaf. It writes two cells. ``channel`` is the
+open-loop core, with the pairs that close the three loops (``out1`` and
+``fb1``, ``out2`` and ``out``, ``buf`` and ``ref``) as separate pins, and
+``curdrop`` holds ``channel`` and the three straps that close them. Every
+channel row of section 4 is simulated on the extraction of the drawn block.
+
+The block is 1417.5 um by 313.6 um (444,473 um2, from signoff's LVS in
+run R). Every pin is on Metal4 at its top edge, at the distances from the
+left edge given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Pin
+     - x from the left edge
+   * - vss
+     - 2.0 um
+   * - vdd
+     - 5.0 um
+   * - out
+     - 231.3 um
+   * - ref
+     - 744.1 um
+   * - inp
+     - 1028.6 um
+   * - trim0 to trim5
+     - 1412.0 um to 1417.0 um, 1 um apart
+
+The drawn ``curdrop`` is shown below from its built GDS (``make
+layout-plot``), each leaf named under it, and the table after it gives the
+sizes and areas (areas from signoff's LVS, run R).
 
 .. image:: layout.png
 
@@ -628,34 +690,43 @@ signoff's LVS, run D).
      - Area
      - Matching
    * - stage1
-     - 294.9 um by 287.3 um
+     - 294.9 um by 287.6 um
      - 84,799 um2
-     - pair ABBA common-centroid, mirrors interdigitated, Rg1 centred in the feedback array
+     - pair ABBA common-centroid, mirrors interdigitated, each degeneration net's halves mirrored about the array centre, Rg1 centred in the feedback array
    * - stage2
-     - 303.4 um by 148.4 um
+     - 303.4 um by 148.7 um
      - 45,113 um2
      - pair common-centroid, mirrors interdigitated, Rg2 centred in the feedback array
    * - trim_dac
-     - 323.6 um by 128.8 um
+     - 323.6 um by 129.1 um
      - 41,762 um2
      - every bit common-centroid in one unit array with the diode
    * - reference
-     - 299.5 um by 88.1 um
+     - 299.5 um by 88.3 um
      - 26,450 um2
      - RT and RB interleaved ABBA, pair and mirror common-centroid
    * - bias
-     - 148.2 um by 169.8 um
+     - 148.2 um by 170.0 um
      - 25,190 um2
      - MN1 centred among MN2 units, MP1 and MP2 interdigitated
    * - all five
      -
      - 223,314 um2
      -
+   * - curdrop
+     - 1417.5 um by 313.6 um
+     - 444,473 um2
+     - the five leaves in one row, routed above them
 
 Every device row sits in a p+ ring on vss or in an n-well ring with its n+
-tie, and every resistor array in its own p+ ring. Each leaf is clean in
-Magic's DRC and the kit's KLayout deck, matches its schematic in netgen,
-and meets its own row on its extracted netlist (run D).
+tie, and every resistor array in its own p+ ring. Each leaf's script
+fails unless Magic's DRC count is zero. In run R each leaf was clean in the
+kit's KLayout decks, matched its schematic in netgen and met its own row on
+its extracted netlist. The drawn ``channel`` and ``curdrop`` were clean in
+the same decks, and LVS matched both drawn cells against the top cells of
+``spice/curdrop.spice`` over the leaf netlists (272 devices in each,
+15 ports in ``channel`` and 11 in ``curdrop``). Antenna and density rules
+were not run.
 
 Stage 1's schematic, typed by ``xschem/draw.py`` from its device list, is
 below.
@@ -665,8 +736,8 @@ below.
 10. Runs
 --------
 
-The figures above come from the runs below, all made on 2026-12-25 on 8
-cores with one thread per ngspice run.
+The figures above come from the runs below. Runs A to D were made on
+2026-12-25 and run R on 2026-12-26, with one thread per ngspice run.
 
 .. list-table::
    :header-rows: 1
@@ -689,16 +760,20 @@ cores with one thread per ngspice run.
    * - D
      - ``.ci/run`` on a clean clone of commit db0e792 with an empty ``HOME``
        (3805 s), which runs ``signoff run`` on ``signoff/curdrop.toml``
-       with all five leaves extracted in every channel bench, and on the
-       five leaf configurations. Each ended in SIGNOFF PASS.
-   * - H
-     - ``signoff sim signoff/curdrop.toml sample_hold`` at each crossing
-       corner of ``doc/crossings.rst`` (``--corner slow_cold --at temp=85``,
-       ``--corner fast_hot --at temp=-40``, ``--corner fast_hot --at
-       vdd=3.0``, and ``benches/crossings.toml`` with ``--corner
-       ss_fast_passives`` and ``--corner ff_slow_passives``) on commit
-       db0e792.
-   * - X
-     - ``make crossings``, started on commit da20129 with every leaf
-       extracted. Its netlists and layouts equal those of commit db0e792
-       (``doc/crossings.rst`` gives every command).
+       with the five leaves extracted one by one in every channel bench,
+       and on the five leaf configurations. Each ended in SIGNOFF PASS. The
+       design review quotes it for the earlier repairs.
+   * - R
+     - ``signoff run --release`` on every configuration of ``signoff/`` on
+       commit 9ebef7d, on the whole extraction of the drawn ``curdrop``.
+       The stability bench placed the drawn ``channel``, the offset, span
+       and other closed-loop benches the flat ``curdrop``, and the model
+       bench's block benches and its transistor channel the five leaves
+       extracted one by one. The channel benches ran with the ngspice
+       option ``rshunt=1e12`` (1 Tohm from every node to ground), because
+       DC sweeps at ss, -40 C hung without it. The five leaf configurations
+       and ``signoff/channel.toml`` ended in SIGNOFF PASS, and every row of
+       ``signoff/curdrop.toml`` was met.
+   * - Y
+     - ``make -j 5 crossings`` on commit 7d0c8cd, on the whole extraction
+       (``doc/crossings.rst`` gives every command and figure).

@@ -91,10 +91,15 @@ of them changes the architecture: they change sizes, bias drops and benches.
        slow corner (design failure 5), and a DC servo in the netlist was
        dropped because its transient fallback rang on the extracted stage 1
        (design failure 10).
-     - The span bench adds 1.000 mV in series with one stage-1 pair gate of
-       a netlist copy, and the null reads 999.9 uV at every corner (own row
-       ``null_accuracy``, at most 10 uV of error). It also nulls offsets up
-       to 5.5 mV, and its bit weights double within 0.1 %.
+     - The span bench plants +1 mV and then -1 mV in series with the
+       stage-1 pair gates on ``inn`` of a netlist copy, and reads each back
+       as a signed change of the null at mid-code (own row
+       ``null_accuracy``, at most 10 uV of error, R18). Run R reads both
+       within 0.001 uV at every corner. The source sits at the input and is
+       nulled by the loop that reads it, so the row checks the sign and the
+       search's resolution, not the gain. The bench also nulls offsets up to
+       5.5 mV, its bit weights double within 0.1 %, and every carry steps
+       0.995 LSB to 0.996 LSB (R17).
    * - 8
      - The zero-current state of the beta multiplier is a valid operating
        point, so a dead channel reads zero offset.
@@ -164,9 +169,18 @@ of them changes the architecture: they change sizes, bias drops and benches.
 ----------------------------------
 
 The table below gives each repair made after the first landing, what was
-wrong, the fix, and the run or test that shows it. Run D is the CI run of
-the README, section 6, with all five leaves extracted in every channel
-bench. Run T is ``make thd-solver`` (R11).
+wrong, the fix, and the run or test that shows it. Run D is the CI run on commit db0e792
+with all five leaves extracted in every channel bench. Run T is ``make
+thd-solver`` (R11). Run R is ``signoff run --release`` on every
+configuration on commit 9ebef7d (2026-12-26), with every channel row on the
+whole extraction of the drawn block. Run O is the offset bench on 20 seeds
+at typical, ``signoff sim -j 2 signoff/curdrop.toml offset --corner typical
+--samples 20``, once on commit 6eff220 and once on the redrawn stage 1 (the
+tree committed as e52f6b0), both with the five leaves extracted (2026-12-26); in the
+run on 6eff220 the last samples ran the offset script of commit c26efe8,
+whose search is unchanged. Run B is the span bench at typical on a copy of
+commit 07e49d2 with the bit-swap patch applied and the layout rebuilt. Run
+Y is ``make -j 5 crossings`` on commit 7d0c8cd.
 
 .. list-table::
    :header-rows: 1
@@ -276,8 +290,8 @@ bench. Run T is ``make thd-solver`` (R11).
        668 um, stage 2 4529 um2 and 305 um.
      - About 1.0 pF on stage 1's tail and 0.2 pF on stage 2's at their bias.
        With and without the diodes the rejection of ``out - ref`` differs by
-       under 0.001 dB at 100 Hz and 1 kHz (typical, ngspice on the psrr deck
-       of the working tree).
+       under 0.001 dB at 100 Hz and 1 kHz (typical, ngspice on the psrr
+       deck; the commit of that run was not recorded).
    * - R10
      - Full swing assumed a trimmed part, the rail excursion stood in for the
        linear swing, the fast-corner current was not flagged, and no drift
@@ -366,7 +380,12 @@ bench. Run T is ``make thd-solver`` (R11).
        ``channel``. A route slip in the top cell (Rg2's return on the vss
        track instead of the ``ref`` star) is planted as
        ``rg2_return_to_vss``, and the leaf faults rebuild the whole layout.
-     - Run R: @@CHANNEL@@
+     - Run R: ``signoff run --release`` on every configuration, commit 9ebef7d,
+       2026-12-26. Both cells have zero KLayout DRC errors and match in
+       LVS; pm_channel 78.6 degrees worst; every row of
+       ``signoff/curdrop.toml`` met on the whole extraction (gain 59.97 dB
+       to 59.99 dB, THD -96.1 dB worst, noise 1.47 uV worst, trimmed offset
+       66.9 uV); ``rg2_return_to_vss`` fails LVS at the ref and vss ports.
    * - R15
      - The stage-1 degeneration array placed its 14 units as a reflection
        that swaps each A net with its B net, so no net was centred and a
@@ -400,7 +419,7 @@ bench. Run T is ``make thd-solver`` (R11).
      - Own row ``carry_step``: the offset step at every carry within 0.5 LSB
        to 1.5 LSB at every corner, the worst printed in LSB
        (doc/failures.rst, entry 26).
-     - Run R: @@CARRY@@ Run B, the bit-swap patch on a copy with the layout
+     - Run R: 0.995 LSB to 0.996 LSB at the three corners. Run B, the bit-swap patch on a copy with the layout
        rebuilt (span bench at typical): 4.991 LSB from 31 to 32 and
        -1.001 LSB from 15 to 16, a miss.
    * - R18
@@ -409,7 +428,7 @@ bench. Run T is ``make thd-solver`` (R11).
      - +1 mV and -1 mV read back with their sign, the worse error judged;
        the span bench also fails unless a higher code raises
        ``out - ref`` (doc/failures.rst, entry 27). Review case 7 corrected.
-     - Run R: @@NULL@@ ``tests/test_offset.py`` feeds a reading with its
+     - Run R: +1 mV and -1 mV read back within 0.001 uV at the three corners. ``tests/test_offset.py`` feeds a reading with its
        sign swapped and sees 2000 uV.
    * - R19
      - Stage 2's Cc2 is an NMOS capacitor that heads toward depletion at the
@@ -419,7 +438,9 @@ bench. Run T is ``make thd-solver`` (R11).
        within 1 %) by DC sweeps, holds the input there and gives each
        loop's margin with 10 pF and 12 pF; six own rows bind them at
        55 degrees.
-     - Run R: @@EDGES@@ No margin was under 55 degrees, so nothing was
+     - Run R: the lowest edge margins are 91.3 degrees (stage 1),
+       92.7 degrees (stage 2) and 78.1 degrees (reference), with ``out`` at
+       0.44 V at the slow corner's low edge. No margin was under 55 degrees, so nothing was
        mended.
    * - R20
      - The documents named runs by "the working tree", gave two commits for

@@ -99,7 +99,9 @@ def netlist(folders):
                 cells.append(match.group(1))
                 if match.group(2):
                     extracted.append(match.group(1))
-        if extracted and len(extracted) == len(cells):
+        if extracted == ["curdrop"] or extracted == ["channel"]:
+            labels.add(f"drawn {extracted[0]}")
+        elif extracted and len(extracted) == len(cells):
             labels.add("every leaf extracted")
         else:
             labels.add(f"{', '.join(sorted(extracted))} extracted" if extracted else "schematic")

@@ -65,73 +65,89 @@ A higher code raises `out - ref`. Mid-code is 32 (trim5 high).
 
 The table below gives each row at the typical corner (tt, 3.3 V, 27 C) and
 as the worst of the three corners of the specification (typical, ss 3.0 V
--40 C, ff 3.6 V 85 C). The extracted columns come from the CI run named in
-section 6 (run D), where every channel bench runs on the five leaves
-extracted from their layouts, and the offsets are the worst of 20 mismatch
-samples at typical. The schematic columns come from
+-40 C, ff 3.6 V 85 C). The drawn columns are the product's figures. They
+come from run R, `signoff run --release` on every configuration on commit
+9ebef7d (2026-12-26, section 6), where every closed-loop bench places the
+extraction of the whole drawn `curdrop`, the stability bench that of the
+drawn `channel`, the offset and span benches the flat `curdrop`, and the
+model bench's block benches the five extracted leaves. Offsets are the
+worst of 20 mismatch samples at typical. For comparison, the five-leaf
+column gives run D (the CI run on commit db0e792, 2026-12-25), where each
+bench placed the five leaves extracted one by one with nothing joining
+them, and the schematic column run S,
 `signoff sim -j 2 --schematic signoff/curdrop.toml gain noise stability power droplet thd dcstart psrr swing sample_hold`
-on commit da20129 (run S, 2026-12-25), with every leaf as its schematic.
-The model column comes from the model bench of run D, which fits the
-Verilog-A model at each corner and runs it on the channel's decks.
+on commit da20129 (2026-12-25), with every leaf as its schematic. The model
+column is the model bench of run R, which fits the Verilog-A model at each
+corner and runs it on the channel's decks.
 
-| Row | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Model, typical | Limit |
+A drawn leaf's schematic carries no wire loads. LVS takes the schematic,
+which cannot hold ideal capacitors, so the schematic column and each leaf
+configuration's other leaves see no wiring at all, and only the rows on the
+whole extraction include it.
+
+| Row | Schematic, worst (run S) | Five leaves, worst (run D) | Drawn, typical (run R) | Drawn, worst (run R) | Model, typical (run R) | Limit |
 |---|---|---|---|---|---|---|
-| Droplet step gain (function) | 59.93 dB | 59.93 dB to 59.95 dB | 59.92 dB | 59.92 dB to 59.95 dB | | 59.5 dB to 60.5 dB |
-| Gain at 100 Hz | 59.97 dB | 59.97 dB to 60.00 dB | 59.96 dB | 59.96 dB to 59.99 dB | 59.97 dB | 59.5 dB to 60.5 dB |
-| THD, 0.5 mV peak at 100 Hz | -102.1 dB | -96.5 dB | -101.6 dB | -96.0 dB | -101.7 dB | at most -60 dB |
-| Input noise, 1 Hz to 1 kHz, source included | 1.36 uV rms | 1.47 uV rms | 1.37 uV rms | 1.47 uV rms | 1.37 uV rms | at most 2 uV rms |
-| Offset after trim, 27 C | | not run | | 71.6 uV | | at most 100 uV |
-| Offset with the code held, -40 C / 85 C | | not run | | 73.1 uV / 125.8 uV | | at most 300 uV |
-| Offset before trim (reported) | | not run | | 460.8 uV | | |
-| Offset at mid-code, no mismatch | | | 63.1 uV | | 63.1 uV | |
-| Phase margin, stage 1 | 89.4 deg | 87.2 deg | 93.2 deg | 91.2 deg | | at least 55 deg |
-| Phase margin, stage 2, 10 pF and 12 pF | 91.5 deg | 90.2 deg | 92.0 deg | 90.8 deg | | at least 55 deg |
-| Phase margin, reference | 86.2 deg | 86.0 deg | 78.9 deg | 78.5 deg | | at least 55 deg |
-| Start-up from the ramp start | 16.8 us | 17.1 us | 17.2 us | 17.4 us | | at most 50 us |
-| Supply current, mid-code | 375 uA | 499 uA (fast) | 372 uA | 495 uA (fast) | 372 uA | at most 500 uA at typical |
-| Model THD against the transistors | | | | | 0.13 dB | at most 3 dB at typical |
-| Trim span (own row) | | | plus or minus 4.40 mV | plus or minus 3.23 mV | | at least 3 mV |
-| Track time into a switched 2 pF (own row) | 4.71 us | 4.71 us | 4.81 us | 4.81 us | | at most 5 us |
-| Linear input range, gain within 1 % (reported) | -1.17 mV to +0.96 mV | -1.09 mV to +0.95 mV | -1.18 mV to +0.96 mV | -1.10 mV to +0.95 mV | | |
-| Supply rejection of out - ref, 100 Hz / 1 kHz (reported) | 40.1 dB / 20.5 dB | 39.7 dB / 20.5 dB | 39.8 dB / 20.2 dB | 39.6 dB / 20.2 dB | | |
+| Droplet step gain (function) | 59.93 dB to 59.95 dB | 59.92 dB to 59.95 dB | 59.92 dB | 59.92 dB to 59.95 dB | | 59.5 dB to 60.5 dB |
+| Gain at 100 Hz | 59.97 dB to 60.00 dB | 59.96 dB to 59.99 dB | 59.97 dB | 59.97 dB to 59.99 dB | 59.97 dB | 59.5 dB to 60.5 dB |
+| THD, 0.5 mV peak at 100 Hz | -96.5 dB | -96.0 dB | -101.5 dB | -96.1 dB | -101.7 dB | at most -60 dB |
+| Input noise, 1 Hz to 1 kHz, source included | 1.47 uV rms | 1.47 uV rms | 1.36 uV rms | 1.47 uV rms | 1.37 uV rms | at most 2 uV rms |
+| Offset after trim, 27 C | not run | 71.6 uV | | 66.9 uV | | at most 100 uV |
+| Offset with the code held, -40 C / 85 C | not run | 73.1 uV / 125.8 uV | | 97.7 uV / 128.1 uV | | at most 300 uV |
+| Offset before trim (reported) | not run | 460.8 uV | | 358.0 uV | | |
+| Offset at mid-code, no mismatch | | | 64.5 uV | | 64.4 uV | |
+| Phase margin, stage 1 | 87.2 deg | 91.2 deg | 93.2 deg | 91.2 deg | | at least 55 deg |
+| Phase margin, stage 2, 10 pF and 12 pF | 90.2 deg | 90.8 deg | 92.1 deg | 90.9 deg | | at least 55 deg |
+| Phase margin, reference | 86.0 deg | 78.5 deg | 79.0 deg | 78.6 deg | | at least 55 deg |
+| Phase margins at the edges of the linear range, stage 1 / stage 2 / reference (own rows) | | | 92.8 / 93.9 / 78.3 deg | 91.3 / 92.7 / 78.1 deg | | at least 55 deg |
+| Start-up from the ramp start | 17.1 us | 17.4 us | 17.2 us | 17.4 us | | at most 50 us |
+| Supply current, mid-code | 499 uA (fast) | 495 uA (fast) | 372 uA | 495 uA (fast) | 372 uA | at most 500 uA at typical |
+| Model THD against the transistors | | 0.13 dB | | | 0.22 dB | at most 3 dB at typical |
+| Trim span beyond plus or minus 3 mV (own row) | | 230 uV | 1409 uV | 233 uV | | at least 0 |
+| Trim carry step, worst (own row) | | | 0.995 LSB | 0.995 LSB to 0.996 LSB | | 0.5 LSB to 1.5 LSB |
+| Null accuracy, +1 mV and -1 mV planted, signed (own row) | | | 0.000 uV | 0.001 uV | | at most 10 uV |
+| Track time into a switched 2 pF (own row) | 4.71 us | 4.81 us | 4.81 us | 4.81 us | | at most 5 us |
+| Linear input range, gain within 1 % (reported) | -1.09 mV to +0.95 mV | -1.10 mV to +0.95 mV | -1.18 mV to +0.96 mV | -1.10 mV to +0.95 mV | | |
+| Supply rejection of out - ref, 100 Hz / 1 kHz (reported) | 39.7 dB / 20.5 dB | 39.6 dB / 20.2 dB | 39.7 dB / 20.2 dB | 39.6 dB / 20.2 dB | | |
 | Supply rejection of out alone, 100 Hz / 1 kHz (reported) | 5.9 dB / 5.8 dB | 5.9 dB / 5.8 dB | 5.9 dB / 5.8 dB | 5.9 dB / 5.8 dB | | |
 
-Every row is met on the five extracted leaves, and so are both stretch rows:
-THD with 26 dB to spare, noise by 0.03 uV at the fast corner. The worst
-supply current is given for the fast corner, although the row binds only at
-typical, and it reaches 484 uA at ff 3.0 V 85 C (doc/crossings.rst, run X).
-`doc/datasheet.rst` gives the error budget by block and the typical curves,
-and `doc/sweeps.rst` the SNDR and dynamic range on the model.
+Every row is met on the drawn channel, and so are both stretch rows: THD
+with 26 dB to spare, noise by 0.03 uV at the fast corner. The supply current
+is given for the fast corner, although the row binds only at typical.
+`doc/crossings.rst` gives every bench with a row at five crossing corners
+(run Y, section 6). `doc/datasheet.rst` gives the error budget by block and
+the typical curves, and `doc/sweeps.rst` the SNDR and dynamic range on the
+model.
 
-The rows moved with extraction as follows, each read from the extracted
-netlists of run D.
+From the five extracted leaves (run D) to the whole drawn block (run R),
+every row moved by no more than its rounding, except the offsets and the
+model's THD agreement. The top routes add little capacitance, as
+`doc/route_caps.py` reads from run R's extracted netlists (capacitance of
+each net in the drawn `curdrop` against the sum over the leaves extracted
+alone):
 
-- The gain and noise move by under 0.01 dB and 0.01 uV, because extraction
-  adds capacitance and changes no resistor ratio.
-- Stage 1's margin rises by 3.9 degrees. With the 1085 wiring capacitors of
-  the extracted stage 1 deleted, it reads 98.1 degrees at typical, so the
-  drawn devices alone give 8.7 degrees more than the schematic and the wiring
-  takes 4.9 back. The drawn fingers share their source and drain strips, so
-  their junctions are smaller than the schematic's estimate for separate
-  fingers, which is the likely reason, though it was not run apart. The
-  schematic's estimated wire loads were not the cause: stage 1 has carried
-  none since it was drawn, and those left in the other leaves were 6 to 60
-  times smaller than the extracted wiring (doc/failures.rst, entry 17).
-- The reference's margin falls by 7.3 degrees, to 78.9 degrees. With the
-  reference alone extracted (its own configuration) it reads 83.0 degrees,
-  so 3.2 degrees go with its own layout and the rest with the other leaves'.
-  With every wiring capacitor of the five leaves deleted it reads
-  80.3 degrees, so the wiring takes 1.4 degrees and the drawn devices the
-  rest. It keeps 23.5 degrees over its limit.
-- Stage 2's margin rises by 0.5 degrees, and reads 1.5 degrees higher again
-  with the wiring deleted.
-- The offsets over 20 samples changed (trimmed 71.6 uV against 67.8 uV with
-  stage 1 alone extracted). Every extracted leaf numbers its devices anew,
-  so the same seeds most likely draw other mismatch values; this was not
-  checked device by device. Over 200 seeds on the schematics
-  (doc/mismatch.rst) the trimmed offset reaches 71.3 uV.
-- The supply current falls by 3 uA and the start-up lengthens by 0.3 us.
-  These were not traced further.
+| Net | Leaves alone | Drawn curdrop | Added by the top routes |
+|---|---|---|---|
+| inp | 1236.9 fF | 1242.9 fF | 6.0 fF |
+| ref | 427.7 fF | 552.9 fF | 125.2 fF |
+| a | 1263.8 fF | 1280.0 fF | 16.2 fF |
+| b | 1207.2 fF | 1221.9 fF | 14.7 fF |
+| fb1 | 1479.7 fF | 1556.5 fF | 76.8 fF |
+| out | 639.8 fF | 645.4 fF | 5.7 fF |
+
+- `inp` gains 6 fF, against the 50 pF of the thermopile fixture, so the gain
+  and noise do not move.
+- `ref` gains 125 fF on its star, against the buffer's MOS capacitor and the
+  thermopile's 50 pF, so the reference margin moves by 0.1 degree.
+- `fb1` gains 77 fF on the track from stage 1 to stage 2, at a node driven by
+  stage 1's output, so stage 1's margin moves by under 0.1 degree.
+- `out` gains 6 fF against its 10 pF or 12 pF load.
+- The offsets over 20 samples changed (trimmed 66.9 uV against 71.6 uV,
+  held at 85 C 128.1 uV against 125.8 uV). The whole extraction numbers its
+  devices anew and stage 1 was redrawn (R15), so the same seeds draw other
+  mismatch values; this was not checked device by device. Over 200 seeds
+  on the schematics (doc/mismatch.rst) the trimmed offset reaches 71.3 uV.
+- The model's THD agreement went from 0.13 dB to 0.22 dB at typical, with
+  both figures near -101.5 dB, far below the -60 dB row.
 
 Changes since the first landing, each with the run that shows it
 (doc/design_review.rst, section 2, gives each in full):
@@ -153,14 +169,21 @@ Changes since the first landing, each with the run that shows it
 | R13, supply current | one attempt, stage 2's mirror ratio from 3 to 2, not kept (doc/failures.rst, entry 21) | 445.9 uA worst, but the track time rose to 6.60 us and stage 2's loop gain fell by a third |
 | R14, mismatch at ss and ff | `make mismatch` adds 50 seeds at ss and at ff | doc/mismatch.rst: trimmed at most 69.4 uV (ss) and 67.0 uV (ff), held at most 133.5 uV; three ss samples failed to converge at -40 C and are listed |
 | Layout | the other four leaves drawn in Magic Tcl on shared helpers, each signed off alone, every channel row on five extracted leaves; a second layout fault, two trim bits' units swapped | run D: every configuration SIGNOFF PASS |
-| Crossings | every bench once at five crossing corners on the five extracted leaves, outside CI | doc/crossings.rst (run X): every bound row holds; the tightest are the supply current at ff 3.0 V 85 C (484 uA) and the trim span at ss with fast passives (201 uV beyond 3 mV); the stretch noise row is missed at ss 3.0 V 85 C (1.60 uV) and at ff with slow passives (1.54 uV) |
+| Crossings | every bench once at five crossing corners on the five extracted leaves, outside CI | doc/crossings.rst, run X on commit da20129 (replaced by run Y, R16) |
 | Model | Verilog-A model fitted by the model bench at each corner, rail terms past its fitted swing (doc/failures.rst, entries 13 and 14) | run D: model THD within 0.13 dB of the transistors at every corner, and the model's defaults are its typical fit; doc/sweeps.rst (run B, stage 1 alone extracted) |
+| Channel drawn | `layout/channel.tcl` joins the five leaves into the drawn `channel` and `curdrop`, checked by DRC and LVS in `signoff/channel.toml`; every channel row on the whole extraction; a route fault, Rg2's return on the vss track | run R: both cells DRC-clean and LVS-matched, pm_channel 78.6 deg worst, every row met, all faults caught |
+| R15, degeneration array | each unit as two 19 um halves, every net's halves mirrored about the array centre (doc/failures.rst, entry 25); DC sweeps then need `rshunt` (entry 28) | every net's centroid on the centre; run O: offsets over 20 seeds stay in range (trimmed 71.6 uV before, 57.9 uV after) |
+| R16, crossings | `make -j 5 crossings` runs every bench with a row at all corners, `sample_hold` included, on the whole extraction | run Y, doc/crossings.rst: see section 6 |
+| R17, carry steps | own row `carry_step`, every carry within 0.5 LSB to 1.5 LSB (doc/failures.rst, entry 26) | run R: 0.995 LSB to 0.996 LSB; run B, the bit swap on a copy: 4.991 LSB, a miss |
+| R18, signed null | +1 mV and -1 mV read back with their sign (doc/failures.rst, entry 27); review case 7 corrected | run R: at most 0.001 uV of error |
+| R19, margins across the swing | the stability bench holds the input at both edges of the linear range; six own rows at 55 degrees | run R: 78.1 deg worst (reference, ff, high edge); out at 0.44 V at the slow corner's low edge; nothing to mend |
+| R20, documents | every figure names its run and commit; the generated pages say when their sources held uncommitted changes; the wire-load statement above | this README, the datasheet and doc/design_review.rst |
 
 ![Droplet step](doc/droplet.png)
 
 ![Harmonics](doc/thd.png)
 
-The plots are made by `make plots` (`doc/plots.py`) from the runs of run D.
+The plots are made by `make plots` (`doc/plots.py`) from the runs of run R.
 
 ## 4. Layout
 
@@ -258,8 +281,9 @@ checks each drawn leaf alone: zero errors in the kit's KLayout deck, the
 netgen LVS match, capacitance extraction, and one row on the leaf's own
 bench with the other leaves as schematics (section 6).
 
-`make rules` measures two of the kit's rules on every leaf with a script of
-our own, `layout/rules.py`, and fails on a violation. In run D it printed
+`make rules` measures two of the kit's rules on every leaf and on the
+drawn `curdrop` with a script of our own, `layout/rules.py`, and fails on a
+violation. On the layout of commit 7d0c8cd (the layout of run R) it printed
 the figures below. signoff's DRC stays the check.
 
 | Leaf | LU.b, farthest N+ outside an n-well from a substrate tie (limit 20 um) | Metal3 and Metal4 beside a line wider than 0.39 um, run above 1 um (limit 0.24 um) | Metal5, same |
@@ -269,9 +293,13 @@ the figures below. signoff's DRC stays the check.
 | trim_dac | 3.325 um | 0.400 um | none wider than 0.39 um |
 | reference | 10.225 um | 0.400 um | none wider than 0.39 um |
 | bias | 11.425 um | 0.400 um | none wider than 0.39 um |
+| curdrop | 19.225 um | 0.400 um | 0.500 um |
 
-Metal1 and Metal2 have no wide line with a run above 1 um, and no layer has a
-line wider than 10 um or any TopMetal2. The script takes the farthest point
+In the leaves, Metal1 and Metal2 have no wide line with a run above 1 um. In
+`curdrop` the Metal1 ties in the gaps between leaves keep 6.05 um from the
+nearest wide line. Only Metal5 has lines wider than 10 um, in stage 1 and
+so in `curdrop`, and no Metal5 run above 10 um lies within 20 um of them.
+There is no TopMetal2. The script takes the farthest point
 of each N+ area, as the specification words LU.b, where the kit's deck flags
 only an area with no part within 20 um. Its tests write small GDS files with
 known distances.
@@ -340,30 +368,33 @@ The long runs are make targets outside CI, and their pages are generated:
 ## 6. CI
 
 `.ci/run` is the CI job. It installs the system packages, builds everything
-from source (netlists, the five layouts, Python environment, model), runs
-`make test` and `make rules`, then `signoff run` on each configuration in
-`signoff/`, and prints `signoff/pending` and its own time. On a clean
-clone of commit db0e792 in the project's working folder, where `signoff`
-compares the lock, with an empty `HOME` (2026-12-25, run D), it took 3805 s on 8 cores, over the 45 minutes aimed
-at, and every configuration ended in SIGNOFF PASS, the lock item included.
-Part of the channel's rows ran beside other simulations on the same
-machine. The longest single run is the model bench at slow_cold, about
-16 minutes, and it runs again under the RCN fault.
+from source (netlists, the five leaf layouts side by side, then the drawn
+channel, the Python environment and the model), and then runs `make test`
+and `make rules` beside `signoff run` on each of the seven configurations
+in `signoff/`, all side by side. It prints each configuration's log and
+time, `signoff/pending` and its own time, and fails unless every part
+passed. The specification aims at 30 minutes and the project's bar is 45.
 
-| Configuration | Checks | Result |
+@@CI@@
+
+| Configuration | Checks | Run R verdict (`--release`, 2026-12-26, commit 9ebef7d) |
 |---|---|---|
-| `signoff/curdrop.toml` | lock, 21 rows at their corners on the five extracted leaves (2585 s); faults `rg2_shorted` and `rcn_dropped_digit` (1006 s) | every row met; both faults caught (`function_typical`, `model_thd`) |
-| `signoff/stage1.toml` | lock, KLayout DRC, netgen LVS, extraction, `loop`; fault `rf1_unit_short` | zero DRC errors, LVS match, pm_stage1 91.0 deg to 94.8 deg; fault caught by LVS |
-| `signoff/stage2.toml` | lock, KLayout DRC, netgen LVS, extraction, `loop` | zero DRC errors, LVS match, pm_stage2 90.1 deg to 92.4 deg |
-| `signoff/reference.toml` | lock, KLayout DRC, netgen LVS, extraction, `loop` | zero DRC errors, LVS match, pm_reference 82.8 deg to 83.3 deg |
-| `signoff/bias.toml` | lock, KLayout DRC, netgen LVS, extraction, `startup` | zero DRC errors, LVS match, start-up 16.4 us to 17.1 us |
-| `signoff/trim_dac.toml` | lock, KLayout DRC, netgen LVS, extraction, `span`; fault `trim_dac_bit_swap` | zero DRC errors, LVS match, span 195.5 uV to 2419 uV beyond 3 mV; fault caught by LVS |
+| `signoff/curdrop.toml` | lock; 28 rows on the whole extraction at their corners, offsets on 20 samples; faults `rg2_shorted` and `rcn_dropped_digit`, each rebuilding the whole layout | SIGNOFF PASS (2680 s, beside crossings runs in its last 10 minutes); every row met; faults caught on `function_typical` and `model_thd` |
+| `signoff/channel.toml` | lock; KLayout DRC and netgen LVS of `channel` and `curdrop`; extraction; `loop` at three corners; fault `rg2_return_to_vss` | SIGNOFF PASS (1124 s); zero DRC errors, both cells matched, pm_channel 78.6 deg to 79.5 deg; fault caught by LVS |
+| `signoff/stage1.toml` | lock, DRC, LVS, extraction, `loop`; fault `rf1_unit_short` | SIGNOFF PASS (334 s); pm_stage1 91.0 deg to 94.8 deg alone; fault caught by LVS |
+| `signoff/stage2.toml` | lock, DRC, LVS, extraction, `loop` | SIGNOFF PASS (56 s); pm_stage2 90.1 deg to 92.4 deg alone |
+| `signoff/reference.toml` | lock, DRC, LVS, extraction, `loop` | SIGNOFF PASS (34 s); pm_reference 82.8 deg to 83.3 deg alone |
+| `signoff/bias.toml` | lock, DRC, LVS, extraction, `startup` | SIGNOFF PASS (28 s); start-up 16.4 us to 17.1 us alone |
+| `signoff/trim_dac.toml` | lock, DRC, LVS, extraction, `span`; fault `trim_dac_bit_swap` | SIGNOFF PASS (188 s); span 195.5 uV to 2419 uV beyond 3 mV alone; fault caught by LVS |
 
-`signoff/pending` was empty. Run A, which the design review quotes for the
-earlier repairs, was the same job on commit a0b29fc with stage 1 alone
-drawn (1752 s). Of the runs outside CI named above, run S is given in
-section 3, run X is `make crossings`, started on commit da20129, whose netlists and layouts
-equal those of run D, and run T is `make thd-solver` on commit da20129.
+`signoff/pending` is empty. Run D, which the earlier repairs quote, was the
+same job on commit db0e792 with the configurations one after another and
+every channel bench on the five leaves extracted one by one (3805 s, 2026-12-25).
+Of the runs outside CI named above, run S is given in section 3, run X is
+`make crossings` on commit da20129 with the five leaves extracted, run Y is
+`make -j 5 crossings` on commit 7d0c8cd on the whole extraction, run T is
+`make thd-solver` on commit da20129, run O and run B are defined in
+doc/design_review.rst, section 2.
 
 ## 7. Layout of the repository
 
