@@ -55,6 +55,14 @@ def read_values(folder):
     return values
 
 
+def log_text(folder, bench):
+    """Every run log of a bench at a crossing, as one text."""
+    text = []
+    for root, _, files in os.walk(os.path.join(folder, "spec", bench)):
+        text += [open(os.path.join(root, name), errors="replace").read() for name in files if name == "run.log"]
+    return "\n".join(text)
+
+
 def printed(folder, bench, names):
     """Figures a bench printed, from the logs of its run at that corner."""
     found = {}
@@ -78,6 +86,8 @@ def worst(spec, numbers):
 
 
 def verdict(spec, number):
+    if "min" not in spec and "max" not in spec:
+        return "reported"
     holds = spec.get("min", -float("inf")) <= number <= spec.get("max", float("inf"))
     word = "met" if holds else "MISSED"
     return f"{word} (stretch)" if spec.get("stretch") else word
@@ -89,7 +99,9 @@ def limit_text(spec):
         return f"{spec['min']:g} to {spec['max']:g} {unit}".strip()
     if "min" in spec:
         return f"at least {spec['min']:g} {unit}".strip()
-    return f"at most {spec['max']:g} {unit}".strip()
+    if "max" in spec:
+        return f"at most {spec['max']:g} {unit}".strip()
+    return f"reported, {unit}".strip(", ")
 
 
 def netlist_text(runs):
@@ -203,6 +215,13 @@ def main(argv=None):
         unique = sorted(set(missing), key=lambda item: (order.index(item[0]), missing.index(item)))
         lines += table(["Crossing", "Bench"], [list(item) for item in unique], [40, 60])
         lines.append("")
+        edges = [folder for folder, bench in unique if bench in ("stability", "swing")
+                 and "linear range was not found" in log_text(os.path.join(args.runs, folder), bench)]
+        if edges:
+            lines += ["The stability and swing benches find the edges of the linear range by DC",
+                      "sweeps out to plus and minus 1.3 mV. At " + " and ".join(sorted(set(edges))) + " the",
+                      "gain still held within 1 % at -1.3 mV, so the low edge was not found and",
+                      "both benches stopped with an error (doc/failures.rst, entry 29).", ""]
     lines += [
         "3. Runs",
         "-------",

@@ -557,8 +557,11 @@ vss for 1 us, then connects it to ``out`` through 500 ohm for 20 us, at
 pulls ``out`` down by 105 mV to 122 mV over the corners. The least track
 time after which the held value stays within 1 mV of the settled ``out``
 (1 uV at the input) is 4.62 us to 4.81 us over the corners (own row, at
-most 5 us, run R). At the crossing corners, doc/crossings.rst gives the
-track time (run Y).
+most 5 us, run R). At the crossing corners (doc/crossings.rst, run Y) it
+reads 3.61 us to 4.51 us, but 5.55 us at ss, 3.0 V, 85 C and 5.96 us at ff,
+3.6 V, 85 C with slow passives, over the 5 us row, which binds at the three
+corners only. A track window of 6 us covers every corner and crossing that
+was run.
 
 7.4 Model
 ~~~~~~~~~
@@ -583,8 +586,8 @@ measured DAC weights, and the supply current is drawn from ``vdd``. Section
 
 The supply current is 372 uA at typical and rises with the bias at the
 fast process and when hot. It reaches 495 uA at ff, 3.6 V, 85 C, close to
-the specification's 500 uA, which binds at typical. doc/crossings.rst
-gives the supply current at the crossing corners (run Y).
+the specification's 500 uA, which binds at typical, and 484 uA at ff,
+3.0 V, 85 C (doc/crossings.rst, run Y).
 A cut of stage 2's mirror ratio that brings every corner under 450 uA was
 tried and not kept, because it put the track time above 5 us (design
 review, R13). Supply ripple reaches ``out - ref`` attenuated by about
@@ -772,8 +775,9 @@ The figures above come from the runs below. Runs A to D were made on
        extracted one by one. The channel benches ran with the ngspice
        option ``rshunt=1e12`` (1 Tohm from every node to ground), because
        DC sweeps at ss, -40 C hung without it. The five leaf configurations
-       and ``signoff/channel.toml`` ended in SIGNOFF PASS, and every row of
-       ``signoff/curdrop.toml`` was met.
+       and both channel configurations ended in SIGNOFF PASS, every row met
+       and every planted fault caught.
    * - Y
-     - ``make -j 5 crossings`` on commit 7d0c8cd, on the whole extraction
-       (``doc/crossings.rst`` gives every command and figure).
+     - ``make -j 5 crossings`` started on commit 7d0c8cd, on the whole
+       extraction (``doc/crossings.rst`` gives every command and figure, and
+       names commit cc0cd6f, whose sources are the same).

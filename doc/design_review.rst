@@ -180,7 +180,8 @@ tree committed as e52f6b0), both with the five leaves extracted (2026-12-26); in
 run on 6eff220 the last samples ran the offset script of commit c26efe8,
 whose search is unchanged. Run B is the span bench at typical on a copy of
 commit 07e49d2 with the bit-swap patch applied and the layout rebuilt. Run
-Y is ``make -j 5 crossings`` on commit 7d0c8cd.
+Y is ``make -j 5 crossings`` started on commit 7d0c8cd (its page names
+cc0cd6f, whose sources are the same).
 
 .. list-table::
    :header-rows: 1
@@ -251,15 +252,14 @@ Y is ``make -j 5 crossings`` on commit 7d0c8cd.
        2's loop gain up from 39.5 to 42.1.
    * - Crossings
      - The three corners move every parameter together.
-     - Every bench once at ss 3.0 V 85 C, ff 3.6 V -40 C, ff 3.0 V 85 C and
-       with the passives skewed both ways, outside CI (``make crossings``).
-     - doc/crossings.rst, rerun with all five leaves extracted (``make
-       crossings`` started on commit da20129): every bound row holds at every
-       crossing, and the span bench now converges on the extracted netlists
-       at all five. The tightest are the supply current at ff 3.0 V 85 C
-       (484 uA, a row at typical only) and the trim span at ss with fast
-       passives (201 uV beyond 3 mV). The stretch noise row is missed at ss
-       3.0 V 85 C (1.60 uV) and at ff with slow passives (1.54 uV).
+     - The shortest benches once at ss 3.0 V 85 C, ff 3.6 V -40 C, ff 3.0 V
+       85 C and with the passives skewed both ways, outside CI (``make
+       crossings``); since R16 every bench with a row at all corners.
+     - Run X, with all five leaves extracted (``make crossings`` started on
+       commit da20129), ran gain, stability, noise, dcstart, power, span and
+       thd: their bound rows held at every crossing, and the span bench
+       converged at all five. ``sample_hold`` was not in that run. Run Y
+       (R16) replaces it on the whole extraction.
    * - R7
      - The README read stage 1's margin rise on extraction as the estimated
        wire loads being too large, while the estimates left in the other
@@ -412,7 +412,12 @@ Y is ``make -j 5 crossings`` on commit 7d0c8cd.
        (``sample_hold``, ``droplet``, ``psrr``, ``swing`` and ``model``
        added), the five crossings side by side, on the whole extraction;
        ``doc/crossings.py`` lists each miss.
-     - Run Y: @@CROSSINGS@@
+     - Run Y, doc/crossings.rst: the track time misses its 5 us row at
+       ss 3.0 V 85 C (5.55 us) and at ff with slow passives (5.96 us), as
+       before; the stability and swing benches gave no value at ff 3.6 V
+       -40 C and at ff with slow passives, because the linear range reaches
+       past their 1.3 mV sweep (doc/failures.rst, entry 29, not mended).
+       Every other bound row holds at every crossing.
    * - R17
      - ``trim_weights`` let each bit sit 25 % from 2^i units, so the planted
        bit swap passed it with a 5 LSB step from code 31 to 32.

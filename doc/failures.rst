@@ -431,3 +431,17 @@ while every bench that starts from an operating point alone converged.
 Fix: ``rshunt=1e12`` in the channel's ngspice options, 1 Tohm from every
 node to ground, which keeps the matrix regular at 1.5 pA of leakage at
 mid-supply. The same deck then ran at ss, -40 C in minutes.
+
+29. Linear-range edges beyond the sweep at 3.6 V
+------------------------------------------------
+
+The stability and swing benches find the edges of the linear range by DC
+sweeps from zero out to plus and minus 1.3 mV. At two crossings of run Y
+(ff, 3.6 V, -40 C, and ff, 3.6 V, 85 C with slow passives) the gain still
+held within 1 % at -1.3 mV, so the low edge was not found and both benches
+stopped with an error. At the specification's three corners the edges lie
+inside the sweep (-1.24 mV at the fast corner). Not mended yet: the mend is
+a sweep out to plus and minus 1.6 mV in both decks, which lengthens the
+stability bench by about a quarter. Until then the edge margins and the
+linear range are not known at those two crossings, and doc/crossings.rst
+lists them as benches without a value.

@@ -114,7 +114,15 @@ Every row is met on the drawn channel, and so are both stretch rows: THD
 with 26 dB to spare, noise by 0.03 uV at the fast corner. The supply current
 is given for the fast corner, although the row binds only at typical.
 `doc/crossings.rst` gives every bench with a row at five crossing corners
-(run Y, section 6). `doc/datasheet.rst` gives the error budget by block and
+(run Y, section 6). There the track time misses its 5 us row at ss 3.0 V
+85 C (5.55 us) and at ff 3.6 V 85 C with slow passives (5.96 us), the row
+binding at the three corners only, and the stability and swing benches
+gave no value at ff 3.6 V -40 C and at ff with slow passives, because the
+linear range reaches past their 1.3 mV sweep there (doc/failures.rst,
+entry 29). Every other bound row holds at every crossing, the supply
+current reaching 484 uA at ff 3.0 V 85 C and the THD -89.3 dB at ff 3.6 V
+-40 C; the stretch noise row is missed at ss 3.0 V 85 C (1.60 uV) and at ff
+with slow passives (1.53 uV). `doc/datasheet.rst` gives the error budget by block and
 the typical curves, and `doc/sweeps.rst` the SNDR and dynamic range on the
 model.
 
@@ -173,7 +181,7 @@ Changes since the first landing, each with the run that shows it
 | Model | Verilog-A model fitted by the model bench at each corner, rail terms past its fitted swing (doc/failures.rst, entries 13 and 14) | run D: model THD within 0.13 dB of the transistors at every corner, and the model's defaults are its typical fit; doc/sweeps.rst (run B, stage 1 alone extracted) |
 | Channel drawn | `layout/channel.tcl` joins the five leaves into the drawn `channel` and `curdrop`, checked by DRC and LVS in `signoff/channel.toml`; every channel row on the whole extraction; a route fault, Rg2's return on the vss track | run R: both cells DRC-clean and LVS-matched, pm_channel 78.6 deg worst, every row met, all faults caught |
 | R15, degeneration array | each unit as two 19 um halves, every net's halves mirrored about the array centre (doc/failures.rst, entry 25); DC sweeps then need `rshunt` (entry 28) | every net's centroid on the centre; run O: offsets over 20 seeds stay in range (trimmed 71.6 uV before, 57.9 uV after) |
-| R16, crossings | `make -j 5 crossings` runs every bench with a row at all corners, `sample_hold` included, on the whole extraction | run Y, doc/crossings.rst: see section 6 |
+| R16, crossings | `make -j 5 crossings` runs every bench with a row at all corners, `sample_hold` included, on the whole extraction | run Y, doc/crossings.rst: two misses, the track time at ss 3.0 V 85 C (5.55 us) and at ff with slow passives (5.96 us), over its 5 us row; the stability and swing benches gave no value at ff 3.6 V -40 C and ff with slow passives, where the linear range reaches past their 1.3 mV sweep (doc/failures.rst, entry 29); every other bound row holds |
 | R17, carry steps | own row `carry_step`, every carry within 0.5 LSB to 1.5 LSB (doc/failures.rst, entry 26) | run R: 0.995 LSB to 0.996 LSB; run B, the bit swap on a copy: 4.991 LSB, a miss |
 | R18, signed null | +1 mV and -1 mV read back with their sign (doc/failures.rst, entry 27); review case 7 corrected | run R: at most 0.001 uV of error |
 | R19, margins across the swing | the stability bench holds the input at both edges of the linear range; six own rows at 55 degrees | run R: 78.1 deg worst (reference, ff, high edge); out at 0.44 V at the slow corner's low edge; nothing to mend |
@@ -392,7 +400,8 @@ same job on commit db0e792 with the configurations one after another and
 every channel bench on the five leaves extracted one by one (3805 s, 2026-12-25).
 Of the runs outside CI named above, run S is given in section 3, run X is
 `make crossings` on commit da20129 with the five leaves extracted, run Y is
-`make -j 5 crossings` on commit 7d0c8cd on the whole extraction, run T is
+`make -j 5 crossings` started on commit 7d0c8cd on the whole extraction
+(its page names cc0cd6f, whose sources are the same), run T is
 `make thd-solver` on commit da20129, run O and run B are defined in
 doc/design_review.rst, section 2.
 
