@@ -383,7 +383,32 @@ in `signoff/`, all side by side. It prints each configuration's log and
 time, `signoff/pending` and its own time, and fails unless every part
 passed. The specification aims at 30 minutes and the project's bar is 45.
 
-@@CI@@
+On a clean clone of commit cc0cd6f in the project's working folder, where
+`signoff` compares the lock, with an empty `HOME` (2026-12-26, run F), the
+job took 2352 s on 8 cores, under the 45 minutes and over the 30 that the
+specification aims at. `make test` passed 246 tests, `make rules` met both
+rules on every cell, and every configuration ended in SIGNOFF PASS, the
+lock item included. Each configuration's time in run F:
+
+| Configuration | Time in run F | Verdict in run F |
+|---|---|---|
+| `signoff/curdrop.toml` | 2209 s (rows 1812 s, faults 396 s) | SIGNOFF PASS |
+| `signoff/channel.toml` | 1238 s | SIGNOFF PASS |
+| `signoff/stage1.toml` | 455 s | SIGNOFF PASS |
+| `signoff/trim_dac.toml` | 231 s | SIGNOFF PASS |
+| `signoff/stage2.toml` | 75 s | SIGNOFF PASS |
+| `signoff/reference.toml` | 44 s | SIGNOFF PASS |
+| `signoff/bias.toml` | 38 s | SIGNOFF PASS |
+
+The channel's rows set the job's length. Their longest single runs are the
+span bench (568 s at ss, -40 C in run F, one ngspice session through about
+80 operating points) and the 20 offset samples, and the RCN fault reruns
+the model bench at the three corners.
+
+Run R, below, is the release run: `signoff run --release` on each
+configuration, all side by side, in the project's working folder on commit
+9ebef7d. Commit cc0cd6f differs from it only in the order of the own rows
+of `signoff/curdrop.toml` and in the documents.
 
 | Configuration | Checks | Run R verdict (`--release`, 2026-12-26, commit 9ebef7d) |
 |---|---|---|
@@ -411,10 +436,10 @@ doc/design_review.rst, section 2.
 |---|---|
 | `xschem/` | device lists, the schematics typed from them, `draw.py`, the `curdrop` symbol and its example |
 | `spice/` | top cell, open-loop core and the example deck |
-| `layout/` | one Magic Tcl script a leaf, their shared drawing helpers, the plot and the kit-rule script |
+| `layout/` | one Magic Tcl script a leaf, `channel.tcl` that joins them into `channel` and `curdrop`, their shared drawing helpers, the plot and the kit-rule script |
 | `benches/` | ngspice testbenches, and the crossing corners' configuration |
 | `curdrop/` | Python package: raw-file reader, THD by FFT, noise split, trim search, offset, drift and model benches |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `model/` | Verilog-A channel model |
-| `doc/` | datasheet, design review, design failures, mismatch, crossing and sweep pages with their generators, curves |
+| `doc/` | datasheet, design review, design failures, mismatch, crossing and sweep pages with their generators, the route-capacitance script, curves |
