@@ -172,6 +172,7 @@ mismatch: netlists venv
 # every bench with a row at all corners, once at each crossing corner, on the
 # built layout (outside CI). The five crossings are independent, so
 # make -j 5 crossings runs them side by side, two ngspice runs each.
+SOURCES          := xschem spice layout benches curdrop model signoff Makefile
 CROSSING_BENCHES := gain stability noise dcstart power droplet psrr swing sample_hold span thd model
 CROSSING         := signoff sim -j 2 --out build/crossings
 CROSSING_RUNS    := ss_3v0_85c ff_3v6_m40c ff_3v0_85c ss_fast_passives ff_slow_passives
@@ -184,8 +185,11 @@ CROSSING_AT_ff_slow_passives := benches/crossings.toml $(CROSSING_BENCHES) --cor
 crossings: $(CROSSING_RUNS:%=crossing-%)
 	$(PYTHON) doc/crossings.py build/crossings doc/crossings.rst
 
+# the sources' commit is taken before the run, which empties its folder
 crossing-%: netlists venv model
-	-$(CROSSING)/$* $(CROSSING_AT_$*)
+	source="commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- $(SOURCES) | grep -q . && echo ' with uncommitted changes to its sources')"; \
+	$(CROSSING)/$* $(CROSSING_AT_$*); \
+	echo "$$source" > build/crossings/$*/source.txt
 	echo '$(CROSSING)/$* $(CROSSING_AT_$*)' > build/crossings/$*/command.txt
 
 clean:

@@ -49,7 +49,7 @@ end
 * failed measure keeps its old value, so each edge starts at zero and a zero
 * left over stops the run.
 
-dc vterm 0 1.3m 20u
+dc vterm 0 1.6m 20u
 let difference = v(out) - v(ref)
 let slope = deriv(difference)
 meas dc slope_zero find slope at = 20u
@@ -62,7 +62,7 @@ set high_value = "$&high"
 set difference_high_value = "$&difference_high"
 set difference_zero_value = "$&difference_zero"
 
-dc vterm 0 -1.3m -20u
+dc vterm 0 -1.6m -20u
 let difference = v(out) - v(ref)
 let slope = deriv(difference)
 meas dc slope_zero find slope at = -20u

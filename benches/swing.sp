@@ -31,7 +31,7 @@ end
 * Incremental gain against its value near zero input. Each side is swept
 * outward from zero, so every point starts from its neighbour's solution;
 * a sweep that starts on a clipped output fails to converge when cold.
-dc vterm 0 1.3m 10u
+dc vterm 0 1.6m 10u
 let difference = v(out) - v(ref)
 let slope = deriv(difference)
 meas dc slope_zero find slope at = 20u
@@ -41,7 +41,7 @@ meas dc out_high find difference at = high
 set high_value = "$&high"
 set out_high_value = "$&out_high"
 
-dc vterm 0 -1.3m -10u
+dc vterm 0 -1.6m -10u
 let difference = v(out) - v(ref)
 let slope = deriv(difference)
 meas dc slope_zero find slope at = -20u

@@ -14,7 +14,7 @@ import re
 import sys
 import tomllib
 
-from mismatch import commit, table
+from mismatch import table
 
 CONFIGURATIONS = ("signoff/curdrop.limits.toml", "signoff/curdrop.toml")
 
@@ -61,6 +61,25 @@ def log_text(folder, bench):
     for root, _, files in os.walk(os.path.join(folder, "spec", bench)):
         text += [open(os.path.join(root, name), errors="replace").read() for name in files if name == "run.log"]
     return "\n".join(text)
+
+
+def run_source(runs):
+    """The commit that make crossings recorded before each run, if all agree."""
+    found = set()
+    for folder, *_ in CROSSINGS:
+        path = os.path.join(runs, folder, "source.txt")
+        found.add(open(path).read().strip() if os.path.exists(path) else "a commit that the run did not record")
+    return found.pop() if len(found) == 1 else "several commits (" + "; ".join(sorted(found)) + ")"
+
+
+def sweep_reach(folder, bench):
+    """How far the bench's DC sweep of the terminal source reached, as written in its deck."""
+    for root, _, files in os.walk(os.path.join(folder, "spec", bench)):
+        if "run.sp" in files:
+            match = re.search(r"^dc vterm 0 -([\d.]+)m ", open(os.path.join(root, "run.sp")).read(), re.M)
+            if match:
+                return f"{match[1]} mV"
+    raise SystemExit(f"crossings.py: no DC sweep found in the {bench} deck of {folder}")
 
 
 def printed(folder, bench, names):
@@ -218,16 +237,18 @@ def main(argv=None):
         edges = [folder for folder, bench in unique if bench in ("stability", "swing")
                  and "linear range was not found" in log_text(os.path.join(args.runs, folder), bench)]
         if edges:
+            reach = sweep_reach(os.path.join(args.runs, sorted(edges)[0]), "stability")
             lines += ["The stability and swing benches find the edges of the linear range by DC",
-                      "sweeps out to plus and minus 1.3 mV. At " + " and ".join(sorted(set(edges))) + " the",
-                      "gain still held within 1 % at -1.3 mV, so the low edge was not found and",
-                      "both benches stopped with an error (doc/failures.rst, entry 29).", ""]
+                      f"sweeps out to plus and minus {reach} in these runs. At",
+                      " and ".join(sorted(set(edges))) + " the gain still held within 1 % at",
+                      f"-{reach}, so the low edge was not found and both benches stopped with an",
+                      "error (doc/failures.rst, entry 29).", ""]
     lines += [
         "3. Runs",
         "-------",
         "",
-        f"The runs were made on {date} on the netlists of {commit()}, with the",
-        "commands below. ``benches/crossings.toml`` holds the two crossings of",
+        f"The runs were made on {date} on the netlists of {run_source(args.runs)}, with",
+        "the commands below. ``benches/crossings.toml`` holds the two crossings of",
         "process against passives.",
         "",
         *table(["Crossing", "Command"], commands, [25, 75]),

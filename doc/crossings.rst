@@ -303,15 +303,16 @@ to hold there.
      - swing
 
 The stability and swing benches find the edges of the linear range by DC
-sweeps out to plus and minus 1.3 mV. At ff_3v6_m40c and ff_slow_passives the
-gain still held within 1 % at -1.3 mV, so the low edge was not found and
-both benches stopped with an error (doc/failures.rst, entry 29).
+sweeps out to plus and minus 1.3 mV in these runs. At
+ff_3v6_m40c and ff_slow_passives the gain still held within 1 % at
+-1.3 mV, so the low edge was not found and both benches stopped with an
+error (doc/failures.rst, entry 29).
 
 3. Runs
 -------
 
-The runs were made on 2026-12-26 on the netlists of commit cc0cd6f, with the
-commands below. ``benches/crossings.toml`` holds the two crossings of
+The runs were made on 2026-12-26 on the netlists of commit 7d0c8cd, with
+the commands below. ``benches/crossings.toml`` holds the two crossings of
 process against passives.
 
 .. list-table::

@@ -776,8 +776,9 @@ The figures above come from the runs below. Runs A to D were made on
        option ``rshunt=1e12`` (1 Tohm from every node to ground), because
        DC sweeps at ss, -40 C hung without it. The five leaf configurations
        and both channel configurations ended in SIGNOFF PASS, every row met
-       and every planted fault caught.
+       and every planted fault caught. The model bench's transistor channel
+       has since been the drawn ``curdrop``; at typical it then reads the
+       transistors' THD at -101.51 dB and the model within 0.17 dB.
    * - Y
      - ``make -j 5 crossings`` started on commit 7d0c8cd, on the whole
-       extraction (``doc/crossings.rst`` gives every command and figure, and
-       names commit cc0cd6f, whose sources are the same).
+       extraction (``doc/crossings.rst`` gives every command and figure).

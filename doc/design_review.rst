@@ -180,8 +180,9 @@ tree committed as e52f6b0), both with the five leaves extracted (2026-12-26); in
 run on 6eff220 the last samples ran the offset script of commit c26efe8,
 whose search is unchanged. Run B is the span bench at typical on a copy of
 commit 07e49d2 with the bit-swap patch applied and the layout rebuilt. Run
-Y is ``make -j 5 crossings`` started on commit 7d0c8cd (its page names
-cc0cd6f, whose sources are the same).
+Y is ``make -j 5 crossings`` started on commit 7d0c8cd. Run V is ``signoff
+sim`` of the stability, swing and model benches on the tree of the review
+that widened the linear-range sweeps (doc/failures.rst, entry 29).
 
 .. list-table::
    :header-rows: 1
@@ -415,8 +416,11 @@ cc0cd6f, whose sources are the same).
      - Run Y, doc/crossings.rst: the track time misses its 5 us row at
        ss 3.0 V 85 C (5.55 us) and at ff with slow passives (5.96 us), as
        before; the stability and swing benches gave no value at ff 3.6 V
-       -40 C and at ff with slow passives, because the linear range reaches
-       past their 1.3 mV sweep (doc/failures.rst, entry 29, not mended).
+       -40 C and at ff with slow passives, because the linear range reached
+       past their 1.3 mV sweep. Both now sweep to 1.6 mV; run V at ff 3.6 V
+       -40 C gives -1.35 mV to +1.10 mV and margins of at least 78.3
+       degrees (doc/failures.rst, entry 29). The crossing with slow passives
+       was not run again.
        Every other bound row holds at every crossing.
    * - R17
      - ``trim_weights`` let each bit sit 25 % from 2^i units, so the planted

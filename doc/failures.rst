@@ -440,8 +440,11 @@ sweeps from zero out to plus and minus 1.3 mV. At two crossings of run Y
 (ff, 3.6 V, -40 C, and ff, 3.6 V, 85 C with slow passives) the gain still
 held within 1 % at -1.3 mV, so the low edge was not found and both benches
 stopped with an error. At the specification's three corners the edges lie
-inside the sweep (-1.24 mV at the fast corner). Not mended yet: the mend is
-a sweep out to plus and minus 1.6 mV in both decks, which lengthens the
-stability bench by about a quarter. Until then the edge margins and the
-linear range are not known at those two crossings, and doc/crossings.rst
-lists them as benches without a value.
+inside the sweep (-1.24 mV at the fast corner). Fix: both decks sweep out
+to plus and minus 1.6 mV. Run V (``signoff sim -j 4 signoff/curdrop.toml
+stability swing --corner fast_hot,slow_cold --at temp=-40``, 2026-12-26,
+on the tree committed with this fix) finds the range at ff, 3.6 V, -40 C at
+-1.35 mV to +1.10 mV, with margins of at least 78.3 degrees there, and the
+same edges as before at ss, -40 C. The crossing with slow passives was not
+run again, so doc/crossings.rst (run Y) still lists both crossings as
+benches without a value.

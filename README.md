@@ -70,7 +70,10 @@ come from run R, `signoff run --release` on every configuration on commit
 9ebef7d (2026-12-26, section 6), where every closed-loop bench places the
 extraction of the whole drawn `curdrop`, the stability bench that of the
 drawn `channel`, the offset and span benches the flat `curdrop`, and the
-model bench's block benches the five extracted leaves. Offsets are the
+model bench's block benches and its transistor channel the five extracted
+leaves. Since run R the model bench's transistor channel is the drawn
+`curdrop` (run V at typical: model against transistors 0.17 dB, the
+transistors' THD -101.51 dB, as the THD bench gives). Offsets are the
 worst of 20 mismatch samples at typical. For comparison, the five-leaf
 column gives run D (the CI run on commit db0e792, 2026-12-25), where each
 bench placed the five leaves extracted one by one with nothing joining
@@ -118,8 +121,10 @@ is given for the fast corner, although the row binds only at typical.
 85 C (5.55 us) and at ff 3.6 V 85 C with slow passives (5.96 us), the row
 binding at the three corners only, and the stability and swing benches
 gave no value at ff 3.6 V -40 C and at ff with slow passives, because the
-linear range reaches past their 1.3 mV sweep there (doc/failures.rst,
-entry 29). Every other bound row holds at every crossing, the supply
+linear range reaches past their 1.3 mV sweep there. Both now sweep to
+1.6 mV, and run V finds the range at ff 3.6 V -40 C at -1.35 mV to
++1.10 mV with every margin at least 78.3 deg; the crossing with slow
+passives was not run again (doc/failures.rst, entry 29). Every other bound row holds at every crossing, the supply
 current reaching 484 uA at ff 3.0 V 85 C and the THD -89.3 dB at ff 3.6 V
 -40 C; the stretch noise row is missed at ss 3.0 V 85 C (1.60 uV) and at ff
 with slow passives (1.53 uV). `doc/datasheet.rst` gives the error budget by block and
@@ -181,7 +186,7 @@ Changes since the first landing, each with the run that shows it
 | Model | Verilog-A model fitted by the model bench at each corner, rail terms past its fitted swing (doc/failures.rst, entries 13 and 14) | run D: model THD within 0.13 dB of the transistors at every corner, and the model's defaults are its typical fit; doc/sweeps.rst (run B, stage 1 alone extracted) |
 | Channel drawn | `layout/channel.tcl` joins the five leaves into the drawn `channel` and `curdrop`, checked by DRC and LVS in `signoff/channel.toml`; every channel row on the whole extraction; a route fault, Rg2's return on the vss track | run R: both cells DRC-clean and LVS-matched, pm_channel 78.6 deg worst, every row met, all faults caught |
 | R15, degeneration array | each unit as two 19 um halves, every net's halves mirrored about the array centre (doc/failures.rst, entry 25); DC sweeps then need `rshunt` (entry 28) | every net's centroid on the centre; run O: offsets over 20 seeds stay in range (trimmed 71.6 uV before, 57.9 uV after) |
-| R16, crossings | `make -j 5 crossings` runs every bench with a row at all corners, `sample_hold` included, on the whole extraction | run Y, doc/crossings.rst: two misses, the track time at ss 3.0 V 85 C (5.55 us) and at ff with slow passives (5.96 us), over its 5 us row; the stability and swing benches gave no value at ff 3.6 V -40 C and ff with slow passives, where the linear range reaches past their 1.3 mV sweep (doc/failures.rst, entry 29); every other bound row holds |
+| R16, crossings | `make -j 5 crossings` runs every bench with a row at all corners, `sample_hold` included, on the whole extraction | run Y, doc/crossings.rst: two misses, the track time at ss 3.0 V 85 C (5.55 us) and at ff with slow passives (5.96 us), over its 5 us row; the stability and swing benches gave no value at ff 3.6 V -40 C and ff with slow passives, where the linear range reached past their 1.3 mV sweep, now 1.6 mV (run V at ff 3.6 V -40 C: -1.35 mV to +1.10 mV, margins at least 78.3 deg; doc/failures.rst, entry 29); every other bound row holds |
 | R17, carry steps | own row `carry_step`, every carry within 0.5 LSB to 1.5 LSB (doc/failures.rst, entry 26) | run R: 0.995 LSB to 0.996 LSB; run B, the bit swap on a copy: 4.991 LSB, a miss |
 | R18, signed null | +1 mV and -1 mV read back with their sign (doc/failures.rst, entry 27); review case 7 corrected | run R: at most 0.001 uV of error |
 | R19, margins across the swing | the stability bench holds the input at both edges of the linear range; six own rows at 55 degrees | run R: 78.1 deg worst (reference, ff, high edge); out at 0.44 V at the slow corner's low edge; nothing to mend |
@@ -408,7 +413,12 @@ the model bench at the three corners.
 Run R, below, is the release run: `signoff run --release` on each
 configuration, all side by side, in the project's working folder on commit
 9ebef7d. Commit cc0cd6f differs from it only in the order of the own rows
-of `signoff/curdrop.toml` and in the documents.
+of `signoff/curdrop.toml` and in the documents. The review after run F
+widened the DC sweeps of `benches/stability.sp` and `benches/swing.sp` to
+1.6 mV and put the drawn `curdrop` under the model bench's transistor
+channel, so run R's verdicts stand for commit 9ebef7d and not for those
+benches. Run V is `signoff sim` of those benches on the review's tree
+(doc/failures.rst, entry 29).
 
 | Configuration | Checks | Run R verdict (`--release`, 2026-12-26, commit 9ebef7d) |
 |---|---|---|
@@ -425,8 +435,7 @@ same job on commit db0e792 with the configurations one after another and
 every channel bench on the five leaves extracted one by one (3805 s, 2026-12-25).
 Of the runs outside CI named above, run S is given in section 3, run X is
 `make crossings` on commit da20129 with the five leaves extracted, run Y is
-`make -j 5 crossings` started on commit 7d0c8cd on the whole extraction
-(its page names cc0cd6f, whose sources are the same), run T is
+`make -j 5 crossings` started on commit 7d0c8cd on the whole extraction, run T is
 `make thd-solver` on commit da20129, run O and run B are defined in
 doc/design_review.rst, section 2.
 
