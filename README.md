@@ -410,6 +410,12 @@ span bench (568 s at ss, -40 C in run F, one ngspice session through about
 80 operating points) and the 20 offset samples, and the RCN fault reruns
 the model bench at the three corners.
 
+After the review (commit 2df10a4), run G was the same job on a fresh
+clone in /tmp, with an empty `HOME` (2026-12-26): 2368 s, 246 tests
+passed, every configuration SIGNOFF PASS (`curdrop` 2251 s, `channel`
+1157 s). There is no `../shared` beside /tmp, so signoff's lock item was
+N/A in run G; run F compared it.
+
 Run R, below, is the release run: `signoff run --release` on each
 configuration, all side by side, in the project's working folder on commit
 9ebef7d. Commit cc0cd6f differs from it only in the order of the own rows
