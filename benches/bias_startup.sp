@@ -16,7 +16,7 @@ Curdrop bias start-up on the drawn bias, in the whole channel
 vdd  vdd 0 pwl(0 0 10u {vdd})
 vss  vss 0 0
 vhi  hi  0 {vdd}
-xdut vdd 0 inp ref out vss vss vss vss vss hi curdrop
+xdut vdd 0 inp ref out vss vss vss vss vss hi vss curdrop
 
 * thermopile and load
 vterm tp  ref dc 0

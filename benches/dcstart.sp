@@ -6,7 +6,7 @@ Curdrop DC start-up from the zero-current state of the bias
 * supply and mid-code trim
 vdd  vdd 0 {vdd}
 vss  vss 0 0
-xdut vdd 0 inp ref out vss vss vss vss vss vdd curdrop
+xdut vdd 0 inp ref out vss vss vss vss vss vdd vss curdrop
 
 * thermopile and load
 vterm tp  ref dc 0

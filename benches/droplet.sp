@@ -7,7 +7,7 @@ Curdrop droplet step, 40 uV through the 5 ms thermopile lag, from power-up
 vdd  vdd 0 pwl(0 0 10u {vdd})
 vss  vss 0 0
 vhi  hi  0 {vdd}
-xdut vdd 0 inp ref out vss vss vss vss vss hi curdrop
+xdut vdd 0 inp ref out vss vss vss vss vss hi vss curdrop
 
 * thermal lag, 5 ms, then the terminal source
 * The lag is a separate RC that drives the terminal source through an

@@ -15,7 +15,7 @@ Curdrop stage-1 loop margin on the drawn stage 1, in the whole channel
 * supply and mid-code trim
 vdd  vdd 0 {vdd}
 vss  vss 0 0
-xdut vdd 0 inp ref out vss vss vss vss vss vdd o1 f1 out ref channel
+xdut vdd 0 inp ref out vss vss vss vss vss vdd o1 f1 out ref vss channel
 
 * Tian probe between out1 and fb1
 vs1 o1 m1 dc 0

@@ -8,7 +8,7 @@ Curdrop model check, channel gain, noise, offset and supply current
 * supply and mid-code trim
 vdd  vdd 0 {vdd}
 vss  vss 0 0
-xdut vdd 0 inp ref out vss vss vss vss vss vdd curdrop
+xdut vdd 0 inp ref out vss vss vss vss vss vdd vss curdrop
 
 * thermopile and load
 vterm tp  ref dc 0 ac 1

@@ -6,16 +6,16 @@ Curdrop model fit, reference buffer under both gain-resistor returns
 * bias, each block on its own supply
 vddb vddb 0 {vdd}
 vddr vddr 0 {vdd}
-xbias vddb 0 nbias pbias ncas pcas bias
-xreference vddr 0 nbias ref ref reference
+xbias vddb 0 nbias pbias ncas pcas 0 pdb bias
+xreference vddr 0 nbias ref ref 0 pdb reference
 
-* Rg1 (one 20 kohm unit) and Rg2 (two 20 kohm units) to the stage inputs,
+* Rg1 (one 20 kohm unit) and Rg2 (two 40 kohm units) to the stage inputs,
 * which their loops hold at ref
 vinn1 inn1 0 {vdd/2}
 vinn2 inn2 0 {vdd/2}
 xrg1  inn1 ref 0 rppd w=0.5u l=38.5u b=0
-xrg21 inn2 rg2 0 rppd w=0.5u l=38.5u b=0
-xrg22 rg2  ref 0 rppd w=0.5u l=38.5u b=0
+xrg21 inn2 rg2 0 rppd w=0.5u l=77u b=0
+xrg22 rg2  ref 0 rppd w=0.5u l=77u b=0
 
 * test current into ref
 itest 0 ref dc 0 ac 1

@@ -8,7 +8,7 @@ vddb vddb 0 {vdd}
 vdd1 vdd1 0 {vdd}
 vddt vddt 0 {vdd}
 vdd2 vdd2 0 {vdd}
-xbias vddb 0 nbias pbias ncas pcas bias
+xbias vddb 0 nbias pbias ncas pcas 0 pdb bias
 
 * stage 1 and the trim DAC, ref held at mid-supply
 vref1 ref1 0 {vdd/2}

@@ -9,7 +9,7 @@ vdd1 vdd1 0 pwl(0 0 10u {vdd})
 vddt vddt 0 pwl(0 0 10u {vdd})
 vdd2 vdd2 0 pwl(0 0 10u {vdd})
 vhi  hi   0 {vdd}
-xbias vddb 0 nbias pbias ncas pcas bias
+xbias vddb 0 nbias pbias ncas pcas 0 pdb bias
 
 * stage 1 and the trim DAC at mid-code, ref held at mid-supply
 vref1 ref1 0 pwl(0 0 10u {vdd/2})

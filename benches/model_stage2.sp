@@ -6,7 +6,7 @@ Curdrop model fit, stage 2 small signal, swing and noise
 
 * bias and its own supply
 vddb vddb 0 {vdd}
-xbias vddb 0 nbias pbias ncas pcas bias
+xbias vddb 0 nbias pbias ncas pcas 0 pdb bias
 
 * stage 2, ref held at mid-supply
 vdd2  vdd2 0 {vdd}

@@ -9,7 +9,7 @@ Curdrop model fit, stage 2 harmonics of a 100 Hz tone from power-up
 vddb vddb 0 pwl(0 0 10u {vdd})
 vdd2 vdd2 0 pwl(0 0 10u {vdd})
 vref2 ref2 0 pwl(0 0 10u {vdd/2})
-xbias vddb 0 nbias pbias ncas pcas bias
+xbias vddb 0 nbias pbias ncas pcas 0 pdb bias
 xstage2 vdd2 0 pbias ncas pcas in ref2 out out stage2
 
 * drive through stage 1's output impedance

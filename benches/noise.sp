@@ -6,7 +6,7 @@ Curdrop input-referred noise, 1 Hz to 1 kHz, 20 kohm source included
 * supply and mid-code trim
 vdd  vdd 0 {vdd}
 vss  vss 0 0
-xdut vdd 0 inp ref out vss vss vss vss vss vdd curdrop
+xdut vdd 0 inp ref out vss vss vss vss vss vdd vss curdrop
 
 * thermopile and load
 vterm tp  ref dc 0 ac 1

@@ -7,7 +7,7 @@ Curdrop start-up and supply current on a 10 us supply ramp
 vdd  vdd 0 pwl(0 0 10u {vdd})
 vss  vss 0 0
 vhi  hi  0 {vdd}
-xdut vdd 0 inp ref out vss vss vss vss vss hi curdrop
+xdut vdd 0 inp ref out vss vss vss vss vss hi vss curdrop
 
 * thermopile and load
 vterm tp  ref dc 0

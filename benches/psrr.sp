@@ -6,7 +6,7 @@ Curdrop supply rejection of out - ref and of out
 * supply with the ripple source, mid-code trim from the same supply
 vdd  vdd 0 dc {vdd} ac 1
 vss  vss 0 0
-xdut vdd 0 inp ref out vss vss vss vss vss vdd curdrop
+xdut vdd 0 inp ref out vss vss vss vss vss vdd vss curdrop
 
 * thermopile at rest and the load
 vterm tp  ref dc 0

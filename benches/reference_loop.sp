@@ -15,7 +15,7 @@ Curdrop reference buffer loop margin on the drawn reference, in the whole channe
 * supply and mid-code trim, stage 1 closed, probe on the buffer
 vdd  vdd 0 {vdd}
 vss  vss 0 0
-xdut vdd 0 inp ref out vss vss vss vss vss vdd f1 f1 out o3 channel
+xdut vdd 0 inp ref out vss vss vss vss vss vdd f1 f1 out o3 vss channel
 
 * Tian probe between out3 and ref
 vs3 o3 m3  dc 0

@@ -7,7 +7,7 @@ Curdrop output into a switched 2 pF sample-and-hold at 10 kS/s
 vdd  vdd 0 {vdd}
 vss  vss 0 0
 vhi  hi  0 {vdd}
-xdut vdd 0 inp ref out vss vss vss vss vss hi curdrop
+xdut vdd 0 inp ref out vss vss vss vss vss hi vss curdrop
 
 * thermopile at rest and the ADC's static load
 vterm tp  ref dc 0

@@ -9,7 +9,7 @@ Curdrop loop stability by Tian's double injection at the split pins
 * supply and mid-code trim
 vdd  vdd 0 {vdd}
 vss  vss 0 0
-xdut vdd 0 inp ref out vss vss vss vss vss vdd o1 f1 o2 o3 channel
+xdut vdd 0 inp ref out vss vss vss vss vss vdd o1 f1 o2 o3 vss channel
 
 * probes
 vs1 o1 m1  dc 0

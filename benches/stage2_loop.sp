@@ -16,7 +16,7 @@ Curdrop stage-2 loop margin on the drawn stage 2, in the whole channel
 * supply and mid-code trim
 vdd  vdd 0 {vdd}
 vss  vss 0 0
-xdut vdd 0 inp ref out vss vss vss vss vss vdd f1 f1 o2 ref channel
+xdut vdd 0 inp ref out vss vss vss vss vss vdd f1 f1 o2 ref vss channel
 
 * Tian probe between out2 and out
 vs2 o2 m2  dc 0

@@ -7,7 +7,7 @@ Curdrop linear swing, DC transfer from the thermopile terminals
 vdd  vdd 0 {vdd}
 vss  vss 0 0
 vhi  hi  0 {vdd}
-xdut vdd 0 inp ref out vss vss vss vss vss hi curdrop
+xdut vdd 0 inp ref out vss vss vss vss vss hi vss curdrop
 
 * thermopile and load
 vterm tp  ref dc 0

@@ -9,7 +9,7 @@ Curdrop THD, 0.5 mV peak at 100 Hz at the thermopile terminals
 vdd  vdd 0 pwl(0 0 10u {vdd})
 vss  vss 0 0
 vhi  hi  0 {vdd}
-xdut vdd 0 inp ref out vss vss vss vss vss hi curdrop
+xdut vdd 0 inp ref out vss vss vss vss vss hi vss curdrop
 
 * thermopile tone and load
 vterm tp  ref dc 0 sin(0 0.5m 100)

@@ -39,7 +39,7 @@ MODULE = "curdrop"
 CARD = "curdrop_fit"
 THD_DECK = "benches/thd.sp"
 CONFIG = "signoff/curdrop.toml"
-PINS = "vdd vss inp ref out trim0 trim1 trim2 trim3 trim4 trim5"
+PINS = "vdd vss inp ref out trim0 trim1 trim2 trim3 trim4 trim5 pd"
 
 BITS = 6
 STAGE2_LOAD = (1 / 10e6, 12e-12)

@@ -50,7 +50,7 @@ DEAD_REF_MV = 100.0
 # The null holds out within NULL_TOLERANCE of ref, 0.01 uV at the input.
 FIXTURE = """
 vdd   vdd 0 dc {vdd}
-xdut  vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 curdrop
+xdut  vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 0 curdrop
 vterm tp  ref dc 0
 rtp   tp  inp 20k
 ctp   inp ref 50p
@@ -93,7 +93,7 @@ def solve_null(error_at, guess, slope=NOMINAL_GAIN, tolerance=NULL_TOLERANCE, st
 # ----------------------------------------------------------------------------
 
 PLANTED_VOLTS = (1e-3, -1e-3)
-PORTS = ["vdd", "vss", "inp", "ref", "out", *(f"trim{bit}" for bit in range(BITS))]
+PORTS = ["vdd", "vss", "inp", "ref", "out", *(f"trim{bit}" for bit in range(BITS)), "pd"]
 
 
 @dataclass(frozen=True)

@@ -28,7 +28,7 @@ CROSSINGS = [
 ]
 
 BENCHES = ["gain", "stability", "noise", "dcstart", "power", "droplet", "psrr", "swing", "sample_hold",
-           "span", "thd", "model"]
+           "span", "thd", "model", "powerdown", "pd_ramp", "idd_pd"]
 
 # span bench figures that are not rows of their own
 SPAN_FIGURES = ("span_low_mv", "span_high_mv")

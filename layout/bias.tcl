@@ -8,7 +8,8 @@ begin bias
 # NMOS: beta-multiplier array, start-up, replicas
 # ----------------------------------------------------------------------------
 
-# MN1 at the centre of the eight MN2 units, dummies at both ends
+# MN1 at the centre of the eight MN2 units, dummies at both ends. The
+# power-down holds close the row: MSL holds st and MNS nbias at vss.
 set array {}
 set count(MN2) 0
 foreach kind {MN2 MN2 MN2 MN2 MN1 MN2 MN2 MN2 MN2} {
@@ -25,14 +26,19 @@ set nmos_row [mos_row 0 0 [list \
     {MSD sg13_hv_nmos 1 2 1 st nbias vss} \
     {MSI sg13_hv_nmos 1 1 1 pbias st nbias} \
     {MPN sg13_hv_nmos 2.5 2 1 pcas nbias vss} \
-    {MCN sg13_hv_nmos 10 1 1 ncas ncas ns}] \
-    {vss rtop pbias nbias st pcas ncas ns} {nbias st ncas vss}]
+    {MCN sg13_hv_nmos 10 1 1 ncas ncas ns} \
+    {MSL sg13_hv_nmos 1 1 1 st pd vss} \
+    {MNS sg13_hv_nmos 1 1 1 nbias pd vss} \
+    {MIN sg13_hv_nmos 1 1 1 pdb pd vss}] \
+    {vss rtop pbias nbias st pcas ncas ns pdb} {nbias st ncas vss pd}]
 
 # ----------------------------------------------------------------------------
 # PMOS on vdd: mirror, replicas, start-up pull-up
 # ----------------------------------------------------------------------------
 
-# MP1 and MP2 as two 5 um halves each in ABBA order, dummies at both ends
+# MP1 and MP2 as two 5 um halves each in ABBA order, dummies at both ends.
+# The power-down holds and the inverter close the row: MPS holds pbias at
+# vdd, MSW opens the pull-up stack at its vdd end.
 set vdd_guard [lindex $nmos_row 3]
 set mirror_row [mos_row 3 [expr {$vdd_guard + 3}] [list \
     {DP1   sg13_hv_pmos 5 2 1 vdd vdd vdd} \
@@ -42,14 +48,17 @@ set mirror_row [mos_row 3 [expr {$vdd_guard + 3}] [list \
     {MP1_2 sg13_hv_pmos 5 2 1 nbias pbias vdd} \
     {DP2   sg13_hv_pmos 5 2 1 vdd vdd vdd} \
     {MCP   sg13_hv_pmos 5 2 1 ncas pbias vdd} \
-    {MPC   sg13_hv_pmos 10 1 1 pcas pcas ps}] \
-    {vdd nbias pbias ncas pcas ps} {pbias pcas vdd}]
+    {MPC   sg13_hv_pmos 10 1 1 pcas pcas ps} \
+    {MPS   sg13_hv_pmos 1 1 1 pbias pdb vdd} \
+    {MIP   sg13_hv_pmos 2 1 1 pdb pd vdd} \
+    {MSW   sg13_hv_pmos 1 1 1 su3 pd vdd}] \
+    {vdd nbias pbias ncas pcas ps pdb su3} {pbias pcas vdd pdb pd}]
 
 # The 100 um pull-up gates stack one to a row, from vdd up to st
 set pmos_rows [list $mirror_row]
 set y [lindex $mirror_row 3]
 foreach unit {
-    {MSU3 sg13_hv_pmos 0.5 100 1 su2 nbias vdd}
+    {MSU3 sg13_hv_pmos 0.5 100 1 su2 nbias su3}
     {MSU2 sg13_hv_pmos 0.5 100 1 su1 nbias su2}
     {MSU1 sg13_hv_pmos 0.5 100 1 st nbias su1}
 } {
@@ -82,8 +91,8 @@ substrate_ring 0 $vdd_guard $ring_x $top_guard vss [expr {1.5 - ($top_guard - $v
 # Spine positions
 # ----------------------------------------------------------------------------
 
-set port_nets  {vss vdd nbias pbias ncas pcas}
-set inner_nets {st su1 su2 ns ps rtop}
+set port_nets  {vss vdd nbias pbias ncas pcas pd pdb}
+set inner_nets {st su1 su2 su3 ns ps rtop}
 set x [expr {$ring_x + 3}]
 foreach net [concat $inner_nets $port_nets] {
     set spine($net) [grid $x]

@@ -24,8 +24,8 @@ set probed {xbias rtop xreference mid xstage1 tail xstage2 tail}
 # Each leaf comes from the GDS that its own configuration signs off. Its box
 # and the labels used here (pins and probe marks) are read once.
 set used {
-    bias      {vss vdd nbias pbias ncas pcas rtop}
-    reference {vss vdd nbias buf buf_fb mid}
+    bias      {vss vdd nbias pbias ncas pcas pd pdb rtop}
+    reference {vss vdd nbias buf buf_fb pd pdb mid}
     stage1    {vss vdd nbias pbias inp ref a b out1 fb1 tail}
     stage2    {vss vdd pbias ncas pcas inp ref out2 fb2 tail}
     trim_dac  {a b vdd vss nbias ref trim0 trim1 trim2 trim3 trim4 trim5}
@@ -82,7 +82,7 @@ set supply_width 4.0
 set pitch 1.0
 
 set y 3.0
-foreach net {nbias pbias ncas pcas} {
+foreach net {nbias pbias ncas pcas pd pdb} {
     set track($net) $y
     set y [expr {$y + $pitch}]
 }
@@ -147,6 +147,16 @@ foreach {net x} {vss 2.0 vdd 5.0} {
     label $net c metal4
     port make
 }
+
+# Power-down: pd rises from the bias leaf to its edge pin and runs along to
+# the reference; pdb runs from the bias leaf's inverter to the reference.
+set pd_x [at xbias pd]
+edge_pin $pd_x -1 pd
+via via4 $pd_x $track(pd)
+lappend ends(pd) $pd_x
+to_track [at xreference pd] pd
+to_track [at xbias pdb] pdb
+to_track [at xreference pdb] pdb
 
 # ----------------------------------------------------------------------------
 # Stage 1, trim DAC and stage 2
@@ -267,7 +277,7 @@ foreach {from to} [list [at xstage1 out1] [at xstage1 fb1] [at xstage2 out2] [at
     rect metal4 [expr {$from - 0.3}] [expr {$edge - 1}] [expr {$to + 0.3}] $edge
 }
 
-set pins [list vss 2.0 vdd 5.0 inp $inp_x ref $root out [at xstage2 fb2]]
+set pins [list vss 2.0 vdd 5.0 inp $inp_x ref $root out [at xstage2 fb2] pd $pd_x]
 foreach bit {0 1 2 3 4 5} { lappend pins trim$bit [at xtrim trim$bit] }
 foreach {net x} $pins {
     set half [expr {$net in {vdd vss} ? 1.0 : 0.3}]

@@ -14,7 +14,8 @@ set cap_row [mos_row 0 0 {{CM sg13_hv_nmos 50 50 5 vss mid vss}} {vss} {mid}]
 # NMOS: tail, follower pair, output load
 # ----------------------------------------------------------------------------
 
-# Pair units in ABBA order twice, dummies at both ends
+# Pair units in ABBA order twice, dummies at both ends. The power-down
+# switches close the row: MBD pulls buf to vss, MND opens the divider's foot.
 set pair {}
 set count(MP) 0; set count(MM) 0
 set nets(MP) {a mid tail}; set nets(MM) {buf buf_fb tail}
@@ -26,8 +27,10 @@ set pair_row [mos_row 0 [lindex $cap_row 3] [list \
     {DN1 sg13_hv_nmos 10 4 1 vss vss vss} \
     {*}$pair \
     {DN2 sg13_hv_nmos 10 4 1 vss vss vss} \
-    {CB  sg13_hv_nmos 50 20 5 vss buf vss}] \
-    {a vss tail buf} {nbias mid buf_fb buf vss}]
+    {CB  sg13_hv_nmos 50 20 5 vss buf vss} \
+    {MBD sg13_hv_nmos 1 1 1 buf pd vss} \
+    {MND sg13_hv_nmos 4 1 1 dbot pdb vss}] \
+    {a vss tail buf dbot} {nbias mid buf_fb buf vss pd pdb}]
 
 # ----------------------------------------------------------------------------
 # PMOS mirror
@@ -44,8 +47,9 @@ set vdd_guard [lindex $pair_row 3]
 set pmos_row [mos_row 3 [expr {$vdd_guard + 3}] [list \
     {DP1 sg13_hv_pmos 2 8 1 vdd vdd vdd} \
     {*}$mirror \
-    {DP2 sg13_hv_pmos 2 8 1 vdd vdd vdd}] \
-    {a vdd buf} {a vdd}]
+    {DP2 sg13_hv_pmos 2 8 1 vdd vdd vdd} \
+    {MPD sg13_hv_pmos 15 1 1 dtop pd vdd}] \
+    {a vdd buf dtop} {a vdd pd}]
 set top_guard [expr {[lindex $pmos_row 3] + 3}]
 
 # ----------------------------------------------------------------------------
@@ -70,8 +74,8 @@ substrate_ring 0 $vdd_guard $ring_x $top_guard vss [expr {1.5 - ($top_guard - $v
 # Spine positions
 # ----------------------------------------------------------------------------
 
-set port_nets  {vss vdd nbias buf buf_fb}
-set inner_nets {tail a mid}
+set port_nets  {vss vdd nbias buf buf_fb pd pdb}
+set inner_nets {tail a mid dtop dbot}
 set x [expr {$ring_x + 3}]
 foreach net [concat $inner_nets $port_nets] {
     set spine($net) [grid $x]
@@ -86,24 +90,24 @@ set column_x [expr {$x + 3}]
 # RT and RB interleave as ABBA six times between two end dummies, so both
 # halves share one centroid. Each half is a series string that alternates
 # Metal2 links between neighbours and Metal3 hops over the other half.
-set block [res_array RDIV $column_x 0 0.5 77 26 {vdd mid} {}]
+set block [res_array RDIV $column_x 0 0.5 77 26 {dtop mid dbot} {}]
 foreach end {0 25} { res_ring RDIV $end 1; res_ring RDIV $end 2 }
 
-# RT from vdd at unit 1 to mid at unit 24
-res_drop RDIV 1 1 vdd
+# RT from dtop at unit 1 to mid at unit 24
+res_drop RDIV 1 1 dtop
 for {set i 1} {$i < 24} {incr i 4} {
     res_jump RDIV $i [expr {$i + 3}] 2
     if {$i + 4 < 24} { res_link RDIV [expr {$i + 3}] [expr {$i + 4}] 1 }
 }
 res_drop RDIV 24 1 mid
 
-# RB from mid at unit 2 to the ring at unit 23
+# RB from mid at unit 2 to dbot at unit 23
 res_drop RDIV 2 1 mid
 for {set i 2} {$i < 23} {incr i 4} {
     res_link RDIV $i [expr {$i + 1}] 2
     if {$i + 4 < 23} { res_jump RDIV [expr {$i + 1}] [expr {$i + 4}] 1 }
 }
-res_ring RDIV 23 1
+res_drop RDIV 23 1 dbot
 
 # ----------------------------------------------------------------------------
 # Tracks, spines and port labels

@@ -8,8 +8,9 @@ begin stage1
 # NMOS: MOS load, mirror row
 # ----------------------------------------------------------------------------
 
+# Half the MOS load sits on vss here and half on vdd in the PMOS rows, so
+# that out1, which follows vdd/2 with ref, draws no net current from them.
 set cc1_row [mos_row 0 0 {{CC1 sg13_hv_nmos 500 10 20 vss out1 vss}} {vss} {out1}]
-set cc2_row [mos_row 0 [lindex $cc1_row 3] {{CC2 sg13_hv_nmos 500 10 20 vss out1 vss}} {vss} {out1}]
 
 # Mirror units mirror about the row centre, dummies at both ends, cascodes
 # outside them
@@ -20,7 +21,7 @@ set nets(MDA) {a a sa};   set nets(MDB) {b b sb}
 foreach kind {MOA MOB MOA MDA MDB MOB MOA MOB MOB MOA MOB MDB MDA MOA MOB MOA} {
     lappend mirror [list $kind[incr count($kind)] sg13_hv_nmos 20 8 1 {*}$nets($kind)]
 }
-set nmos_row [mos_row 0 [lindex $cc2_row 3] [list \
+set nmos_row [mos_row 0 [lindex $cc1_row 3] [list \
     {MCA sg13_hv_nmos 240 1 12 x ncas ca} \
     {MRN sg13_hv_nmos 20 1 1 ncas ncas rn} \
     {MBP sg13_hv_nmos 5 2 1 pcas nbias vss} \
@@ -52,13 +53,16 @@ set pmos_row [mos_row 3 [expr {$vdd_guard + 3}] [list \
     {MQO sg13_hv_pmos 240 1 12 out1 pcas po}] \
     {vdd spx spo px po x out1 tail ncas pcas rp} {x pcas pbias vdd}]
 
+# the other half of the MOS load, in its own row on the same vdd well
+set cc2_row [mos_row 3 [lindex $pmos_row 3] {{CC2 sg13_hv_pmos 500 10 20 vdd out1 vdd}} {vdd} {out1}]
+
 # ----------------------------------------------------------------------------
 # Input pair, one n-well on tail
 # ----------------------------------------------------------------------------
 
 # Cross-coupled units in four rows of six, point-symmetric about the array
 # centre (ABBAAB over BAABBA, twice), with a dummy at each row end
-set tail_guard [expr {[lindex $pmos_row 3] + 3}]
+set tail_guard [expr {[lindex $cc2_row 3] + 3}]
 set pair_y [expr {$tail_guard + 3}]
 set count(MP) 0; set count(MM) 0
 set nets(MP) {b inp tail}; set nets(MM) {a inn tail}
@@ -85,10 +89,15 @@ set ring_x 0
 foreach row [list $cc1_row $cc2_row $nmos_row $pmos_row {*}$pair_rows] {
     set ring_x [expr {max($ring_x, [lindex $row 2] + 3)}]
 }
-foreach row [list $cc1_row $cc2_row $nmos_row] {
+foreach row [list $cc1_row $nmos_row] {
     substrate_ring 0 [lindex $row 1] $ring_x [lindex $row 3] vss
 }
-well_ring {*}$pmos_row vdd
+# the two vdd wells share one right side, so that no corner of one ring lands
+# on the other's contact row
+set well_x [expr {max([lindex $pmos_row 2], [lindex $cc2_row 2])}]
+foreach row [list $pmos_row $cc2_row] {
+    well_ring [lindex $row 0] [lindex $row 1] $well_x [lindex $row 3] vdd
+}
 substrate_ring 0 $vdd_guard $ring_x $tail_guard vss 3
 foreach row $pair_rows { well_ring {*}$row tail }
 substrate_ring 0 $tail_guard $ring_x $top_y vss

@@ -156,7 +156,7 @@ set column_x [expr {$x + 3}]
 # RD1, RF1..RF32, RG1, RG2, RF33..RF64, RD2. The string runs from fb2 at
 # unit 1 to inn at unit 66 and hops over RG on Metal3.
 set array_units 68
-set block [res_array RFB $column_x 0 0.5 38.5 $array_units {inn ref} {fb2 inn}]
+set block [res_array RFB $column_x 0 0.5 77 $array_units {inn ref} {fb2 inn}]
 foreach end [list 0 [expr {$array_units - 1}]] { res_ring RFB $end 1; res_ring RFB $end 2 }
 res_drop RFB 1 2 fb2
 for {set i 1} {$i < 32} {incr i 2} { res_link RFB $i [expr {$i + 1}] 1 }
@@ -175,7 +175,7 @@ res_drop RFB 34 1 ref
 # Lead capacitor
 # ----------------------------------------------------------------------------
 
-set top_plate [lead_cap CF 8 $block inn fb2]
+set top_plate [lead_cap CF 5.66 $block inn fb2]
 
 # ----------------------------------------------------------------------------
 # Tracks, spines and port labels

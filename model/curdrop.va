@@ -5,10 +5,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module curdrop(vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5);
+module curdrop(vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5, pd);
     inout vdd, vss, inp, ref, out;
-    input trim0, trim1, trim2, trim3, trim4, trim5;
-    electrical vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5;
+    input trim0, trim1, trim2, trim3, trim4, trim5, pd;
+    electrical vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5, pd;
     electrical mid, inn1, out1, mirror1, inn2, mirror2;
     electrical noise1, noise2, noise_trim;
 
@@ -25,6 +25,11 @@ module curdrop(vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5
     parameter real ref_offset      = -450.2e-6;
     parameter real ref_resistance  = 4.613e3   from (0:inf);
     parameter real ref_inductance  = 230.4e-6  from [0:inf);
+
+    // power-down: supply current with pd high (the idd_pd row at typical,
+    // not fitted per corner) and the switch that holds ref at vss
+    parameter real pd_current      = 10.0e-9   from [0:inf);
+    parameter real pd_resistance   = 10.0e3    from (0:inf);
 
     // stage 1
     parameter real gm1             = 1.440e-3  from (0:inf);
@@ -94,7 +99,7 @@ module curdrop(vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5
     parameter real limit_gain      = 100       from (0:inf);
     parameter real limit_knee      = 0.01      from (0:inf);
 
-    real supply, code_offset, vd1, vd2, swing1, swing2;
+    real supply, awake, code_offset, vd1, vd2, swing1, swing2;
 
     // ------------------------------------------------------------------------
     // Functions
@@ -172,11 +177,17 @@ module curdrop(vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5
 
         // The current fades out below supply_knee, so a supply ramped from
         // zero never meets a current source at 0 V.
+        // awake is 1 with pd low and 0 with pd high. Power-down stops the
+        // stages' currents and holds ref at vss, so out follows it down
+        // through the feedback resistors. The bias start-up is not modelled:
+        // the model wakes as fast as its reference and stages settle.
         supply = V(vdd, vss);
-        I(vdd, vss) <+ supply_current * tanh(supply / supply_knee);
+        awake = 1 - level(V(pd, vss), 0.5 * supply, logic_width);
+        I(vdd, vss) <+ (awake * supply_current + (1 - awake) * pd_current) * tanh(supply / supply_knee);
 
-        V(mid, vss) <+ 0.5 * supply + ref_offset;
-        V(mid, ref) <+ ref_resistance * I(mid, ref) + ddt(ref_inductance * I(mid, ref));
+        V(mid, vss) <+ awake * (0.5 * supply + ref_offset);
+        V(mid, ref) <+ (awake * ref_resistance + (1 - awake) * pd_resistance) * I(mid, ref)
+                       + ddt(ref_inductance * I(mid, ref));
 
         // --------------------------------------------------------------------
         // Input noise and trim
@@ -212,10 +223,10 @@ module curdrop(vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5
         // The OTA's output currents return to vss, not ref, so the reference
         // carries only the gain-resistor currents, as in the channel.
         swing1 = V(out1, ref);
-        I(out1, vss) <+ -gm1 * V(mirror1, vss);
+        I(out1, vss) <+ -awake * gm1 * V(mirror1, vss);
         I(out1, vss) <+ go1 * swing1 + bend(swing1, swing1_low, swing1_high, swing1_g2, swing1_g3, swing1_g4, swing1_g5);
         I(out1, vss) <+ ddt(co1 * swing1 + bend(swing1, swing1_low, swing1_high, swing1_c2, swing1_c3, 0, 0));
-        I(out1, vss) <+ clamp(V(out1, vss), headroom1_low, supply - headroom1_high, limit_gain * gm1, limit_knee);
+        I(out1, vss) <+ awake * clamp(V(out1, vss), headroom1_low, supply - headroom1_high, limit_gain * gm1, limit_knee);
 
         I(out1, inn1) <+ V(out1, inn1) / rf1 + ddt(cf1 * V(out1, inn1));
         I(inn1, ref) <+ V(inn1, ref) / rg1 + ddt(cin1 * V(inn1, ref));
@@ -229,12 +240,12 @@ module curdrop(vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5
         I(mirror2, vss) <+ ddt(V(mirror2, vss)) / (`M_TWO_PI * mirror_pole2);
 
         swing2 = V(out, ref);
-        I(out, vss) <+ -gm2 * V(mirror2, vss);
+        I(out, vss) <+ -awake * gm2 * V(mirror2, vss);
         I(out, vss) <+ go2 * swing2 + bend(swing2, swing2_low, swing2_high, swing2_g2, swing2_g3, swing2_g4, swing2_g5);
-        I(out, vss) <+ rail(swing2 - swing2_high, rail2_high_current, rail2_high_width)
-                     - rail(swing2_low - swing2, rail2_low_current, rail2_low_width);
+        I(out, vss) <+ awake * (rail(swing2 - swing2_high, rail2_high_current, rail2_high_width)
+                              - rail(swing2_low - swing2, rail2_low_current, rail2_low_width));
         I(out, vss) <+ ddt(co2 * swing2 + bend(swing2, swing2_low, swing2_high, swing2_c2, swing2_c3, 0, 0));
-        I(out, vss) <+ clamp(V(out, vss), headroom2_low, supply - headroom2_high, limit_gain * gm2, limit_knee);
+        I(out, vss) <+ awake * clamp(V(out, vss), headroom2_low, supply - headroom2_high, limit_gain * gm2, limit_knee);
 
         I(out, inn2) <+ V(out, inn2) / rf2 + ddt(cf2 * V(out, inn2));
         I(inn2, ref) <+ V(inn2, ref) / rg2 + ddt(cin2 * V(inn2, ref));

@@ -20,7 +20,7 @@ Curdrop at typical in a plain ngspice deck
 
 * supply and mid-code trim (trim5 high)
 vdd  vdd 0 3.3
-xdut vdd 0 inp ref out 0 0 0 0 0 vdd curdrop
+xdut vdd 0 inp ref out 0 0 0 0 0 vdd 0 curdrop
 
 * thermopile and ADC load
 vterm tp  ref dc 0 ac 1

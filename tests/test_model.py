@@ -288,7 +288,7 @@ def test_compiled_model_follows_the_fit_equations(tmp_path):
     parameters.update({"swing2_low": -0.6, "swing2_high": 0.6})
     parameters.update({f"swing2_g{order}": value for order, value in zip(model.CONDUCTANCE_ORDERS, CONDUCTANCE)})
     parameters.update({f"swing2_c{order}": value for order, value in zip(model.CHARGE_ORDERS, CHARGE)})
-    deck = ["model channel", *model.model_card(parameters), f"ndut vdd 0 inp ref out 0 0 0 0 0 vdd {model.CARD}",
+    deck = ["model channel", *model.model_card(parameters), f"ndut vdd 0 inp ref out 0 0 0 0 0 vdd 0 {model.CARD}",
             "vdd vdd 0 3.3", "vin inp ref dc 0 ac 1 sin(0 0.5m 100)", "rload out 0 10meg", "cload out 0 12p",
             ".options reltol=1e-6", ".control", f"pre_osdi {osdi}", "ac lin 1 100 100", "let gain = v(out) - v(ref)", "print gain",
             "tran 10u 50m 0 10u", "linearize v(out) v(ref)", f"write {tmp_path / 'tone.raw'} v(out) v(ref)", ".endc", ".end"]

@@ -56,7 +56,7 @@ def test_no_gate_to_plant_fails():
 # Flat top cell
 # ----------------------------------------------------------------------------
 
-PORTS = "vdd vss inp ref out trim0 trim1 trim2 trim3 trim4 trim5"
+PORTS = "vdd vss inp ref out trim0 trim1 trim2 trim3 trim4 trim5 pd"
 
 # a drawn channel extracted flat: inner nets carry their instance path
 FLAT = [
@@ -81,7 +81,7 @@ def test_flat_top_cell_is_recognised():
 
 
 def test_flat_top_cell_with_other_ports_fails():
-    garbled = [".subckt curdrop vdd vss inp out ref trim0 trim1 trim2 trim3 trim4 trim5", *FLAT[2:]]
+    garbled = [".subckt curdrop vdd vss inp out ref trim0 trim1 trim2 trim3 trim4 trim5 pd", *FLAT[2:]]
     with pytest.raises(SimulationError, match="ports"):
         offset.netlist_form(garbled)
 
@@ -115,7 +115,7 @@ def test_flat_deck_takes_neither_top_nor_leaves(tmp_path):
     lines, form = offset.deck(["* header"], FLAT, 3.3, planted=True, leaves=str(tmp_path), top=str(tmp_path / "absent.spice"))
     assert form is offset.FLAT
     assert offset.subcircuits(lines) == {"curdrop"}
-    assert "xdut  vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 curdrop" in lines
+    assert "xdut  vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 0 curdrop" in lines
     assert lines[-1] == ".end"
 
     # the probe and the planted source name nets and devices of the flat cell
@@ -126,7 +126,7 @@ def test_flat_deck_takes_neither_top_nor_leaves(tmp_path):
 
 def test_hierarchical_deck_takes_the_top_cell(tmp_path):
     top = tmp_path / "curdrop.spice"
-    top.write_text(".subckt curdrop vdd vss inp ref out trim0 trim1 trim2 trim3 trim4 trim5\n.ends curdrop\n")
+    top.write_text(".subckt curdrop vdd vss inp ref out trim0 trim1 trim2 trim3 trim4 trim5 pd\n.ends curdrop\n")
     lines, form = offset.deck(["* header"], NETLIST, 3.0, planted=True, top=str(top))
     assert form is offset.HIERARCHICAL
     assert offset.subcircuits(lines) == {"stage1", "stage2", "curdrop"}

@@ -84,7 +84,7 @@ def test_example_schematic_runs_at_typical(tmp_path):
                     str(XSCHEM / "curdrop_example.sch")],
                    env=env, cwd=tmp_path, check=True, capture_output=True, timeout=120, stdin=subprocess.DEVNULL)
     netlist = (tmp_path / "example.spice").read_text()
-    assert re.search(r"^xcurdrop vdd 0 inp ref out 0 0 0 0 0 vdd curdrop$", netlist, re.M)
+    assert re.search(r"^xcurdrop vdd 0 inp ref out 0 0 0 0 0 vdd 0 curdrop$", netlist, re.M)
     assert f".include {ROOT}/spice/curdrop.spice" in netlist
 
     shutil.copy(SPICEINIT, tmp_path / ".spiceinit")

@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {Curdrop at typical, 3.3 V, mid-code trim (trim5 high)} -560 -340 0 0 0.5 0.5 {}
+T {Curdrop at typical, 3.3 V, mid-code trim (trim5 high), pd low} -560 -340 0 0 0.5 0.5 {}
 T {thermopile} -560 -40 0 0 0.3 0.3 {}
 T {ADC load} 280 -80 0 0 0.3 0.3 {}
 C {curdrop.sym} 0 0 0 0 {name=xcurdrop}
@@ -23,6 +23,7 @@ C {lab_pin.sym} -140 0 0 0 {name=l8 lab=0}
 C {lab_pin.sym} -140 20 0 0 {name=l9 lab=0}
 C {lab_pin.sym} -140 40 0 0 {name=l10 lab=0}
 C {lab_pin.sym} -140 60 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} -140 100 0 0 {name=l24 lab=0}
 C {vsource.sym} -480 -180 0 0 {name=vsupply value=3.3 savecurrent=false}
 C {lab_pin.sym} -480 -210 0 1 {name=l12 lab=vdd}
 C {gnd.sym} -480 -150 0 0 {name=l13 lab=0}

@@ -773,11 +773,12 @@ the crossover, 10 um for
 low series R} 3160 852 0 0 0.22 0.22 {}
 T {CC2} 3110 950 0 0 0.26 0.26 {}
 T {500u/10u ng=20} 3110 966 0 0 0.22 0.22 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1000 0 0 {name=CC2 w=500u l=10u ng=20 model=sg13_hv_nmos spiceprefix=X m=1 hide_texts=true}
-C {lab_pin.sym} 3220 970 0 1 {name=l325 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3200 1000 0 0 {name=CC2 w=500u l=10u ng=20 model=sg13_hv_pmos spiceprefix=X m=1 hide_texts=true}
+C {lab_pin.sym} 3220 1030 0 1 {name=l325 lab=vdd}
 C {lab_pin.sym} 3180 1000 0 0 {name=l326 lab=out1}
-C {lab_pin.sym} 3220 1030 0 1 {name=l327 lab=vss}
-C {lab_pin.sym} 3220 1000 0 1 {name=l328 lab=vss}
-T {half the MOS load, 25 um
-fingers keep every channel
-within 20 um of a tie} 3160 1052 0 0 0.22 0.22 {}
+C {lab_pin.sym} 3220 970 0 1 {name=l327 lab=vdd}
+C {lab_pin.sym} 3220 1000 0 1 {name=l328 lab=vdd}
+T {half the MOS load on vdd,
+so that out1 following
+vdd/2 draws no net load
+current} 3160 1052 0 0 0.22 0.22 {}

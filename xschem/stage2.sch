@@ -123,70 +123,70 @@ C {lab_pin.sym} 820 370 0 1 {name=l51 lab=po}
 C {lab_pin.sym} 820 400 0 1 {name=l52 lab=vdd}
 T {cascode at bias density,
 60 uA} 760 452 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RF1 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1360 0 2 0 {name=RF2 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1420 0 0 0 {name=RF3 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1480 0 2 0 {name=RF4 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1540 0 0 0 {name=RF5 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1600 0 2 0 {name=RF6 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1660 0 0 0 {name=RF7 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1720 0 2 0 {name=RF8 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1780 0 0 0 {name=RF9 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1780 120 0 0 {name=RF10 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1720 120 2 0 {name=RF11 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1660 120 0 0 {name=RF12 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1600 120 2 0 {name=RF13 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1540 120 0 0 {name=RF14 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1480 120 2 0 {name=RF15 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1420 120 0 0 {name=RF16 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1360 120 2 0 {name=RF17 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1300 120 0 0 {name=RF18 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1300 240 0 0 {name=RF19 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1360 240 2 0 {name=RF20 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1420 240 0 0 {name=RF21 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1480 240 2 0 {name=RF22 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1540 240 0 0 {name=RF23 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1600 240 2 0 {name=RF24 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1660 240 0 0 {name=RF25 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1720 240 2 0 {name=RF26 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1780 240 0 0 {name=RF27 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1780 360 0 0 {name=RF28 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1720 360 2 0 {name=RF29 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1660 360 0 0 {name=RF30 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1600 360 2 0 {name=RF31 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1540 360 0 0 {name=RF32 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1480 360 2 0 {name=RF33 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1420 360 0 0 {name=RF34 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1360 360 2 0 {name=RF35 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1300 360 0 0 {name=RF36 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1300 480 0 0 {name=RF37 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1360 480 2 0 {name=RF38 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1420 480 0 0 {name=RF39 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1480 480 2 0 {name=RF40 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1540 480 0 0 {name=RF41 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1600 480 2 0 {name=RF42 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1660 480 0 0 {name=RF43 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1720 480 2 0 {name=RF44 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1780 480 0 0 {name=RF45 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1780 600 0 0 {name=RF46 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1720 600 2 0 {name=RF47 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1660 600 0 0 {name=RF48 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1600 600 2 0 {name=RF49 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1540 600 0 0 {name=RF50 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1480 600 2 0 {name=RF51 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1420 600 0 0 {name=RF52 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1360 600 2 0 {name=RF53 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RF54 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1300 720 0 0 {name=RF55 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1360 720 2 0 {name=RF56 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1420 720 0 0 {name=RF57 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1480 720 2 0 {name=RF58 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1540 720 0 0 {name=RF59 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1600 720 2 0 {name=RF60 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1660 720 0 0 {name=RF61 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1720 720 2 0 {name=RF62 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1780 720 0 0 {name=RF63 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1780 840 0 0 {name=RF64 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1300 0 0 0 {name=RF1 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1360 0 2 0 {name=RF2 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1420 0 0 0 {name=RF3 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1480 0 2 0 {name=RF4 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1540 0 0 0 {name=RF5 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1600 0 2 0 {name=RF6 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1660 0 0 0 {name=RF7 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1720 0 2 0 {name=RF8 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1780 0 0 0 {name=RF9 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1780 120 0 0 {name=RF10 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1720 120 2 0 {name=RF11 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1660 120 0 0 {name=RF12 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1600 120 2 0 {name=RF13 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1540 120 0 0 {name=RF14 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1480 120 2 0 {name=RF15 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1420 120 0 0 {name=RF16 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1360 120 2 0 {name=RF17 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1300 120 0 0 {name=RF18 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1300 240 0 0 {name=RF19 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1360 240 2 0 {name=RF20 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1420 240 0 0 {name=RF21 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1480 240 2 0 {name=RF22 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1540 240 0 0 {name=RF23 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1600 240 2 0 {name=RF24 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1660 240 0 0 {name=RF25 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1720 240 2 0 {name=RF26 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1780 240 0 0 {name=RF27 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1780 360 0 0 {name=RF28 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1720 360 2 0 {name=RF29 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1660 360 0 0 {name=RF30 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1600 360 2 0 {name=RF31 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1540 360 0 0 {name=RF32 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1480 360 2 0 {name=RF33 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1420 360 0 0 {name=RF34 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1360 360 2 0 {name=RF35 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1300 360 0 0 {name=RF36 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1300 480 0 0 {name=RF37 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1360 480 2 0 {name=RF38 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1420 480 0 0 {name=RF39 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1480 480 2 0 {name=RF40 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1540 480 0 0 {name=RF41 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1600 480 2 0 {name=RF42 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1660 480 0 0 {name=RF43 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1720 480 2 0 {name=RF44 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1780 480 0 0 {name=RF45 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1780 600 0 0 {name=RF46 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1720 600 2 0 {name=RF47 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1660 600 0 0 {name=RF48 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1600 600 2 0 {name=RF49 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1540 600 0 0 {name=RF50 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1480 600 2 0 {name=RF51 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1420 600 0 0 {name=RF52 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1360 600 2 0 {name=RF53 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RF54 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1300 720 0 0 {name=RF55 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1360 720 2 0 {name=RF56 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1420 720 0 0 {name=RF57 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1480 720 2 0 {name=RF58 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1540 720 0 0 {name=RF59 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1600 720 2 0 {name=RF60 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1660 720 0 0 {name=RF61 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1720 720 2 0 {name=RF62 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1780 720 0 0 {name=RF63 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1780 840 0 0 {name=RF64 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
 N 1300 30 1360 30 {lab=rf_1}
 C {lab_wire.sym} 1360 30 0 0 {name=l53 lab=rf_1}
 N 1360 -30 1420 -30 {lab=rf_2}
@@ -315,36 +315,41 @@ N 1780 750 1780 810 {lab=rf_63}
 C {lab_pin.sym} 1780 780 0 1 {name=l115 lab=rf_63}
 C {lab_pin.sym} 1300 -30 0 0 {name=l116 lab=fb2}
 C {lab_pin.sym} 1780 870 0 0 {name=l117 lab=inn}
-T {RF1 to RF64, 0.5u x 38.5u,
-19.9k each} 1270 -84 0 0 0.22 0.22 {}
-T {20 kohm units, about the
-load of 31 units of 40
-kohm} 1260 892 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 1300 1200 0 0 {name=RG1 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
-C {sg13g2_pr/rppd.sym} 1360 1200 2 0 {name=RG2 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1 hide_texts=true}
+T {RF1 to RF64, 0.5u x 77u,
+39.7k each} 1270 -84 0 0 0.22 0.22 {}
+T {40 kohm units, so that a
+kick at out sends half the
+current into ref} 1260 892 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 1300 1200 0 0 {name=RG1 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
+C {sg13g2_pr/rppd.sym} 1360 1200 2 0 {name=RG2 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1 hide_texts=true}
 N 1300 1230 1360 1230 {lab=rg_1}
 C {lab_wire.sym} 1360 1230 0 0 {name=l118 lab=rg_1}
 C {lab_pin.sym} 1300 1170 0 0 {name=l119 lab=inn}
 C {lab_pin.sym} 1360 1170 0 1 {name=l120 lab=ref}
-T {RG1 to RG2, 0.5u x 38.5u,
-19.9k each} 1270 1116 0 0 0.22 0.22 {}
-T {same unit as Rf2} 1260 1252 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=RD1 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1}
+T {RG1 to RG2, 0.5u x 77u,
+39.7k each} 1270 1116 0 0 0.22 0.22 {}
+T {same unit as Rf2, 80 kohm
+adds 1 nV/rtHz at the
+channel input} 1260 1252 0 0 0.22 0.22 {}
+C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=RD1 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 2000 1170 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 2000 1230 0 0 {name=l122 lab=vss}
 T {array end dummy} 1960 1252 0 0 0.22 0.22 {}
-C {sg13g2_pr/rppd.sym} 2200 1200 0 0 {name=RD2 w=0.5u l=38.5u b=0 body=vss value=19.9k model=rppd spiceprefix=X m=1}
+C {sg13g2_pr/rppd.sym} 2200 1200 0 0 {name=RD2 w=0.5u l=77u b=0 body=vss value=39.7k model=rppd spiceprefix=X m=1}
 C {lab_pin.sym} 2200 1170 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 2200 1230 0 0 {name=l124 lab=vss}
 T {array end dummy} 2160 1252 0 0 0.22 0.22 {}
 T {CF} 1615 1171 0 0 0.26 0.26 {}
 T {cap_cmim
-8u x 8u
-C=97f} 1615 1188 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CF w=8u l=8u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
+5.66u x 5.66u
+C=49f} 1615 1188 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CF w=5.66u l=5.66u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
 C {lab_pin.sym} 1600 1170 0 0 {name=l125 lab=fb2}
 C {lab_pin.sym} 1600 1230 0 0 {name=l126 lab=inn}
-T {lead, Cf Rf = Cin Rg} 1560 1252 0 0 0.22 0.22 {}
+T {lead, half the area of Cf
+Rf = Cin Rg, since its
+charge on a kick lands in
+ref through Rg2} 1560 1252 0 0 0.22 0.22 {}
 T {CC} 910 350 0 0 0.26 0.26 {}
 T {400u/10u ng=40} 910 366 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=CC w=400u l=10u ng=40 model=sg13_hv_nmos spiceprefix=X m=1 hide_texts=true}
