@@ -85,6 +85,10 @@ line.
    * - trim0 to trim5
      - static input
      - offset-binary trim code, trim5 the MSB, each tied to vdd or vss
+   * - pd
+     - static input
+     - power-down: high (vdd) to power down, tied to vss to run; no pull-down
+       inside, so the pin must be driven or tied (section 7.6)
 
 4. Electrical characteristics
 -----------------------------
@@ -569,7 +573,7 @@ was run.
 ``model/curdrop.va`` is a continuous-time Verilog-A model with the top
 cell's pins, compiled by ``make model`` with OpenVAF into
 ``build/model/curdrop.osdi``. It is placed as ``N1 vdd vss inp ref out
-trim0 trim1 trim2 trim3 trim4 trim5 curdrop_fit`` after ``pre_osdi`` in the
+trim0 trim1 trim2 trim3 trim4 trim5 pd curdrop_fit`` after ``pre_osdi`` in the
 deck's control block. Its defaults are the typical fit, and the model bench
 writes the fit of each corner as ``curdrop_fit.lib`` in its run folder. Each
 stage is a transconductance with its finite loop gain, mirror pole,
@@ -594,6 +598,69 @@ review, R13). Supply ripple reaches ``out - ref`` attenuated by about
 40 dB at 100 Hz and 20 dB at 1 kHz, which is 60 dB more
 referred to the input. The ripple on ``out`` alone is about half the
 supply's, because ``ref`` follows vdd/2.
+
+7.6 Power-down
+~~~~~~~~~~~~~~
+
+``pd`` is a static input from the same supply: tie it to vss to run, drive
+it to vdd to power down. It drives one inverter in the bias leaf, which
+makes ``pdb``, and a few single switches on bias and supply nodes. No
+switch sits in the signal path, and there is no clock and no state. With
+``pd`` high:
+
+- ``nbias`` is held at vss and ``pbias`` at vdd, so every current source of
+  the channel is off: the beta multiplier, both stages' tails and mirrors,
+  the cascode replicas, the follower's tail and the trim DAC's units;
+- the start-up's pull-up stack is opened at its vdd end and its gate node
+  ``st`` held low, so the start-up cannot join the two held bias gates;
+- the reference divider is opened at both ends, so that its tap ``mid``
+  keeps its charge through a short power-down;
+- ``buf``, and so ``ref``, is pulled to vss by an NMOS switch. ``ref`` reads
+  @REFPD@ after 150 us of power-down;
+- ``out`` follows ``ref`` down through stage 2's feedback resistors
+  (2.6 Mohm) and the ADC's load, with a time constant of tens of
+  microseconds; it reads @OUTPD@ after 250 us;
+- ``inp`` follows ``ref`` through the thermopile;
+- the trim pins draw no current either way.
+
+The table below gives the three power-down figures, each an own row of the
+channel's configuration at every corner on the whole drawn block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 16 12 18
+
+   * - Parameter
+     - Typical
+     - Worst
+     - Limit
+     - Source
+@PDROWS@
+
+The supply current with ``pd`` high is taken from a transient, because an
+operating point of a switched-off circuit can settle on a false state: the
+channel powers up with ``pd`` low, ``pd`` rises at 150 us, and the current is
+averaged over the last 100 us of a 400 us run. The wake-up is timed from
+``pd`` falling after 200 us of power-down, with the supply settled, until
+the bias current is within 2 % of its final value and ``out - ref`` is back
+within 1 mV of its value before the power-down (1 uV at the input). With
+``pd`` held high through the 10 us supply ramp and released 20 us after it,
+the start-up has to leave the zero-current state with the supply already
+up, and ``mid`` starts from 0 V, so this takes longer. Both figures include
+the thermopile fixture of section 7.1, whose 20 kohm and 50 pF
+settle ``inp`` after ``ref`` returns. The Verilog-A model (section 7.4)
+takes the same pin: with ``pd`` high its supply current is a fixed 10 nA
+and ``ref`` is held at vss; it does not model the bias start-up, so it
+wakes as fast as its reference and stages settle.
+
+.. image:: wakeup.png
+   :alt: pd, bias current, ref and out - ref around pd falling at the three corners
+
+The plot above is the wake-up at the three corners (``make plots``, from
+the ``powerdown`` bench of @PDRUN@): ``pd`` falls after 200 us of
+power-down, the bias restarts within a few microseconds, ``ref`` slews back
+to mid-supply, and ``out - ref`` enters the 1 mV band of its value before
+the power-down.
 
 8. Sweeps on the model
 ----------------------

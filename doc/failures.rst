@@ -448,3 +448,74 @@ on the tree committed with this fix) finds the range at ff, 3.6 V, -40 C at
 same edges as before at ss, -40 C. The crossing with slow passives was not
 run again, so doc/crossings.rst (run Y) still lists both crossings as
 benches without a value.
+
+30. Supply rejection falling 20 dB a decade (R21)
+-------------------------------------------------
+
+``out - ref`` rejected the supply by 39.6 dB at 100 Hz but by 20.2 dB at
+1 kHz (run R). On the schematic leaves at typical (the psrr deck run by hand
+with its nodes probed, 2026-12-26), stage 1's own output, ``fb1 - ref``,
+carried 0.32 mV/V at 100 Hz and 2.87 mV/V at 1 kHz at -89 degrees, which
+times stage 2's 33 is all of the 94 mV/V at ``out``; stage 2 added 1.6 mV/V.
+Cause: stage 1's MOS load Cc1 (two 500 um by 10 um NMOS halves, about 50 pF)
+sat from ``out1`` to vss, while ``out1`` follows ``ref`` and so vdd/2. The
+OTA must drive j w Cc1 vdd/2 into it, which takes an input error of
+w Cc1 / (2 Gm1): a slope of 20 dB a decade, set by a capacitor to the wrong
+rail. The divider's filter was not the cause: ``ref`` passed the ripple as
+it should, and the stages failed to follow it only through Cc1. Fix: the
+second half (CC2) is a PMOS capacitor of the same size on vdd, in its own row
+on stage 1's vdd well, so the two halves' currents cancel as ``out1`` follows
+vdd/2. The schematic then gave 55.4 dB at 1 kHz at typical; the corners'
+figures on the whole extraction are in doc/design_review.rst, R21. Nothing
+in the reference changed, so the wake-up does not trade against it. Moving
+half of stage 2's MOS load to vdd as well changed nothing (its share was
+already 1.6 mV/V), so stage 2 is as it was.
+
+31. More reference current lengthened the track time (R22)
+----------------------------------------------------------
+
+The track-time tail comes from ``ref`` (entry 32), so the first try doubled
+the follower's tail to 40 uA to halve ``ref``'s impedance. The track time
+went from 4.73 us to 5.05 us (sample_hold deck on the schematic leaves at
+typical, 2026-12-26). Cause: the follower's 4 um by 8 um PMOS mirror needs
+2.44 V of source-gate voltage at 20 uA a side, which left the pair's drains
+0.13 V above the tail, so the pair's gm fell and ``ref``'s impedance rose
+from 7.1 kohm to 8.4 kohm. Not kept; the follower is unchanged.
+
+32. Track-time tail from the reference (R22)
+--------------------------------------------
+
+The held value entered the 1 mV band in 4.62 us to 4.81 us at the corners
+(run R) and missed 5 us at two crossings (run Y), ending in a one-sided tail
+of about 1.5 us. On the schematic leaves at typical (the sample_hold deck
+run by hand with its nodes probed, 2026-12-26), the tail was not a doublet
+of stage 2's loop: with ``ref`` held by an ideal source, ``out`` settled as
+one pole of 0.7 us and entered the band at 3.54 us, and the cascode gates
+``ncas`` and ``pcas``, kicked by 10 mV, recovered within 0.5 us. The tail
+came from ``ref``. The kick on ``out`` reaches ``ref`` as the current of
+Rg2, most of it the lead capacitor Cf2's charge, and ``ref`` is 7.1 kohm
+from 10 kHz to 1 MHz (the follower's 1/gm), so it dipped by 0.69 mV. The
+thermopile holds ``inp`` to ``ref`` through 50 pF against about 2 pF from
+``inp`` to the rails, so ``inp - ref`` read +29 uV and then -1.9 uV, which
+decays with the thermopile's 20 kohm and 50 pF and is amplified by 1056
+through stage 1's 1.2 us closed-loop response. Fix: stage 2's feedback on
+40 kohm units (Rf2 64 units, Rg2 2 units, the same ratio) with half the
+area of Cf2, so that Rg2 carries half the current and Cf2 half the charge
+into ``ref``. On the schematic at typical: 2.65 us. Tried and not kept,
+same deck: stage 2's MOS load halved (4.03 us), Cf2 halved alone (4.55 us),
+Cf2 left out (4.38 us), 40 kohm units with Cf2 kept (3.51 us), 40 kohm units
+without Cf2 (1.77 us, but with a 0.56 mV overshoot, which a stage 2 with no
+lead capacitor would not keep at other loads), and 60 kohm units with a
+third of Cf2 (5.39 us, the pole at stage 2's input falls toward its
+crossover). The extra noise of Rg2 is 1 nV/rtHz at the channel's input.
+The corners and crossings are in doc/design_review.rst, R22.
+
+33. Divider switches moved ref by 0.7 mV
+----------------------------------------
+
+The first cut of the reference's power-down switches (a 10 um by 1 um PMOS at
+the divider's top, a 4 um by 1 um NMOS at its foot) dropped 4.15 mV and
+2.76 mV at typical (operating point of the schematic channel, 2026-12-26),
+so ``mid`` sat 0.70 mV low and ``ref`` moved from -0.5 mV to -1.2 mV of
+vdd/2. Fix: the PMOS is 15 um wide, so both drop about 2.8 mV; ``mid``
+then sits within 0.13 mV of vdd/2 at tt, ss and ff (same deck).

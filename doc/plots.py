@@ -5,7 +5,7 @@
 """Usage: plots.py RUNS OUTPUT [PLOT ...] [--mismatch FOLDER]
 
 RUNS is a sign-off spec folder (build/signoff/curdrop/spec). PLOT is any of
-gain, noise, startup, offset, droplet and thd, all of them when none is
+gain, noise, startup, wakeup, offset, droplet and thd, all of them when none is
 named, and each is written as OUTPUT/PLOT.png.
 """
 
@@ -207,6 +207,37 @@ def startup(runs, output):
     save(figure, output, "startup.png")
 
 
+def wakeup(runs, output):
+    """pd, bias current, ref and out - ref around pd falling (powerdown bench)."""
+    names = corners(runs, "powerdown")
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(6, 5.2), dpi=DPI)
+    pd, bias, reference, difference = axes
+    fall = 350.1
+    for corner in names:
+        raw = rawfile.read(run_file(runs, "powerdown", corner, "powerdown.raw"))
+        time = raw["time"] * 1e6 - fall
+        shown = (time >= -20) & (time <= 80)
+        woke = figure_of(runs, "powerdown", corner, "wake_us")
+        before = figure_of(runs, "powerdown", corner, "before_mv")
+        pd.plot(time[shown], raw["pd"][shown], label=corner)
+        bias.plot(time[shown], raw["ibias"][shown] * 1e6, label=f"{corner}, awake at {woke:.1f} us")
+        reference.plot(time[shown], raw["ref"][shown], label=corner)
+        difference.plot(time[shown], raw["difference"][shown] * 1e3 - before, label=corner)
+    difference.axhspan(-1, 1, color="0.9", label="1 mV band")
+    difference.set_ylim(-5, 5)
+    pd.set_ylabel("pd (V)")
+    bias.set_ylabel("bias (uA)")
+    reference.set_ylabel("ref (V)")
+    difference.set_ylabel("out - ref, from\nbefore (mV)")
+    difference.set_xlabel("time from pd falling, after 200 us of power-down (us)")
+    difference.set_xlim(-20, 80)
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    bias.legend(loc="lower right", fontsize=7)
+    pd.set_title(f"Wake-up from power-down, {', '.join(names)}, {bench_netlist(runs, 'powerdown', names)}")
+    save(figure, output, "wakeup.png")
+
+
 # ----------------------------------------------------------------------------
 # Offset over mismatch
 # ----------------------------------------------------------------------------
@@ -298,6 +329,7 @@ PLOTS = {
     "gain":    gain,
     "noise":   noise,
     "startup": startup,
+    "wakeup":  wakeup,
     "offset":  offset,
     "droplet": droplet,
     "thd":     spectrum,

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -271,14 +272,20 @@ def test_bench_without_its_files_exits_non_zero(tmp_path, monkeypatch, capsys):
 # Verilog-A against the fit's own equations
 # ----------------------------------------------------------------------------
 
+def compiled_model(folder):
+    """model/curdrop.va compiled by OpenVAF into folder, for ngspice's pre_osdi."""
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is missing"
+    osdi = folder / "curdrop.osdi"
+    subprocess.run(["openvaf", "--target_cpu", "generic", "-o", str(osdi), os.path.join(ROOT, "model", "curdrop.va")],
+                   check=True, capture_output=True)
+    return osdi
+
+
 def test_compiled_model_follows_the_fit_equations(tmp_path):
     # Stage 1 is linear and the reference stiff, so the channel's gain is
     # the product of the two stage responses and its harmonics are stage 2's.
-    for tool in ("openvaf", "ngspice"):
-        assert shutil.which(tool), f"{tool} is missing"
-    osdi = tmp_path / "curdrop.osdi"
-    subprocess.run(["openvaf", "--target_cpu", "generic", "-o", str(osdi), os.path.join(ROOT, "model", "curdrop.va")],
-                   check=True, capture_output=True)
+    osdi = compiled_model(tmp_path)
     stage1 = model.Stage(gm=1.46e-3, go=2.5e-8, co=60e-12, mirror_pole=3e6, rf=1.2e6, rg=39.24e3, cf=0.3e-12, cin=10e-12)
     parameters = {"ref_resistance": 1e-3, "ref_inductance": 0.0, "ref_offset": 0.0, "offset1": 0.0, "offset2": 0.0,
                   **{f"trim_weight{bit}": 0.0 for bit in range(6)},
@@ -307,3 +314,26 @@ def test_compiled_model_follows_the_fit_equations(tmp_path):
     for measured, wanted in zip(phasors[2:5], predicted):
         assert 20 * math.log10(abs(measured) / abs(wanted)) == pytest.approx(0, abs=0.3)
         assert abs(np.angle(measured / wanted)) < 0.05
+
+
+def test_compiled_model_powers_down_with_pd_high(tmp_path):
+    # pd high: the supply current drops to pd_current and ref and out go to
+    # vss, as the transistor channel's power-down gives them; pd low again
+    # brings ref back to vdd/2.
+    osdi = compiled_model(tmp_path)
+    readings = {}
+    for state, level in (("awake", "0"), ("down", "3.3")):
+        deck = ["model power-down", *model.model_card({}), f"ndut vdd 0 inp ref out 0 0 0 0 0 vdd pd {model.CARD}",
+                "vdd vdd 0 3.3", f"vpd pd 0 {level}", "vterm tp ref dc 0", "rtp tp inp 20k", "ctp inp ref 50p",
+                "rload out 0 10meg", ".control", f"pre_osdi {osdi}", "op",
+                "let idd_na = -i(vdd) * 1e9", "let ref_mv = v(ref) * 1e3", "let out_mv = v(out) * 1e3",
+                "print idd_na ref_mv out_mv", ".endc", ".end"]
+        (tmp_path / f"{state}.sp").write_text("\n".join(deck) + "\n")
+        done = subprocess.run(["ngspice", "-b", str(tmp_path / f"{state}.sp")], capture_output=True, text=True, cwd=tmp_path)
+        assert done.returncode == 0 and not model.errors(done.stdout + done.stderr), done.stdout + done.stderr
+        readings[state] = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    assert readings["awake"]["idd_na"] == pytest.approx(372e3, rel=0.01)
+    assert readings["awake"]["ref_mv"] == pytest.approx(1650, abs=5)
+    assert readings["down"]["idd_na"] == pytest.approx(10, rel=0.01)
+    assert abs(readings["down"]["ref_mv"]) < 1
+    assert abs(readings["down"]["out_mv"]) < 1

@@ -12,14 +12,17 @@ mid-supply to a sampling ADC. It runs from 3.0 V to 3.6 V and from -40 C to
 Two non-inverting stages of 30 dB are cascaded. Each is a mirrored-cascode
 OTA with an rppd feedback network of identical units and a mirror ratio
 B = 3. Stage 1 has Rf1 = 31 Ru and Rg1 = 1 Ru of 20 kohm. Stage 2 has
-Rf2 = 64 Ru and Rg2 = 2 Ru of 20 kohm, so its ideal gain is 33 and the
+Rf2 = 64 Ru and Rg2 = 2 Ru of 40 kohm, so its ideal gain is 33 and the
 channel's is 1056 (60.47 dB), which offsets the 0.5 dB that the two finite
 loop gains take. A reference buffer holds the thermopile's low end at
 mid-supply and takes the gain-resistor return of both stages, so
 `out = ref + G (inp - ref)` with G within 0.1 dB of 1000, and the
 reference's own error reaches `out` with unity gain. The offset trim is a
 current steered into the first stage's mirror nodes, with no switch in the
-signal path.
+signal path. A static pin `pd` powers the channel down: one inverter in the
+bias leaf makes `pdb`, and single switches on bias and supply nodes, never
+in the signal path, hold every current source off, open the start-up and
+the reference divider, and pull `ref` and so `out` to 0 V.
 
 ```
 trim[5:0] --> trim_dac --> stage-1 mirror nodes a, b
@@ -41,10 +44,10 @@ cells. Every channel bench runs on the whole extraction of the drawn block.
 
 | Leaf | Contents | Current budget |
 |---|---|---|
-| bias | beta multiplier, K = 8, on a 27 kohm rppd, start-up that acts in DC and on the ramp, cascode gate replicas | 20 uA |
-| reference | two 480 kohm rppd strings and a five-transistor NMOS-input follower, MOS capacitors on the tap and on `buf` | 25 uA |
-| stage1 | 6000 um2 per side PMOS pair in weak inversion, degenerated NMOS and PMOS cascode mirrors, Rf1, Rg1, Cf1, Cc1 | 180 uA |
-| stage2 | 600 um2 per side PMOS pair, NMOS and PMOS cascode mirrors biased 0.5 V and 0.6 V from the rails, Rf2, Rg2, Cf2, Cc2 | 150 uA |
+| bias | beta multiplier, K = 8, on a 27 kohm rppd, start-up that acts in DC and on the ramp, cascode gate replicas; the `pd` inverter, holds on `nbias` and `pbias`, the start-up's stack switch and `st` hold | 20 uA |
+| reference | two 480 kohm rppd strings, opened at both ends in power-down, and a five-transistor NMOS-input follower, MOS capacitors on the tap and on `buf`, `buf` pulled to vss in power-down | 25 uA |
+| stage1 | 6000 um2 per side PMOS pair in weak inversion, degenerated NMOS and PMOS cascode mirrors, Rf1, Rg1, Cf1, Cc1 split between an NMOS capacitor on vss and a PMOS capacitor on vdd | 180 uA |
+| stage2 | 600 um2 per side PMOS pair, NMOS and PMOS cascode mirrors biased 0.5 V and 0.6 V from the rails, Rf2 and Rg2 of 40 kohm units, Cf2, Cc2 | 150 uA |
 | trim_dac | six binary-weighted PMOS unit sources (40 um2 a unit), each steered to node a or b by its own pin | 2 uA |
 
 ## 2. Ports
@@ -58,8 +61,11 @@ The top cell `curdrop` has the ports below.
 | ref | output | mid-supply reference, thermopile reference end, ADC reference |
 | out | output | ref + G (inp - ref) |
 | trim0 to trim5 | static input | offset-binary trim code, trim5 is the MSB, tied to vdd or vss |
+| pd | static input | power-down, high (vdd) to power down, tied to vss to run; no pull-down inside |
 
-A higher code raises `out - ref`. Mid-code is 32 (trim5 high).
+A higher code raises `out - ref`. Mid-code is 32 (trim5 high). With `pd`
+high every current is off, `ref` is held at vss and `out` falls to vss
+through the feedback resistors (section 3).
 
 ## 3. Results
 
