@@ -649,7 +649,7 @@ the start-up has to leave the zero-current state with the supply already
 up, and ``mid`` starts from 0 V, so this takes longer. Both figures include
 the thermopile fixture of section 7.1, whose 20 kohm and 50 pF
 settle ``inp`` after ``ref`` returns. The Verilog-A model (section 7.4)
-takes the same pin: with ``pd`` high its supply current is a fixed 10 nA
+takes the same pin: with ``pd`` high its supply current is a fixed 21 nA
 and ``ref`` is held at vss; it does not model the bias start-up, so it
 wakes as fast as its reference and stages settle.
 

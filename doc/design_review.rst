@@ -464,6 +464,49 @@ that widened the linear-range sweeps (doc/failures.rst, entry 29).
        wire loads plainly (README, section 3).
      - This review, the README and the datasheet, read through on
        2026-12-26.
+   * - R21
+     - ``out - ref`` rejected the supply by 39.6 dB at 100 Hz but 20.2 dB at
+       1 kHz, falling 20 dB a decade: about 100 uV at the input per volt of
+       ripple at 1 kHz.
+     - Mechanism from the circuit: stage 1's MOS load Cc1 sat on vss while
+       ``out1`` follows ``ref`` and so vdd/2, and the OTA needed an input
+       error of w Cc1 / (2 Gm1) to drive it; the divider passed the ripple
+       as it should (doc/failures.rst, entry 30). One attempt, kept: half of
+       Cc1 is now a PMOS capacitor of the same size on vdd, so the two
+       halves' currents cancel. The reference and its filter are unchanged,
+       so the wake-up does not trade against it.
+     - @R21@
+   * - R22
+     - The switched 2 pF settled within 1 mV in 4.62 us to 4.81 us at the
+       corners and 5.55 us and 5.96 us at two crossings, ending in a
+       one-sided tail of about 1.5 us.
+     - Mechanism from the circuit: not a doublet of stage 2's loop (with
+       ``ref`` ideal, ``out`` settles as one 0.7 us pole) nor a cascode
+       node (``ncas`` and ``pcas`` recover within 0.5 us), but ``ref``:
+       the kick reaches it as Rg2's current, most of it Cf2's charge, ``ref``
+       is 7.1 kohm from 10 kHz to 1 MHz, and the thermopile's input divider
+       turns its dip into ``inp - ref``, which decays with 20 kohm and
+       50 pF and is amplified by 1056 (doc/failures.rst, entries 31 and
+       32). Attempt at 3.5 us, kept: stage 2's feedback on 40 kohm units
+       (same ratio) with half of Cf2, which halves the current and the
+       charge into ``ref``. A larger follower current made it worse and was
+       not kept.
+     - @R22@
+   * - R23
+     - The channel had no power-down: 372 uA at typical whenever the
+       supply was up (architecture, section 9).
+     - Pin ``pd`` on ``curdrop``, ``channel``, the symbol, the example
+       decks and the model. One inverter in the bias leaf makes ``pdb``;
+       switches hold ``nbias`` at vss and ``pbias`` at vdd, open the
+       start-up's stack at vdd and hold ``st`` low, open the divider at both
+       ends and pull ``buf`` to vss. The bias and reference leaves are
+       redrawn and signed off alone, and the drawn channel carries ``pd`` to
+       a labelled pin. Own rows ``idd_pd`` (at most 1000 nA), ``wake_us``
+       and ``pd_ramp_start`` (at most 50 us each) at every corner on the
+       whole extraction, and in ``make crossings``. Planted fault
+       ``startup_gating_left_out`` (the stack switch and the ``st`` hold not
+       drawn) for ``idd_pd``.
+     - @R23@
 
 3. Model
 --------

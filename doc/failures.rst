@@ -498,17 +498,55 @@ from 10 kHz to 1 MHz (the follower's 1/gm), so it dipped by 0.69 mV. The
 thermopile holds ``inp`` to ``ref`` through 50 pF against about 2 pF from
 ``inp`` to the rails, so ``inp - ref`` read +29 uV and then -1.9 uV, which
 decays with the thermopile's 20 kohm and 50 pF and is amplified by 1056
-through stage 1's 1.2 us closed-loop response. Fix: stage 2's feedback on
-40 kohm units (Rf2 64 units, Rg2 2 units, the same ratio) with half the
-area of Cf2, so that Rg2 carries half the current and Cf2 half the charge
-into ``ref``. On the schematic at typical: 2.65 us. Tried and not kept,
-same deck: stage 2's MOS load halved (4.03 us), Cf2 halved alone (4.55 us),
-Cf2 left out (4.38 us), 40 kohm units with Cf2 kept (3.51 us), 40 kohm units
-without Cf2 (1.77 us, but with a 0.56 mV overshoot, which a stage 2 with no
-lead capacitor would not keep at other loads), and 60 kohm units with a
-third of Cf2 (5.39 us, the pole at stage 2's input falls toward its
-crossover). The extra noise of Rg2 is 1 nV/rtHz at the channel's input.
-The corners and crossings are in doc/design_review.rst, R22.
+through stage 1's 1.2 us closed-loop response. The attempt at 3.5 us put
+stage 2's feedback on 40 kohm units (Rf2 64 units, Rg2 2 units, the same
+ratio), so that Rg2 carries half the current into ``ref``, and then sized
+the lead capacitor Cf2. On the schematic at typical (same deck), with Cf2
+at half its old area: 2.65 us. On the whole extraction the track time and
+stage 2's margin went together (typical; the first row is run R, the
+second run S, the channel's configuration on commit 7395991, the others
+``signoff sim`` of the sample_hold and stability benches on copies of the
+tree of commit 6eadd1b with only Cf2 changed, 2026-12-26):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage 2 feedback
+     - Track time, typical
+     - Stage 2 margin, typical (edges)
+   * - 20 kohm units, Cf2 8 um by 8 um, before R21 and R22
+     - 4.81 us
+     - 92.1 deg (92.8 and 93.9 deg)
+   * - 40 kohm units, Cf2 5.66 um
+     - 3.12 us
+     - 76.7 deg (74.7 and 79.4 deg)
+   * - 40 kohm units, Cf2 6.93 um
+     - 3.48 us
+     - 81.3 deg (81.0 and 83.8 deg)
+   * - 40 kohm units, Cf2 8 um
+     - 3.78 us
+     - 85.8 deg (87.1 and 88.1 deg)
+   * - 40 kohm units, Cf2 10 um (kept)
+     - 4.36 us
+     - 95.4 deg (99.4 and 97.1 deg)
+   * - 40 kohm units, Cf2 12 um
+     - 4.97 us
+     - 106.9 deg (115.1 and 108.2 deg)
+
+The 40 kohm units' distributed capacitance (about 0.5 pF along 2.56 Mohm)
+takes phase from stage 2's loop, which a larger lead gives back, while the
+lead's charge on a kick lands in ``ref`` through Rg2. 3.5 us is reached
+only with Cf2 near 7 um, which costs stage 2 about 11 degrees of margin, so
+by the issue's rule (kept only where no row loses margin) the kept point is
+Cf2 at 10 um by 10 um: stage 2's margin rises by 3 degrees and the track
+time falls by about 0.5 us at each corner. The 3.5 us aim is not met; the
+figures at the corners and crossings are in doc/design_review.rst, R22.
+Tried and not kept, on the schematic at typical (same hand-run deck): stage
+2's MOS load halved (4.03 us), Cf2 halved on 20 kohm units (4.55 us), Cf2
+left out (4.38 us), 40 kohm units without Cf2 (1.77 us, with a 0.56 mV
+overshoot), and 60 kohm units with a third of Cf2 (5.39 us, the pole at
+stage 2's input falls toward its crossover). The extra noise of Rg2 is
+1 nV/rtHz at the channel's input.
 
 33. Divider switches moved ref by 0.7 mV
 ----------------------------------------

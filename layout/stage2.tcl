@@ -175,7 +175,7 @@ res_drop RFB 34 1 ref
 # Lead capacitor
 # ----------------------------------------------------------------------------
 
-set top_plate [lead_cap CF 5.66 $block inn fb2]
+set top_plate [lead_cap CF 10 $block inn fb2]
 
 # ----------------------------------------------------------------------------
 # Tracks, spines and port labels

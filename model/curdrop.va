@@ -22,77 +22,77 @@ module curdrop(vdd, vss, inp, ref, out, trim0, trim1, trim2, trim3, trim4, trim5
     // supply and reference buffer
     parameter real supply_current  = 372.0e-6  from [0:inf);
     parameter real supply_knee     = 0.3       from (0:inf);
-    parameter real ref_offset      = -450.2e-6;
-    parameter real ref_resistance  = 4.613e3   from (0:inf);
-    parameter real ref_inductance  = 230.4e-6  from [0:inf);
+    parameter real ref_offset      = -498.2e-6;
+    parameter real ref_resistance  = 4.899e3   from (0:inf);
+    parameter real ref_inductance  = 267.2e-6  from [0:inf);
 
-    // power-down: supply current with pd high (the idd_pd row at typical,
+    // power-down: supply current with pd high (the idd_pd figure at typical,
     // not fitted per corner) and the switch that holds ref at vss
-    parameter real pd_current      = 10.0e-9   from [0:inf);
+    parameter real pd_current      = 21.15e-9  from [0:inf);
     parameter real pd_resistance   = 10.0e3    from (0:inf);
 
     // stage 1
     parameter real gm1             = 1.440e-3  from (0:inf);
-    parameter real go1             = 8.770e-9  from (0:inf);
-    parameter real co1             = 44.41e-12 from (0:inf);
-    parameter real mirror_pole1    = 554.7e3   from (0:inf);
+    parameter real go1             = 9.045e-9  from (0:inf);
+    parameter real co1             = 44.68e-12 from (0:inf);
+    parameter real mirror_pole1    = 554.5e3   from (0:inf);
     parameter real rf1             = 610.4e3   from (0:inf);
     parameter real rg1             = 19.69e3   from (0:inf);
-    parameter real cf1             = 630.9e-15 from [0:inf);
-    parameter real cin1            = 2.889e-12 from [0:inf);
-    parameter real offset1         = -4.413e-3;
-    parameter real headroom1_high  = 208.7e-3;
-    parameter real headroom1_low   = 177.5e-3;
-    parameter real swing1_low      = -13.37e-3;
-    parameter real swing1_high     = 17.53e-3;
-    parameter real swing1_g2       = -561.4e-12;
-    parameter real swing1_g3       = -19.13e-9;
+    parameter real cf1             = 635.3e-15 from [0:inf);
+    parameter real cin1            = 2.919e-12 from [0:inf);
+    parameter real offset1         = -4.415e-3;
+    parameter real headroom1_high  = 209.4e-3;
+    parameter real headroom1_low   = 178.2e-3;
+    parameter real swing1_low      = -13.34e-3;
+    parameter real swing1_high     = 17.57e-3;
+    parameter real swing1_g2       = -1.041e-9;
+    parameter real swing1_g3       = 29.59e-9;
     parameter real swing1_g4       = 0;
     parameter real swing1_g5       = 0;
-    parameter real swing1_c2       = 1.321e-12;
-    parameter real swing1_c3       = 142.7e-15;
-    parameter real noise1_white    = 391.7e-18 from [0:inf);
-    parameter real noise1_flicker  = 232.0e-15 from [0:inf);
-    parameter real noise1_exponent = 1.108     from (0:inf);
+    parameter real swing1_c2       = 110.6e-15;
+    parameter real swing1_c3       = -8.434e-12;
+    parameter real noise1_white    = 391.6e-18 from [0:inf);
+    parameter real noise1_flicker  = 231.4e-15 from [0:inf);
+    parameter real noise1_exponent = 1.109     from (0:inf);
 
     // trim DAC, input-referred
-    parameter real trim_weight0    = 140.3e-6;
-    parameter real trim_weight1    = 280.5e-6;
-    parameter real trim_weight2    = 560.9e-6;
-    parameter real trim_weight3    = 1.121e-3;
-    parameter real trim_weight4    = 2.242e-3;
-    parameter real trim_weight5    = 4.480e-3;
-    parameter real trim_white      = 1.487e-18 from [0:inf);
-    parameter real trim_flicker    = 599.9e-18 from [0:inf);
+    parameter real trim_weight0    = 140.4e-6;
+    parameter real trim_weight1    = 280.7e-6;
+    parameter real trim_weight2    = 561.3e-6;
+    parameter real trim_weight3    = 1.122e-3;
+    parameter real trim_weight4    = 2.243e-3;
+    parameter real trim_weight5    = 4.483e-3;
+    parameter real trim_white      = 1.488e-18 from [0:inf);
+    parameter real trim_flicker    = 600.6e-18 from [0:inf);
     parameter real trim_exponent   = 1.145     from (0:inf);
     parameter real logic_width     = 0.05      from (0:inf);
 
     // stage 2
     parameter real gm2             = 1.214e-3  from (0:inf);
-    parameter real go2             = 8.933e-9  from (0:inf);
-    parameter real co2             = 17.83e-12 from (0:inf);
-    parameter real mirror_pole2    = 2.033e6   from (0:inf);
-    parameter real rf2             = 1.260e6   from (0:inf);
-    parameter real rg2             = 39.38e3   from (0:inf);
-    parameter real cf2             = 50.50e-15 from [0:inf);
-    parameter real cin2            = 221.0e-15 from [0:inf);
-    parameter real offset2         = 4.204e-6;
-    parameter real headroom2_high  = 118.1e-3;
-    parameter real headroom2_low   = 81.83e-3;
-    parameter real swing2_low      = -585.1e-3;
-    parameter real swing2_high     = 710.9e-3;
-    parameter real swing2_g2       = -1.054e-9;
-    parameter real swing2_g3       = 473.0e-12;
-    parameter real swing2_g4       = 3.931e-9;
-    parameter real swing2_g5       = 6.460e-9;
-    parameter real swing2_c2       = 331.4e-15;
+    parameter real go2             = 9.080e-9  from (0:inf);
+    parameter real co2             = 18.37e-12 from (0:inf);
+    parameter real mirror_pole2    = 1.647e6   from (0:inf);
+    parameter real rf2             = 2.512e6   from (0:inf);
+    parameter real rg2             = 78.48e3   from (0:inf);
+    parameter real cf2             = 94.03e-15 from [0:inf);
+    parameter real cin2            = 66.46e-15 from [0:inf);
+    parameter real offset2         = 21.84e-6;
+    parameter real headroom2_high  = 116.1e-3;
+    parameter real headroom2_low   = 80.41e-3;
+    parameter real swing2_low      = -588.0e-3;
+    parameter real swing2_high     = 718.3e-3;
+    parameter real swing2_g2       = -1.080e-9;
+    parameter real swing2_g3       = 400.2e-12;
+    parameter real swing2_g4       = 3.989e-9;
+    parameter real swing2_g5       = 6.614e-9;
+    parameter real swing2_c2       = 331.8e-15;
     parameter real swing2_c3       = -195.6e-15;
-    parameter real rail2_high_current = 1.856e-9 from [0:inf);
-    parameter real rail2_high_width   = 103.3e-3 from (0:inf);
-    parameter real rail2_low_current  = 15.93e-12 from [0:inf);
-    parameter real rail2_low_width    = 74.42e-3 from (0:inf);
-    parameter real noise2_white    = 789.0e-18 from [0:inf);
-    parameter real noise2_flicker  = 2.259e-12 from [0:inf);
+    parameter real rail2_high_current = 2.292e-9 from [0:inf);
+    parameter real rail2_high_width   = 107.4e-3 from (0:inf);
+    parameter real rail2_low_current  = 113.1e-12 from [0:inf);
+    parameter real rail2_low_width    = 97.27e-3 from (0:inf);
+    parameter real noise2_white    = 1.422e-15 from [0:inf);
+    parameter real noise2_flicker  = 2.260e-12 from [0:inf);
     parameter real noise2_exponent = 1.116     from (0:inf);
 
     // output limits

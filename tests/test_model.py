@@ -334,6 +334,6 @@ def test_compiled_model_powers_down_with_pd_high(tmp_path):
         readings[state] = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
     assert readings["awake"]["idd_na"] == pytest.approx(372e3, rel=0.01)
     assert readings["awake"]["ref_mv"] == pytest.approx(1650, abs=5)
-    assert readings["down"]["idd_na"] == pytest.approx(10, rel=0.01)
+    assert readings["down"]["idd_na"] == pytest.approx(21.15, rel=0.01)
     assert abs(readings["down"]["ref_mv"]) < 1
     assert abs(readings["down"]["out_mv"]) < 1

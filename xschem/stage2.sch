@@ -341,15 +341,15 @@ C {lab_pin.sym} 2200 1230 0 0 {name=l124 lab=vss}
 T {array end dummy} 2160 1252 0 0 0.22 0.22 {}
 T {CF} 1615 1171 0 0 0.26 0.26 {}
 T {cap_cmim
-5.66u x 5.66u
-C=49f} 1615 1188 0 0 0.22 0.22 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CF w=5.66u l=5.66u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
+10u x 10u
+C=152f} 1615 1188 0 0 0.22 0.22 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CF w=10u l=10u model=cap_cmim spiceprefix=X m=1 hide_texts=true}
 C {lab_pin.sym} 1600 1170 0 0 {name=l125 lab=fb2}
 C {lab_pin.sym} 1600 1230 0 0 {name=l126 lab=inn}
-T {lead, half the area of Cf
-Rf = Cin Rg, since its
-charge on a kick lands in
-ref through Rg2} 1560 1252 0 0 0.22 0.22 {}
+T {lead, 1.56 times Cf Rf =
+Cin Rg, so stage 2 keeps
+its margin on the 40 kohm
+units} 1560 1252 0 0 0.22 0.22 {}
 T {CC} 910 350 0 0 0.26 0.26 {}
 T {400u/10u ng=40} 910 366 0 0 0.22 0.22 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=CC w=400u l=10u ng=40 model=sg13_hv_nmos spiceprefix=X m=1 hide_texts=true}
