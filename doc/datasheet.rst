@@ -6,19 +6,22 @@ DC-coupled thermopile readout channel, 60 dB, IHP SG13G2 (sg13_hv devices)
 1. Features
 -----------
 
-- Closed-loop gain of 60 dB (59.97 dB to 59.99 dB over the corners), DC-coupled,
+- Closed-loop gain of 60 dB (60.05 dB to 60.08 dB over the corners), DC-coupled,
   referred to a mid-supply reference that also takes the thermopile's low end
-- Input noise of 1.36 uV rms from 1 Hz to 1 kHz with the 20 kohm thermopile
+- Input noise of 1.37 uV rms from 1 Hz to 1 kHz with the 20 kohm thermopile
   included, 1.47 uV at the fast corner
-- THD of -101.5 dB for a 0.5 mV peak, 100 Hz input
+- THD of -101.3 dB for a 0.5 mV peak, 100 Hz input
 - Six-pin offset-binary trim with a span of plus or minus 4.4 mV, 140 uV a
   step, and no switch in the signal path
 - 372 uA at typical, 280 uA to 495 uA over the corners of 3.0 V to 3.6 V and
   -40 C to 85 C
 - Dynamic range of 55 dB over 1 Hz to 1 kHz, up to a 1.1 mV peak input at
   -60 dB THD
-- Settles into a switched 2 pF sample-and-hold within 4.8 us
-- Drawn and extracted as one block of 1417.5 um by 313.6 um, Verilog-A
+- Settles into a switched 2 pF sample-and-hold within 4.5 us
+- Power-down pin: 21 nA at typical, 30 nA at most over the corners, awake
+  within 25 us
+- Supply rejection of ``out - ref`` of at least 46.7 dB at 1 kHz
+- Drawn and extracted as one block of 1424.5 um by 316.3 um, Verilog-A
   model for system simulation
 
 2. Description
@@ -117,40 +120,40 @@ part; an untrimmed part's offset shifts them (section 7.2).
      - Limit
      - Source
    * - Gain, 100 Hz
-     - 59.97 dB
-     - 59.97 dB to 59.99 dB
+     - 60.05 dB
+     - 60.05 dB to 60.08 dB
      - 59.5 dB to 60.5 dB
-     - drawn, run R
+     - drawn, run P
    * - Gain, 40 uV droplet step through the 5 ms thermopile, from power-up
-     - 59.92 dB
-     - 59.92 dB to 59.95 dB
+     - 60.01 dB
+     - 60.01 dB to 60.04 dB
      - 59.5 dB to 60.5 dB
-     - drawn, run R
+     - drawn, run P
    * - THD, 0.5 mV peak at 100 Hz
-     - -101.5 dB
-     - -96.1 dB
+     - -101.3 dB
+     - -95.7 dB
      - -60 dB (stretch -70 dB)
-     - drawn, run R
+     - drawn, run P
    * - Input noise, 1 Hz to 1 kHz, 20 kohm source included
-     - 1.36 uV rms
+     - 1.37 uV rms
      - 1.47 uV rms
      - 2 uV rms (stretch 1.5 uV rms)
-     - drawn, run R
+     - drawn, run P
    * - Offset before trim, mid-code
      - 
-     - 358 uV
+     - 435 uV
      - reported
-     - drawn, run R
+     - drawn, run P
    * - Offset after trim, 27 C
      - 
-     - 66.9 uV
+     - 71.3 uV
      - 100 uV
-     - drawn, run R
+     - drawn, run P
    * - Offset with the 27 C code held, -40 C and 85 C
      - 
-     - 97.7 uV and 128.1 uV
+     - 112.6 uV and 114.1 uV
      - 300 uV
-     - drawn, run R
+     - drawn, run P
    * - Offset drift after trim, box method over -40 C to 85 C
      - 0.42 uV/C mean
      - 1.44 uV/C (worst seed)
@@ -160,82 +163,97 @@ part; an untrimmed part's offset shifts them (section 7.2).
      - 140 uV
      - 103 uV to 174 uV
      - 
-     - drawn, run R
+     - drawn, run P
    * - Trim span, codes 0 and 63
      - -4.42 mV, +4.41 mV
      - -3.24 mV, +3.23 mV
      - plus or minus 3 mV
-     - drawn, run R
+     - drawn, run P
    * - Trim carry step farthest from 1 LSB, carries 0 to 1 up to 31 to 32
      - 0.995 LSB
      - 0.995 LSB
      - 0.5 LSB to 1.5 LSB
-     - drawn, run R
+     - drawn, run P
    * - Null read-back error, +1 mV and -1 mV planted at the stage-1 input, read with their sign
-     - 0.000 uV
+     - 0.001 uV
      - 0.001 uV
      - 10 uV
-     - drawn, run R
+     - drawn, run P
    * - ``ref`` from mid-supply, no mismatch
-     - -0.35 mV
-     - -0.54 mV
+     - -0.53 mV
+     - -0.75 mV
      - 
-     - drawn, run R
+     - drawn, run P
    * - Phase margin, stage 1
-     - 93.2 deg
-     - 91.2 deg
+     - 92.2 deg
+     - 90.2 deg
      - 55 deg
-     - drawn, run R
+     - drawn, run P
    * - Phase margin, stage 2, 10 pF and 12 pF
-     - 92.1 deg
-     - 90.9 deg
+     - 95.4 deg
+     - 92.5 deg
      - 55 deg
-     - drawn, run R
+     - drawn, run P
    * - Phase margin, reference
      - 79.0 deg
      - 78.6 deg
      - 55 deg
-     - drawn, run R
+     - drawn, run P
    * - Phase margin at either edge of the linear range, stage 1, stage 2 and reference
-     - 92.8, 93.9 and 78.3 deg
-     - 91.3, 92.7 and 78.1 deg
+     - 92.2, 97.1 and 78.6 deg
+     - 90.5, 94.2 and 78.4 deg
      - 55 deg each
-     - drawn, run R
+     - drawn, run P
    * - Start-up from the start of a 10 us supply ramp
-     - 17.2 us
-     - 17.4 us
+     - 17.0 us
+     - 17.3 us
      - 50 us
-     - drawn, run R
+     - drawn, run P
    * - Supply current, mid-code
      - 372 uA
      - 495 uA (fast corner)
      - 500 uA at typical
-     - drawn, run R
+     - drawn, run P
    * - Supply rejection of ``out - ref``, 100 Hz and 1 kHz
-     - 39.7 dB, 20.2 dB
-     - 39.6 dB, 20.2 dB
+     - 48.6 dB, 54.2 dB
+     - 46.9 dB, 46.7 dB
      - reported
-     - drawn, run R
+     - drawn, run P
    * - Supply rejection of ``out`` alone, 100 Hz and 1 kHz
-     - 5.9 dB, 5.8 dB
-     - 5.9 dB, 5.8 dB
+     - 5.9 dB, 6.0 dB
+     - 5.9 dB, 5.9 dB
      - reported
-     - drawn, run R
+     - drawn, run P
    * - Linear input range, gain within 1 % of its value at zero, trimmed
-     - -1.18 mV to +0.96 mV
-     - -1.10 mV to +0.95 mV
+     - -1.17 mV to +0.95 mV
+     - -1.09 mV to +0.94 mV
      - reported
-     - drawn, run R
+     - drawn, run P
    * - Output at the edges of the linear range, ``out - ref``
      - -1.11 V to +1.02 V
      - -1.05 V to +1.00 V
      - 
-     - drawn, run R
+     - drawn, run P
    * - Track time into a switched 2 pF sampling capacitor, 1 mV
-     - 4.81 us
-     - 4.81 us
+     - 4.36 us
+     - 4.46 us
      - 5 us (own row)
-     - drawn, run R
+     - drawn, run P
+   * - Supply current with ``pd`` high (own row)
+     - 21 nA
+     - 30 nA (fast corner)
+     - 1000 nA
+     - drawn, run P
+   * - Wake-up after ``pd`` falls, 2 % bias and 1 mV at ``out - ref`` (own row)
+     - 24.6 us
+     - 24.9 us
+     - 50 us
+     - drawn, run P
+   * - Start-up with ``pd`` released 20 us after the supply ramp (own row)
+     - 34.1 us
+     - 41.9 us
+     - 50 us
+     - drawn, run P
    * - Input at THD of -60 dB, 100 Hz
      - 1.105 mV peak
      - 1.088 mV peak
@@ -247,21 +265,27 @@ part; an untrimmed part's offset shifts them (section 7.2).
      - 
      - model, run B
    * - THD of the model, 0.5 mV peak at 100 Hz
-     - -101.7 dB
-     - -96.0 dB
+     - -101.2 dB
+     - -95.6 dB
      - -60 dB (own row)
-     - model, run R
+     - model, run P
    * - THD of the model against the transistors
-     - 0.22 dB
+     - 0.08 dB
      - 
      - 3 dB at typical
-     - model, run R
+     - model, run P
 
 5. Error budget
 ---------------
 
 The budget splits each figure by block at the typical corner, from run R
-on the whole drawn block, unless stated.
+on the whole drawn block (commit 9ebef7d), unless stated. It was not
+repeated after R21 to R23, which changed three things that it splits: stage
+2's feedback is now on 40 kohm units, so its Rg2 term is twice the power
+(1 nV/rtHz at the input, still far below stage 1's), the channel's gain
+rose by 0.08 dB to 60.05 dB at 100 Hz because stage 2's lighter feedback
+load raises its loop gain, and stage 1's half of Cc1 on vdd leaves its
+noise and gain terms as they were. Section 4 gives the totals of run P.
 
 5.1 Gain
 ~~~~~~~~
@@ -460,18 +484,19 @@ and from the model.
 -----------------
 
 The curves below are drawn by ``make plots`` (``doc/plots.py``) from the
-benches of run R on the drawn block, except the sweeps (run B).
+benches of run P on the drawn block, except the sweeps (run B) and the
+offsets (runs R and C).
 
 Closed-loop gain and phase from 1 Hz to 10 MHz at the three corners
-(run R):
+(run P):
 
 .. image:: gain.png
 
-Input-referred noise density, with the 20 kohm source's own floor (run R):
+Input-referred noise density, with the 20 kohm source's own floor (run P):
 
 .. image:: noise.png
 
-Harmonics of the 0.5 mV peak, 100 Hz tone at typical (run R):
+Harmonics of the 0.5 mV peak, 100 Hz tone at typical (run P):
 
 .. image:: thd.png
 
@@ -481,16 +506,18 @@ corners (run B, section 8):
 .. image:: sweeps.png
 
 Input offset over the 20 mismatch samples of run R at typical, before and
-after trim (section 5.2 gives the 200 seeds of run C):
+after trim, on the channel before R21 to R23 (section 5.2 gives the 200
+seeds of run C; run P's 20 samples give at most 435 uV before trim and
+71.3 uV after, section 4):
 
 .. image:: offset.png
 
-Start-up from a 10 us supply ramp at the three corners (run R):
+Start-up from a 10 us supply ramp at the three corners (run P):
 
 .. image:: startup.png
 
 Response to a 40 uV droplet step through the thermopile's 5 ms lag
-(run R):
+(run P):
 
 .. image:: droplet.png
 
@@ -535,7 +562,7 @@ the null at mid-code.
 The linear input range of section 4 is simulated on a channel without
 mismatch at mid-code, so it stands for a part trimmed to near-zero offset;
 its bench runs no trim. An untrimmed offset shifts it by as much, up to
-358 uV over the 20 samples of run R and 533 uV over the 200 seeds of
+435 uV over the 20 samples of run P and 533 uV over the 200 seeds of
 run C. At 533 uV, a 0.5 mV peak tone on an untrimmed part passes the upper
 edge of the 1 % range (+0.95 mV at the fast corner). Trim before
 characterising distortion or full swing.
@@ -590,14 +617,18 @@ measured DAC weights, and the supply current is drawn from ``vdd``. Section
 
 The supply current is 372 uA at typical and rises with the bias at the
 fast process and when hot. It reaches 495 uA at ff, 3.6 V, 85 C, close to
-the specification's 500 uA, which binds at typical, and 484 uA at ff,
-3.0 V, 85 C (doc/crossings.rst, run Y).
+the specification's 500 uA, which binds at typical (run P), and @SUPPLYX@
+(doc/crossings.rst, run Q).
 A cut of stage 2's mirror ratio that brings every corner under 450 uA was
 tried and not kept, because it put the track time above 5 us (design
-review, R13). Supply ripple reaches ``out - ref`` attenuated by about
-40 dB at 100 Hz and 20 dB at 1 kHz, which is 60 dB more
-referred to the input. The ripple on ``out`` alone is about half the
-supply's, because ``ref`` follows vdd/2.
+review, R13). Supply ripple reaches ``out - ref`` attenuated by at least
+46.9 dB at 100 Hz and 46.7 dB at 1 kHz over the corners (run P), which is
+60 dB more referred to the input: at most 4.6 uV at the input per volt of
+ripple at 1 kHz. Stage 1's MOS load is split between a capacitor on vss
+and one on vdd, so that as ``out1`` follows vdd/2 with ``ref`` it draws no
+net current (design review, R21); with the whole load on vss the rejection
+fell 20 dB a decade, to 20.2 dB at 1 kHz. The ripple on ``out`` alone is
+about half the supply's, because ``ref`` follows vdd/2.
 
 7.6 Power-down
 ~~~~~~~~~~~~~~
@@ -722,8 +753,8 @@ open-loop core, with the pairs that close the three loops (``out1`` and
 ``curdrop`` holds ``channel`` and the three straps that close them. Every
 channel row of section 4 is simulated on the extraction of the drawn block.
 
-The block is 1417.5 um by 313.6 um (444,473 um2, from signoff's LVS in
-run R). Every pin is on Metal4 at its top edge, at the distances from the
+The block is 1424.5 um by 316.3 um (450,500 um2, from signoff's LVS in
+run P). Every pin is on Metal4 at its top edge, at the distances from the
 left edge given in the table below.
 
 .. list-table::
@@ -738,16 +769,18 @@ left edge given in the table below.
      - 5.0 um
    * - out
      - 231.3 um
+   * - pd
+     - 442.7 um
    * - ref
-     - 744.1 um
+     - 749.1 um
    * - inp
-     - 1028.6 um
+     - 1035.6 um
    * - trim0 to trim5
-     - 1412.0 um to 1417.0 um, 1 um apart
+     - 1419.0 um to 1424.0 um, 1 um apart
 
 The drawn ``curdrop`` is shown below from its built GDS (``make
 layout-plot``), each leaf named under it, and the table after it gives the
-sizes and areas (areas from signoff's LVS, run R).
+sizes and areas (from the built GDS of run P).
 
 .. image:: layout.png
 
@@ -760,8 +793,8 @@ sizes and areas (areas from signoff's LVS, run R).
      - Area
      - Matching
    * - stage1
-     - 294.9 um by 287.6 um
-     - 84,799 um2
+     - 294.9 um by 288.3 um
+     - 85,002 um2
      - pair ABBA common-centroid, mirrors interdigitated, each degeneration net's halves mirrored about the array centre, Rg1 centred in the feedback array
    * - stage2
      - 303.4 um by 148.7 um
@@ -772,30 +805,30 @@ sizes and areas (areas from signoff's LVS, run R).
      - 41,762 um2
      - every bit common-centroid in one unit array with the diode
    * - reference
-     - 299.5 um by 88.3 um
-     - 26,450 um2
+     - 303.5 um by 86.9 um
+     - 26,378 um2
      - RT and RB interleaved ABBA, pair and mirror common-centroid
    * - bias
-     - 148.2 um by 170.0 um
-     - 25,190 um2
+     - 151.2 um by 170.8 um
+     - 25,821 um2
      - MN1 centred among MN2 units, MP1 and MP2 interdigitated
    * - all five
      -
-     - 223,314 um2
+     - 224,076 um2
      -
    * - curdrop
-     - 1417.5 um by 313.6 um
-     - 444,473 um2
+     - 1424.5 um by 316.3 um
+     - 450,500 um2
      - the five leaves in one row, routed above them
 
 Every device row sits in a p+ ring on vss or in an n-well ring with its n+
 tie, and every resistor array in its own p+ ring. Each leaf's script
-fails unless Magic's DRC count is zero. In run R each leaf was clean in the
+fails unless Magic's DRC count is zero. In run P each leaf was clean in the
 kit's KLayout decks, matched its schematic in netgen and met its own row on
 its extracted netlist. The drawn ``channel`` and ``curdrop`` were clean in
 the same decks, and LVS matched both drawn cells against the top cells of
-``spice/curdrop.spice`` over the leaf netlists (272 devices in each,
-15 ports in ``channel`` and 11 in ``curdrop``). Antenna and density rules
+``spice/curdrop.spice`` over the leaf netlists (281 devices in each,
+16 ports in ``channel`` and 12 in ``curdrop``). Antenna and density rules
 were not run.
 
 Stage 1's schematic, typed by ``xschem/draw.py`` from its device list, is
@@ -807,7 +840,10 @@ below.
 --------
 
 The figures above come from the runs below. Runs A to D were made on
-2026-12-25 and run R on 2026-12-26, with one thread per ngspice run.
+2026-12-25 and runs R, Y, P and Q on 2026-12-26, with one thread per
+ngspice run. Runs R and Y are of the channel before the power-down pin
+(R23), the split MOS load of stage 1 (R21) and stage 2's 40 kohm feedback
+(R22); runs P and Q are of the channel as it is.
 
 .. list-table::
    :header-rows: 1
@@ -849,3 +885,13 @@ The figures above come from the runs below. Runs A to D were made on
    * - Y
      - ``make -j 5 crossings`` started on commit 7d0c8cd, on the whole
        extraction (``doc/crossings.rst`` gives every command and figure).
+   * - P
+     - ``signoff run --release`` on every configuration of ``signoff/`` on
+       commit d47160c, all side by side, on the whole extraction of the
+       drawn ``curdrop`` as for run R, with the model bench's transistor
+       channel the drawn ``curdrop``. Every configuration ended in SIGNOFF
+       PASS, every row met and every planted fault caught, the start-up
+       gating slip included.
+   * - Q
+     - ``make -j 5 crossings`` on commit d47160c, on the whole extraction
+       (``doc/crossings.rst`` gives every command and figure).

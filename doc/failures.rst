@@ -504,7 +504,7 @@ ratio), so that Rg2 carries half the current into ``ref``, and then sized
 the lead capacitor Cf2. On the schematic at typical (same deck), with Cf2
 at half its old area: 2.65 us. On the whole extraction the track time and
 stage 2's margin went together (typical; the first row is run R, the
-second run S, the channel's configuration on commit 7395991, the others
+second run K, the channel's configuration on commit 7395991, the others
 ``signoff sim`` of the sample_hold and stability benches on copies of the
 tree of commit 6eadd1b with only Cf2 changed, 2026-12-26):
 

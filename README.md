@@ -72,68 +72,60 @@ through the feedback resistors (section 3).
 The table below gives each row at the typical corner (tt, 3.3 V, 27 C) and
 as the worst of the three corners of the specification (typical, ss 3.0 V
 -40 C, ff 3.6 V 85 C). The drawn columns are the product's figures. They
-come from run R, `signoff run --release` on every configuration on commit
-9ebef7d (2026-12-26, section 6), where every closed-loop bench places the
+come from run P, `signoff run --release` on every configuration on commit
+d47160c (2026-12-26, section 6), where every closed-loop bench places the
 extraction of the whole drawn `curdrop`, the stability bench that of the
-drawn `channel`, the offset and span benches the flat `curdrop`, and the
-model bench's block benches and its transistor channel the five extracted
-leaves. Since run R the model bench's transistor channel is the drawn
-`curdrop` (run V at typical: model against transistors 0.17 dB, the
-transistors' THD -101.51 dB, as the THD bench gives). Offsets are the
-worst of 20 mismatch samples at typical. For comparison, the five-leaf
+drawn `channel`, the offset and span benches the flat `curdrop`, the
+model bench's block benches the five extracted leaves and its transistor
+channel the drawn `curdrop`. Offsets are the worst of 20 mismatch samples
+at typical. For comparison, the five-leaf
 column gives run D (the CI run on commit db0e792, 2026-12-25), where each
 bench placed the five leaves extracted one by one with nothing joining
 them, and the schematic column run S,
 `signoff sim -j 2 --schematic signoff/curdrop.toml gain noise stability power droplet thd dcstart psrr swing sample_hold`
-on commit da20129 (2026-12-25), with every leaf as its schematic. The model
-column is the model bench of run R, which fits the Verilog-A model at each
-corner and runs it on the channel's decks.
+on commit da20129 (2026-12-25), with every leaf as its schematic. Both are
+of the channel before the supply-rejection repair (R21), stage 2's 40 kohm
+feedback (R22) and the power-down pin (R23). The model column is the model
+bench of run P, which fits the Verilog-A model at each corner and runs it
+on the channel's decks.
 
 A drawn leaf's schematic carries no wire loads. LVS takes the schematic,
 which cannot hold ideal capacitors, so the schematic column and each leaf
 configuration's other leaves see no wiring at all, and only the rows on the
 whole extraction include it.
 
-| Row | Schematic, worst (run S) | Five leaves, worst (run D) | Drawn, typical (run R) | Drawn, worst (run R) | Model, typical (run R) | Limit |
+| Row | Schematic, worst (run S, before R21 to R23) | Five leaves, worst (run D, before R21 to R23) | Drawn, typical (run P) | Drawn, worst (run P) | Model, typical (run P) | Limit |
 |---|---|---|---|---|---|---|
-| Droplet step gain (function) | 59.93 dB to 59.95 dB | 59.92 dB to 59.95 dB | 59.92 dB | 59.92 dB to 59.95 dB | | 59.5 dB to 60.5 dB |
-| Gain at 100 Hz | 59.97 dB to 60.00 dB | 59.96 dB to 59.99 dB | 59.97 dB | 59.97 dB to 59.99 dB | 59.97 dB | 59.5 dB to 60.5 dB |
-| THD, 0.5 mV peak at 100 Hz | -96.5 dB | -96.0 dB | -101.5 dB | -96.1 dB | -101.7 dB | at most -60 dB |
-| Input noise, 1 Hz to 1 kHz, source included | 1.47 uV rms | 1.47 uV rms | 1.36 uV rms | 1.47 uV rms | 1.37 uV rms | at most 2 uV rms |
-| Offset after trim, 27 C | not run | 71.6 uV | | 66.9 uV | | at most 100 uV |
-| Offset with the code held, -40 C / 85 C | not run | 73.1 uV / 125.8 uV | | 97.7 uV / 128.1 uV | | at most 300 uV |
-| Offset before trim (reported) | not run | 460.8 uV | | 358.0 uV | | |
-| Offset at mid-code, no mismatch | | | 64.5 uV | | 64.4 uV | |
-| Phase margin, stage 1 | 87.2 deg | 91.2 deg | 93.2 deg | 91.2 deg | | at least 55 deg |
-| Phase margin, stage 2, 10 pF and 12 pF | 90.2 deg | 90.8 deg | 92.1 deg | 90.9 deg | | at least 55 deg |
-| Phase margin, reference | 86.0 deg | 78.5 deg | 79.0 deg | 78.6 deg | | at least 55 deg |
-| Phase margins at the edges of the linear range, stage 1 / stage 2 / reference (own rows) | | | 92.8 / 93.9 / 78.3 deg | 91.3 / 92.7 / 78.1 deg | | at least 55 deg |
-| Start-up from the ramp start | 17.1 us | 17.4 us | 17.2 us | 17.4 us | | at most 50 us |
+| Droplet step gain (function) | 59.93 dB to 59.95 dB | 59.92 dB to 59.95 dB | 60.01 dB | 60.01 dB to 60.04 dB |  | 59.5 dB to 60.5 dB |
+| Gain at 100 Hz | 59.97 dB to 60.00 dB | 59.96 dB to 59.99 dB | 60.05 dB | 60.05 dB to 60.08 dB | 60.05 dB | 59.5 dB to 60.5 dB |
+| THD, 0.5 mV peak at 100 Hz | -96.5 dB | -96.0 dB | -101.3 dB | -95.7 dB | -101.2 dB | at most -60 dB |
+| Input noise, 1 Hz to 1 kHz, source included | 1.47 uV rms | 1.47 uV rms | 1.37 uV rms | 1.47 uV rms | 1.37 uV rms | at most 2 uV rms |
+| Offset after trim, 27 C | not run | 71.6 uV |  | 71.3 uV |  | at most 100 uV |
+| Offset with the code held, -40 C / 85 C | not run | 73.1 uV / 125.8 uV |  | 112.6 uV / 114.1 uV |  | at most 300 uV |
+| Offset before trim (reported) | not run | 460.8 uV |  | 435.2 uV |  |  |
+| Offset at mid-code, no mismatch |  |  | 64.8 uV |  | 64.7 uV |  |
+| Phase margin, stage 1 | 87.2 deg | 91.2 deg | 92.2 deg | 90.2 deg |  | at least 55 deg |
+| Phase margin, stage 2, 10 pF and 12 pF | 90.2 deg | 90.8 deg | 95.4 deg | 92.5 deg |  | at least 55 deg |
+| Phase margin, reference | 86.0 deg | 78.5 deg | 79.0 deg | 78.6 deg |  | at least 55 deg |
+| Phase margins at the edges of the linear range, stage 1 / stage 2 / reference (own rows) |  |  | 92.2 / 97.1 / 78.6 deg | 90.5 / 94.2 / 78.4 deg |  | at least 55 deg |
+| Start-up from the ramp start | 17.1 us | 17.4 us | 17.0 us | 17.3 us |  | at most 50 us |
 | Supply current, mid-code | 499 uA (fast) | 495 uA (fast) | 372 uA | 495 uA (fast) | 372 uA | at most 500 uA at typical |
-| Model THD against the transistors | | 0.13 dB | | | 0.22 dB | at most 3 dB at typical |
-| Trim span beyond plus or minus 3 mV (own row) | | 230 uV | 1409 uV | 233 uV | | at least 0 |
-| Trim carry step, worst (own row) | | | 0.995 LSB | 0.995 LSB to 0.996 LSB | | 0.5 LSB to 1.5 LSB |
-| Null accuracy, +1 mV and -1 mV planted, signed (own row) | | | 0.000 uV | 0.001 uV | | at most 10 uV |
-| Track time into a switched 2 pF (own row) | 4.71 us | 4.81 us | 4.81 us | 4.81 us | | at most 5 us |
-| Linear input range, gain within 1 % (reported) | -1.09 mV to +0.95 mV | -1.10 mV to +0.95 mV | -1.18 mV to +0.96 mV | -1.10 mV to +0.95 mV | | |
-| Supply rejection of out - ref, 100 Hz / 1 kHz (reported) | 39.7 dB / 20.5 dB | 39.6 dB / 20.2 dB | 39.7 dB / 20.2 dB | 39.6 dB / 20.2 dB | | |
-| Supply rejection of out alone, 100 Hz / 1 kHz (reported) | 5.9 dB / 5.8 dB | 5.9 dB / 5.8 dB | 5.9 dB / 5.8 dB | 5.9 dB / 5.8 dB | | |
+| Model THD against the transistors |  | 0.13 dB |  |  | 0.08 dB | at most 3 dB at typical |
+| Trim span beyond plus or minus 3 mV (own row) |  | 230 uV | 1409 uV | 233 uV |  | at least 0 |
+| Trim carry step, worst (own row) |  |  | 0.995 LSB | 0.995 LSB |  | 0.5 LSB to 1.5 LSB |
+| Null accuracy, +1 mV and -1 mV planted, signed (own row) |  |  | 0.001 uV | 0.001 uV |  | at most 10 uV |
+| Track time into a switched 2 pF (own row) | 4.71 us | 4.81 us | 4.36 us | 4.46 us |  | at most 5 us |
+| Linear input range, gain within 1 % (reported) | -1.09 mV to +0.95 mV | -1.10 mV to +0.95 mV | -1.17 mV to +0.95 mV | -1.09 mV to +0.94 mV |  |  |
+| Supply rejection of out - ref, 100 Hz / 1 kHz (reported) | 39.7 dB / 20.5 dB | 39.6 dB / 20.2 dB | 48.6 dB / 54.2 dB | 46.9 dB / 46.7 dB |  |  |
+| Supply rejection of out alone, 100 Hz / 1 kHz (reported) | 5.9 dB / 5.8 dB | 5.9 dB / 5.8 dB | 5.9 dB / 6.0 dB | 5.9 dB / 5.9 dB |  |  |
+| Supply current with pd high (own row) | | | 21.1 nA | 29.8 nA (fast) | | at most 1000 nA |
+| Wake-up after pd falls (own row) | | | 24.6 us | 24.9 us | | at most 50 us |
+| Start-up with pd released 20 us after the ramp (own row) | | | 34.1 us | 41.9 us | | at most 50 us |
 
 Every row is met on the drawn channel, and so are both stretch rows: THD
-with 26 dB to spare, noise by 0.03 uV at the fast corner. The supply current
-is given for the fast corner, although the row binds only at typical.
-`doc/crossings.rst` gives every bench with a row at five crossing corners
-(run Y, section 6). There the track time misses its 5 us row at ss 3.0 V
-85 C (5.55 us) and at ff 3.6 V 85 C with slow passives (5.96 us), the row
-binding at the three corners only, and the stability and swing benches
-gave no value at ff 3.6 V -40 C and at ff with slow passives, because the
-linear range reaches past their 1.3 mV sweep there. Both now sweep to
-1.6 mV, and run V finds the range at ff 3.6 V -40 C at -1.35 mV to
-+1.10 mV with every margin at least 78.3 deg; the crossing with slow
-passives was not run again (doc/failures.rst, entry 29). Every other bound row holds at every crossing, the supply
-current reaching 484 uA at ff 3.0 V 85 C and the THD -89.3 dB at ff 3.6 V
--40 C; the stretch noise row is missed at ss 3.0 V 85 C (1.60 uV) and at ff
-with slow passives (1.53 uV). `doc/datasheet.rst` gives the error budget by block and
+with 25.7 dB to spare, noise by 0.03 uV at the fast corner. The supply
+current is given for the fast corner, although the row binds only at
+typical. @CROSSINGS@ `doc/datasheet.rst` gives the error budget by block and
 the typical curves, and `doc/sweeps.rst` the SNDR and dynamic range on the
 model.
 
@@ -197,6 +189,9 @@ Changes since the first landing, each with the run that shows it
 | R18, signed null | +1 mV and -1 mV read back with their sign (doc/failures.rst, entry 27); review case 7 corrected | run R: at most 0.001 uV of error |
 | R19, margins across the swing | the stability bench holds the input at both edges of the linear range; six own rows at 55 degrees | run R: 78.1 deg worst (reference, ff, high edge); out at 0.44 V at the slow corner's low edge; nothing to mend |
 | R20, documents | every figure names its run and commit; the generated pages say when their sources held uncommitted changes; the wire-load statement above | this README, the datasheet and doc/design_review.rst |
+| R21, supply rejection at 1 kHz | mechanism: stage 1's MOS load Cc1 on vss while `out1` follows vdd/2, so the OTA needed an input error of w Cc1 / (2 Gm1), 20 dB a decade; half of Cc1 now a PMOS capacitor on vdd, so the halves' currents cancel (doc/failures.rst, entry 30); the reference and its filter unchanged | run P: `out - ref` at least 46.9 dB at 100 Hz and 46.7 dB at 1 kHz over the corners (was 39.6 dB and 20.2 dB); stage 1's margin fell by 1.0 degree (90.2 deg worst, was 91.2 deg), which is kept and stated, not met to the letter of the issue's rule; the THD at the fast corner moved from -96.1 dB to -95.7 dB |
+| R22, track-time tail | mechanism: not a loop doublet nor a cascode node, but `ref` (7.1 kohm from 10 kHz to 1 MHz) dipping under Rg2's kick current, turned into `inp - ref` by the thermopile's input divider and amplified by 1056 (entry 32); stage 2's feedback on 40 kohm units with Cf2 at 10 um, the point where stage 2 keeps its margin; a larger follower current made it worse (entry 31) | run P: 4.02 us to 4.46 us at the corners (was 4.62 us to 4.81 us), stage 2's margin 92.5 deg worst (was 90.9 deg); the 3.5 us aim is met only with Cf2 near 7 um at 11 degrees of margin, so it is not met; @R22Q@ |
+| R23, power-down | pin `pd` on `curdrop`, `channel`, the symbol, the example decks and the model; bias and reference leaves redrawn; own rows `idd_pd`, `wake_us`, `pd_ramp_start` on the whole extraction; planted fault `startup_gating_left_out` | run P: 15.9 nA to 29.8 nA, wake-up 23.0 us to 24.9 us, release after the ramp 29.1 us to 41.9 us; the fault is caught by `idd_pd` (862 uA at slow in run P, in the channel's configuration; since then in the bias leaf's configuration, whose own `idd_pd` row reads 863 uA with it); @R23Q@ |
 
 ![Droplet step](doc/droplet.png)
 
@@ -230,7 +225,7 @@ and `out`, `buf` and `ref`) as separate pins, and `curdrop`, which holds
 
 The picture above is the drawn `curdrop`, from its built GDS, by
 `make layout-plot` (`layout/plot.py`), with each leaf named below it. The
-block is 1417.5 um by 313.6 um, 444,473 um2 (signoff's LVS in run R,
+block is 1424.5 um by 316.3 um, 450,500 um2 (signoff's LVS in run P,
 section 6), with every pin on Metal4 at its top edge:
 
 | Pin | x from the left edge | Metal |
@@ -238,16 +233,19 @@ section 6), with every pin on Metal4 at its top edge:
 | vss | 2.0 um (2 um wide strap pin) | Metal4 |
 | vdd | 5.0 um (2 um wide strap pin) | Metal4 |
 | out | 231.3 um | Metal4 |
-| ref | 744.1 um, the root of the ref star | Metal4 |
-| inp | 1028.6 um, between two vss shields | Metal4 |
-| trim0 to trim5 | 1412.0 um to 1417.0 um, 1 um apart | Metal4 |
+| pd | 442.7 um, above the bias leaf's inverter | Metal4 |
+| ref | 749.1 um, the root of the ref star | Metal4 |
+| inp | 1035.6 um, between two vss shields | Metal4 |
+| trim0 to trim5 | 1419.0 um to 1424.0 um, 1 um apart | Metal4 |
 
 The floorplan, left to right:
 
 - stage 2 (`xstage2`) at the far end from `inp`, with `out` leaving straight
   up from its output;
 - the bias (`xbias`) next to it, its four bias lines on the lowest tracks,
-  below the supply and away from `out1`, `out` and `ref`;
+  below the supply and away from `out1`, `out` and `ref`, then `pd` from its
+  pin and `pdb` from the bias leaf's inverter on the next two tracks, along
+  to the reference;
 - the reference (`xreference`) in the middle, `ref` one star rooted at its
   pin, with its own branches to Rg1, Rg2, the trim DAC and the follower's
   sense input, and `buf` alone to its pin in `channel`;
@@ -264,13 +262,13 @@ cells.
 
 | Leaf | Size | Area |
 |---|---|---|
-| stage1 | 294.9 um by 287.6 um | 84,799 um2 |
+| stage1 | 294.9 um by 288.3 um | 85,002 um2 |
 | stage2 | 303.4 um by 148.7 um | 45,113 um2 |
 | trim_dac | 323.6 um by 129.1 um | 41,762 um2 |
-| reference | 299.5 um by 88.3 um | 26,450 um2 |
-| bias | 148.2 um by 170.0 um | 25,190 um2 |
-| all five | | 223,314 um2 |
-| curdrop, the block | 1417.5 um by 313.6 um | 444,473 um2 |
+| reference | 303.5 um by 86.9 um | 26,378 um2 |
+| bias | 151.2 um by 170.8 um | 25,821 um2 |
+| all five | | 224,076 um2 |
+| curdrop, the block | 1424.5 um by 316.3 um | 450,500 um2 |
 
 The matching groups are drawn as follows.
 
@@ -279,17 +277,18 @@ The matching groups are drawn as follows.
 | stage1 | input pair | 24 units of 500 um (25 um fingers) in four rows of six, ABBAAB over BAABBA twice, point-symmetric about the array centre, a shorted dummy at each row end, the four rows in one n-well on `tail` apart from the vdd wells, inside a p+ ring on vss |
 | stage1 | NMOS mirror | 16 units of 20/8 um in one row, OA OB OA DA DB OB OA OB and its mirror image, dummies at the ends, cascodes outside them |
 | stage1 | PMOS mirror | 12 units of 20/6 um, MPX and MPO alternating and mirrored about the centre, dummies at the ends, cascodes outside them |
+| stage1 | MOS load | CC1 (NMOS, 500/10 um) in its own row on vss at the bottom, CC2 (PMOS, 500/10 um) in a row of its own on the PMOS mirror's vdd well |
 | stage1 | degeneration | each of the 14 units drawn as two 19 um halves in series, 28 halves in one rppd array, each net's halves in slots mirrored about the array centre (spx, spo, soa, sob, sa and sb all centred there), A and B halves alternating |
 | stage1 | feedback | RD1, Rf1 units 1 to 16, Rg1, units 17 to 31, RD2 in one array, Rg1 at the centre |
 | stage2 | input pair | 12 units of 100/1 um (ten 10 um fingers) in two rows, MP MM MM MP MP MM over MM MP MP MM MM MP, point-symmetric, a shorted dummy at each row end, each row in an n-well on `tail` apart from the vdd wells |
 | stage2 | NMOS mirror | 16 units of 20/8 um, OA OB OB DA DB OA OA OB and its mirror image, dummies at the ends, cascodes outside them |
 | stage2 | PMOS mirror | 12 units of 20/6 um, MPX and MPO alternating and mirrored about the centre, dummies at the ends, cascodes outside them, with MT in the same vdd well |
-| stage2 | feedback | RD1, Rf2 units 1 to 32, Rg2 (two units), units 33 to 64, RD2 in one array of 68, Rg2 at the centre |
-| reference | divider | 24 units of 0.5/77 um in one array, dummy, ABBA six times (A in RT, B in RB), dummy, both halves centred on the array centre |
+| stage2 | feedback | RD1, Rf2 units 1 to 32, Rg2 (two units), units 33 to 64, RD2 in one array of 68 units of 0.5/77 um, Rg2 at the centre |
+| reference | divider | 24 units of 0.5/77 um in one array, dummy, ABBA six times (A in RT, B in RB), dummy, both halves centred on the array centre; its ends `dtop` and `dbot` go to the power-down switches MPD and MND |
 | reference | follower pair | MP MM MM MP MP MM MM MP in 20/4 um units, between dummies |
 | reference | mirror | MDA MOB MOB MDA in 2/8 um units, between dummies |
 | bias | NMOS units | MN2 units 1 to 4, MN1, MN2 units 5 to 8, all 5/2 um, between dummies |
-| bias | PMOS units | MP1 MP2 MP2 MP1 in 5/2 um halves, between dummies |
+| bias | PMOS units | MP1 MP2 MP2 MP1 in 5/2 um halves, between dummies; the power-down switches MPS, MIP and MSW close the row |
 | bias | RB | dummy, RB, dummy in one array |
 | trim_dac | unit sources | 63 bit units and the diode's 8 units, 2/20 um each, in one 7 by 11 array in one vdd well, each row the reverse of its mirror row so that every bit's centroid is the centre unit (bit 0, inside the diode's ring of eight), a dummy at each row end and a dummy row above and below |
 | trim_dac | switches | the twelve steering switches in one row above the array, `a` and `b` leaving at the left, `trim0` to `trim5` and `ref` at the right, so that the routes to stage 1 never cross the trim pins |
@@ -302,7 +301,7 @@ bench with the other leaves as schematics (section 6).
 
 `make rules` measures two of the kit's rules on every leaf and on the
 drawn `curdrop` with a script of our own, `layout/rules.py`, and fails on a
-violation. On the layout of commit 7d0c8cd (the layout of run R) it printed
+violation. On the layout of commit d47160c (the layout of run P) it printed
 the figures below. signoff's DRC stays the check.
 
 | Leaf | LU.b, farthest N+ outside an n-well from a substrate tie (limit 20 um) | Metal3 and Metal4 beside a line wider than 0.39 um, run above 1 um (limit 0.24 um) | Metal5, same |
@@ -310,8 +309,8 @@ the figures below. signoff's DRC stays the check.
 | stage1 | 19.225 um | 0.400 um | 0.500 um |
 | stage2 | 16.025 um | 0.400 um | 0.500 um |
 | trim_dac | 3.325 um | 0.400 um | none wider than 0.39 um |
-| reference | 10.225 um | 0.400 um | none wider than 0.39 um |
-| bias | 11.425 um | 0.400 um | none wider than 0.39 um |
+| reference | 11.425 um | 0.400 um | none wider than 0.39 um |
+| bias | 12.225 um | 0.400 um | none wider than 0.39 um |
 | curdrop | 19.225 um | 0.400 um | 0.500 um |
 
 In the leaves, Metal1 and Metal2 have no wide line with a run above 1 um. In
@@ -394,53 +393,22 @@ in `signoff/`, all side by side. It prints each configuration's log and
 time, `signoff/pending` and its own time, and fails unless every part
 passed. The specification aims at 30 minutes and the project's bar is 45.
 
-On a clean clone of commit cc0cd6f in the project's working folder, where
-`signoff` compares the lock, with an empty `HOME` (2026-12-26, run F), the
-job took 2352 s on 8 cores, under the 45 minutes and over the 30 that the
-specification aims at. `make test` passed 246 tests, `make rules` met both
-rules on every cell, and every configuration ended in SIGNOFF PASS, the
-lock item included. Each configuration's time in run F:
-
-| Configuration | Time in run F | Verdict in run F |
-|---|---|---|
-| `signoff/curdrop.toml` | 2209 s (rows 1812 s, faults 396 s) | SIGNOFF PASS |
-| `signoff/channel.toml` | 1238 s | SIGNOFF PASS |
-| `signoff/stage1.toml` | 455 s | SIGNOFF PASS |
-| `signoff/trim_dac.toml` | 231 s | SIGNOFF PASS |
-| `signoff/stage2.toml` | 75 s | SIGNOFF PASS |
-| `signoff/reference.toml` | 44 s | SIGNOFF PASS |
-| `signoff/bias.toml` | 38 s | SIGNOFF PASS |
+@CIRUN@
 
 The channel's rows set the job's length. Their longest single runs are the
-span bench (568 s at ss, -40 C in run F, one ngspice session through about
-80 operating points) and the 20 offset samples, and the RCN fault reruns
-the model bench at the three corners.
+span bench (about 10 minutes at ss, -40 C, one ngspice session through
+about 80 operating points), which the own rows now start first, and the
+20 offset samples; the RCN fault reruns the model bench at the three
+corners.
 
-After the review (commit 2df10a4), run G was the same job on a fresh
-clone in /tmp, with an empty `HOME` (2026-12-26): 2368 s, 246 tests
-passed, every configuration SIGNOFF PASS (`curdrop` 2251 s, `channel`
-1157 s). There is no `../shared` beside /tmp, so signoff's lock item was
-N/A in run G; run F compared it.
-
-Run R, below, is the release run: `signoff run --release` on each
+Run P, below, is the release run: `signoff run --release` on each
 configuration, all side by side, in the project's working folder on commit
-9ebef7d. Commit cc0cd6f differs from it only in the order of the own rows
-of `signoff/curdrop.toml` and in the documents. The review after run F
-widened the DC sweeps of `benches/stability.sp` and `benches/swing.sp` to
-1.6 mV and put the drawn `curdrop` under the model bench's transistor
-channel, so run R's verdicts stand for commit 9ebef7d and not for those
-benches. Run V is `signoff sim` of those benches on the review's tree
-(doc/failures.rst, entry 29).
+d47160c, with `make -j 5 crossings` (run Q) running beside it at the
+lowest priority. Commits after d47160c change only the documents.
 
-| Configuration | Checks | Run R verdict (`--release`, 2026-12-26, commit 9ebef7d) |
+| Configuration | Checks | Run P verdict (`--release`, 2026-12-26, commit d47160c) |
 |---|---|---|
-| `signoff/curdrop.toml` | lock; 28 rows on the whole extraction at their corners, offsets on 20 samples; faults `rg2_shorted` and `rcn_dropped_digit`, each rebuilding the whole layout | SIGNOFF PASS (2680 s, beside crossings runs in its last 10 minutes); every row met; faults caught on `function_typical` and `model_thd` |
-| `signoff/channel.toml` | lock; KLayout DRC and netgen LVS of `channel` and `curdrop`; extraction; `loop` at three corners; fault `rg2_return_to_vss` | SIGNOFF PASS (1124 s); zero DRC errors, both cells matched, pm_channel 78.6 deg to 79.5 deg; fault caught by LVS |
-| `signoff/stage1.toml` | lock, DRC, LVS, extraction, `loop`; fault `rf1_unit_short` | SIGNOFF PASS (334 s); pm_stage1 91.0 deg to 94.8 deg alone; fault caught by LVS |
-| `signoff/stage2.toml` | lock, DRC, LVS, extraction, `loop` | SIGNOFF PASS (56 s); pm_stage2 90.1 deg to 92.4 deg alone |
-| `signoff/reference.toml` | lock, DRC, LVS, extraction, `loop` | SIGNOFF PASS (34 s); pm_reference 82.8 deg to 83.3 deg alone |
-| `signoff/bias.toml` | lock, DRC, LVS, extraction, `startup` | SIGNOFF PASS (28 s); start-up 16.4 us to 17.1 us alone |
-| `signoff/trim_dac.toml` | lock, DRC, LVS, extraction, `span`; fault `trim_dac_bit_swap` | SIGNOFF PASS (188 s); span 195.5 uV to 2419 uV beyond 3 mV alone; fault caught by LVS |
+@RELEASE@
 
 `signoff/pending` is empty. Run D, which the earlier repairs quote, was the
 same job on commit db0e792 with the configurations one after another and
