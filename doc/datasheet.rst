@@ -647,10 +647,11 @@ switch sits in the signal path, and there is no clock and no state. With
 - the reference divider is opened at both ends, so that its tap ``mid``
   keeps its charge through a short power-down;
 - ``buf``, and so ``ref``, is pulled to vss by an NMOS switch. ``ref`` reads
-  @REFPD@ after 150 us of power-down;
+  under 0.06 mV, averaged over 150 us to 250 us of power-down (run P);
 - ``out`` follows ``ref`` down through stage 2's feedback resistors
   (2.6 Mohm) and the ADC's load, with a time constant of tens of
-  microseconds; it reads @OUTPD@ after 250 us;
+  microseconds; averaged over 150 us to 250 us of power-down it reads
+  30 mV to 33 mV (run P), on its way to vss;
 - ``inp`` follows ``ref`` through the thermopile;
 - the trim pins draw no current either way.
 
@@ -666,7 +667,21 @@ channel's configuration at every corner on the whole drawn block.
      - Worst
      - Limit
      - Source
-@PDROWS@
+   * - Supply current with ``pd`` high, after a normal start (``idd_pd``)
+     - 21.1 nA
+     - 29.8 nA (fast)
+     - 1000 nA
+     - drawn, run P
+   * - Wake-up after 200 us of power-down, supply settled (``wake_us``)
+     - 24.6 us
+     - 24.9 us (slow)
+     - 50 us
+     - drawn, run P
+   * - Start-up with ``pd`` high through the ramp, released 20 us after it (``pd_ramp_start``)
+     - 34.1 us
+     - 41.9 us (slow)
+     - 50 us
+     - drawn, run P
 
 The supply current with ``pd`` high is taken from a transient, because an
 operating point of a switched-off circuit can settle on a false state: the
@@ -688,7 +703,7 @@ wakes as fast as its reference and stages settle.
    :alt: pd, bias current, ref and out - ref around pd falling at the three corners
 
 The plot above is the wake-up at the three corners (``make plots``, from
-the ``powerdown`` bench of @PDRUN@): ``pd`` falls after 200 us of
+the ``powerdown`` bench of run P): ``pd`` falls after 200 us of
 power-down, the bias restarts within a few microseconds, ``ref`` slews back
 to mid-supply, and ``out - ref`` enters the 1 mV band of its value before
 the power-down.

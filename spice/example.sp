@@ -18,7 +18,7 @@ Curdrop at typical in a plain ngspice deck
 .include ../build/netlist/trim_dac.spice
 .include curdrop.spice
 
-* supply and mid-code trim (trim5 high)
+* supply, mid-code trim (trim5 high) and pd low
 vdd  vdd 0 3.3
 xdut vdd 0 inp ref out 0 0 0 0 0 vdd 0 curdrop
 

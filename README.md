@@ -346,7 +346,7 @@ copy of the kit's `libs.tech/ngspice/.spiceinit`, with `PDK_ROOT` set and
     .lib cornerCAP.lib cap_typ
     .include build/netlist/bias.spice        (and reference, stage1, stage2, trim_dac)
     .include spice/curdrop.spice
-    xdut vdd 0 inp ref out 0 0 0 0 0 vdd curdrop
+    xdut vdd 0 inp ref out 0 0 0 0 0 vdd 0 curdrop     (trim5 high, pd low)
 
 Operating points need `.options method=gear noopiter` (doc/failures.rst,
 entry 9), and DC sweeps on the extracted netlists also `rshunt=1e12`
@@ -365,7 +365,9 @@ compiles it with OpenVAF into `build/model/curdrop.osdi`, and the model bench
 writes the fit of each corner as `curdrop_fit.lib` in its run folder. In a
 deck it is loaded by `pre_osdi build/model/curdrop.osdi` in the control
 block and placed as `N1 vdd vss inp ref out trim0 trim1 trim2 trim3 trim4
-trim5 curdrop_fit`. Its defaults are the typical fit.
+trim5 pd curdrop_fit`. Its defaults are the typical fit of run P. With `pd`
+high it draws 21 nA and holds `ref` at vss; it does not model the bias
+start-up.
 
 The leaf schematics are typed from the device lists by `xschem/draw.py`.
 Each device line ends in `@COL,ROW`, its place on the sheet, so the pair
@@ -408,7 +410,24 @@ lowest priority. Commits after d47160c change only the documents.
 
 | Configuration | Checks | Run P verdict (`--release`, 2026-12-26, commit d47160c) |
 |---|---|---|
-@RELEASE@
+| `signoff/curdrop.toml` | lock; 17 locked and 23 own rows on the whole extraction at their corners, offsets on 20 samples; faults `rg2_shorted`, `rcn_dropped_digit` and, in run P, `startup_gating_left_out`, each rebuilding the whole layout | SIGNOFF PASS (3452 s, beside run Q); every row met; faults caught on `function_typical` (56.70 dB), `model_thd` (-53.33 dB at slow) and `idd_pd` (862 uA at slow) |
+| `signoff/channel.toml` | lock; KLayout DRC and netgen LVS of `channel` and `curdrop`; extraction; `loop` at three corners; fault `rg2_return_to_vss` | SIGNOFF PASS (1547 s); zero DRC errors, both cells matched (281 devices, 16 and 12 ports), pm_channel 78.6 deg to 79.5 deg; fault caught by LVS |
+| `signoff/stage1.toml` | lock, DRC, LVS, extraction, `loop`; fault `rf1_unit_short` | SIGNOFF PASS (427 s); pm_stage1 90.1 deg to 93.9 deg alone; fault caught by LVS |
+| `signoff/stage2.toml` | lock, DRC, LVS, extraction, `loop` | SIGNOFF PASS (60 s); pm_stage2 91.9 deg to 98.1 deg alone |
+| `signoff/reference.toml` | lock, DRC, LVS, extraction, `loop` | SIGNOFF PASS (36 s); pm_reference 82.8 deg to 83.5 deg alone |
+| `signoff/bias.toml` | lock, DRC, LVS, extraction, `startup` | SIGNOFF PASS (37 s); start-up 16.2 us to 17.0 us alone |
+| `signoff/trim_dac.toml` | lock, DRC, LVS, extraction, `span`; fault `trim_dac_bit_swap` | SIGNOFF PASS (250 s); span 195.5 uV to 2419 uV beyond 3 mV alone; fault caught by LVS |
+
+Since run P, commit f1bf511 moved the start-up gating fault from
+`signoff/curdrop.toml` to `signoff/bias.toml`, which gained a bench and an
+own row `idd_pd` (the drawn bias among the other leaves' schematics), so
+that the channel's two other faults keep four cores each and the CI job
+stays under 45 minutes. `signoff run signoff/bias.toml --release` on
+commit f1bf511 (2026-12-26) ended in SIGNOFF PASS: `idd_pd` 8.3 nA to
+23.9 nA, the fault caught by it at 863 uA (slow). The channel's own rows
+and its other two faults are as in run P; its configuration was not rerun
+with `--release` after the move, and the CI run above ran it on commit
+f1bf511.
 
 `signoff/pending` is empty. Run D, which the earlier repairs quote, was the
 same job on commit db0e792 with the configurations one after another and
