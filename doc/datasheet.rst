@@ -587,12 +587,13 @@ vss for 1 us, then connects it to ``out`` through 500 ohm for 20 us, at
 10 kS/s, with 10 Mohm and 10 pF on ``out`` throughout. The capacitor first
 pulls ``out`` down by 105 mV to 122 mV over the corners. The least track
 time after which the held value stays within 1 mV of the settled ``out``
-(1 uV at the input) is 4.62 us to 4.81 us over the corners (own row, at
-most 5 us, run R). At the crossing corners (doc/crossings.rst, run Y) it
-reads 3.61 us to 4.51 us, but 5.55 us at ss, 3.0 V, 85 C and 5.96 us at ff,
-3.6 V, 85 C with slow passives, over the 5 us row, which binds at the three
-corners only. A track window of 6 us covers every corner and crossing that
-was run.
+(1 uV at the input) is 4.02 us to 4.46 us over the corners (own row, at
+most 5 us, run P). At the crossing corners it reads 3.17 us to 5.52 us: 3.93 us at ff 3.0 V 85 C (run Q), 3.38 us at ff 3.6 V -40 C, 3.17 us at ss with fast passives, 5.18 us at ss 3.0 V 85 C and 5.52 us at ff with slow passives (run Q2); the last two are still over the 5 us row, which binds at the three corners only (5.55 us and 5.96 us in run Y) (runs Q
+and Q2). The settling ends in a tail set by ``ref``: the kick reaches
+``ref`` through stage 2's gain resistor, and the thermopile's 20 kohm and
+50 pF turn the dip of ``ref`` into a differential input (design review,
+R22). A thermopile with more capacitance from ``inp`` to the rails, or a
+larger sampling capacitor, lengthens it.
 
 7.4 Model
 ~~~~~~~~~
@@ -617,8 +618,8 @@ measured DAC weights, and the supply current is drawn from ``vdd``. Section
 
 The supply current is 372 uA at typical and rises with the bias at the
 fast process and when hot. It reaches 495 uA at ff, 3.6 V, 85 C, close to
-the specification's 500 uA, which binds at typical (run P), and @SUPPLYX@
-(doc/crossings.rst, run Q).
+the specification's 500 uA, which binds at typical (run P), and 484 uA at
+ff, 3.0 V, 85 C (run Q).
 A cut of stage 2's mirror ratio that brings every corner under 450 uA was
 tried and not kept, because it put the track time above 5 us (design
 review, R13). Supply ripple reaches ``out - ref`` attenuated by at least

@@ -189,7 +189,14 @@ probed and one device or value changed at a time (2026-12-26; the decks
 are not kept as benches); run K is ``signoff run signoff/curdrop.toml -j 6``
 on commit 7395991, with Cf2 at half its old area; run P is ``signoff run
 --release`` on every configuration on commit d47160c (2026-12-26); run Q is
-``make -j 5 crossings`` on commit d47160c.
+``make -j 5 crossings`` on commit d47160c, stopped before it finished so
+that the CI job had the machine: gain, droplet, THD, noise, power and
+dcstart ran at every crossing, stability and sample_hold at ff 3.0 V 85 C
+only, swing at ss 3.0 V 85 C and ff with slow passives, the model bench at
+ss 3.0 V 85 C and ff 3.0 V 85 C, and span and the power-down benches
+nowhere; run Q2 is ``signoff sim`` of the ``sample_hold`` and power-down
+benches at the other crossings on commit d8a1808, whose circuit and
+benches are those of d47160c. ``doc/crossings.rst`` is still run Y's.
 
 .. list-table::
    :header-rows: 1
@@ -507,11 +514,20 @@ on commit 7395991, with Cf2 at half its old area; run P is ``signoff run
        is 7.1 kohm from 10 kHz to 1 MHz, and the thermopile's input divider
        turns its dip into ``inp - ref``, which decays with 20 kohm and
        50 pF and is amplified by 1056 (doc/failures.rst, entries 31 and
-       32). Attempt at 3.5 us, kept: stage 2's feedback on 40 kohm units
-       (same ratio) with half of Cf2, which halves the current and the
-       charge into ``ref``. A larger follower current made it worse and was
-       not kept.
-     - @R22@
+       32). Attempt at 3.5 us: stage 2's feedback on 40 kohm units (same
+       ratio), which halves Rg2's current into ``ref``, with Cf2 sized
+       against stage 2's margin; kept at 10 um by 10 um, the point where
+       stage 2 keeps its margin. A larger follower current made it worse
+       and was not kept.
+     - Run P: 4.36 us, 4.46 us and 4.02 us at typical, slow and fast
+       (run R: 4.62 us to 4.81 us); stage 2's
+       margin 95.4, 98.7 and 92.5 degrees (run R: 92.1 to 90.9), its edge
+       margins at least 94.2 degrees. At the crossings: 3.17 us to 5.52 us: 3.93 us at ff 3.0 V 85 C (run Q), 3.38 us at ff 3.6 V -40 C, 3.17 us at ss with fast passives, 5.18 us at ss 3.0 V 85 C and 5.52 us at ff with slow passives (run Q2); the last two are still over the 5 us row, which binds at the three corners only (5.55 us and 5.96 us in run Y). The
+       3.5 us aim is missed: it needs Cf2 near 7 um, which costs stage 2
+       about 11 degrees (doc/failures.rst, entry 32), so by the issue's
+       rule it is not taken. The gain rose by 0.08 dB to 60.05 dB to
+       60.08 dB, because stage 2's lighter feedback load raises its loop
+       gain; it stays 0.42 dB inside its upper limit.
    * - R23
      - The channel had no power-down: 372 uA at typical whenever the
        supply was up (architecture, section 9).

@@ -557,3 +557,27 @@ the divider's top, a 4 um by 1 um NMOS at its foot) dropped 4.15 mV and
 so ``mid`` sat 0.70 mV low and ``ref`` moved from -0.5 mV to -1.2 mV of
 vdd/2. Fix: the PMOS is 15 um wide, so both drop about 2.8 mV; ``mid``
 then sits within 0.13 mV of vdd/2 at tt, ss and ff (same deck).
+
+34. CI over 45 minutes with the power-down rows
+-----------------------------------------------
+
+``.ci/run`` on a clean clone of commit f1bf511 with an empty ``HOME`` was
+green but took 3328 s (2026-12-26), over the 45 minutes. The channel's
+configuration took 3198 s: its rows queue the 20 offset samples ahead of
+the stability bench (the locked rows' order), which under the load of the
+other configurations took 7 to 9 minutes a sample, so the stability bench,
+the longest single run, started 23 minutes in and ended last; the drawn
+channel's own configuration ran the same stability deck, edge sweeps and
+all, at the three corners beside it (1648 s). A third planted fault in the
+channel's configuration had already been moved to the bias leaf's
+configuration, because each fault gets the run's cores divided by the
+number of faults. Fix: ``signoff/curdrop.toml`` runs with 12 workers in
+CI, so the stability bench starts one round of samples earlier and each
+fault gets 6, and ``signoff/channel.toml`` takes its row, the worst margin
+at mid-scale, from ``benches/channel_loop.sp``, which gives the same figure
+(78.96 degrees at typical in both) without the DC sweeps and edge levels.
+Run I2 (the same job on commit d8a1808) brought the drawn channel's
+configuration from 1648 s to 990 s, but the channel's rows still ran
+past 45 minutes: at the end of the session it was in its faults after 52
+minutes. Not fixed yet: the offset samples and the stability bench need to
+cost less.

@@ -125,7 +125,24 @@ whole extraction include it.
 Every row is met on the drawn channel, and so are both stretch rows: THD
 with 25.7 dB to spare, noise by 0.03 uV at the fast corner. The supply
 current is given for the fast corner, although the row binds only at
-typical. @CROSSINGS@ `doc/datasheet.rst` gives the error budget by block and
+typical. `doc/crossings.rst` gives every bench with a row at five crossing corners
+for the channel before R21 to R23 (run Y). For the channel as it is, run Q
+(`make -j 5 crossings` on commit d47160c) was stopped before it finished,
+to leave the machine to the CI job (section 6), and `doc/crossings.rst` was
+not regenerated. At all five crossings run Q gives the gain at 100 Hz at
+60.01 dB to 60.12 dB and on the droplet step at 59.97 dB to 60.08 dB, the
+THD at -89.1 dB at worst (ff, 3.6 V, -40 C), the noise at 1.11 uV to
+1.60 uV (the 2 uV row met, the 1.5 uV stretch row missed at ss 3.0 V 85 C
+and at ff with slow passives, as in run Y), the supply current up to
+484 uA (ff, 3.0 V, 85 C), the start-up at most 18.4 us, and the three loop
+margins at mid-scale at least 78.9 deg. The stability bench's edge levels
+finished at ff 3.0 V 85 C only (every edge margin at least 79.8 deg), the
+swing bench at ss 3.0 V 85 C (-0.98 mV to +0.75 mV) and at ff with slow
+passives (-1.29 mV to +0.98 mV), and the model bench at ss 3.0 V 85 C and
+ff 3.0 V 85 C (model against transistors 0.22 dB and 1.02 dB). Run Q2 ran
+the track-time and power-down benches at the crossings that run Q had not
+reached: the track time reads 3.38 us at ff 3.6 V -40 C, 3.17 us at ss with fast passives, 5.18 us at ss 3.0 V 85 C and 5.52 us at ff with slow passives (the last two over the 5 us row, which binds at the corners only; 5.55 us and 5.96 us in run Y), and the power-down benches that finished give `idd_pd` at 15.7 nA to 30.4 nA at four crossings, `pd_ramp_start` at 39.2 us at ss 3.0 V 85 C and `wake_us` at 24.4 us at ff 3.0 V 85 C; the rest of run Q2 had not finished when the session ended. The span bench was not run at the crossings for this
+circuit. `doc/datasheet.rst` gives the error budget by block and
 the typical curves, and `doc/sweeps.rst` the SNDR and dynamic range on the
 model.
 
@@ -190,8 +207,8 @@ Changes since the first landing, each with the run that shows it
 | R19, margins across the swing | the stability bench holds the input at both edges of the linear range; six own rows at 55 degrees | run R: 78.1 deg worst (reference, ff, high edge); out at 0.44 V at the slow corner's low edge; nothing to mend |
 | R20, documents | every figure names its run and commit; the generated pages say when their sources held uncommitted changes; the wire-load statement above | this README, the datasheet and doc/design_review.rst |
 | R21, supply rejection at 1 kHz | mechanism: stage 1's MOS load Cc1 on vss while `out1` follows vdd/2, so the OTA needed an input error of w Cc1 / (2 Gm1), 20 dB a decade; half of Cc1 now a PMOS capacitor on vdd, so the halves' currents cancel (doc/failures.rst, entry 30); the reference and its filter unchanged | run P: `out - ref` at least 46.9 dB at 100 Hz and 46.7 dB at 1 kHz over the corners (was 39.6 dB and 20.2 dB); stage 1's margin fell by 1.0 degree (90.2 deg worst, was 91.2 deg), which is kept and stated, not met to the letter of the issue's rule; the THD at the fast corner moved from -96.1 dB to -95.7 dB |
-| R22, track-time tail | mechanism: not a loop doublet nor a cascode node, but `ref` (7.1 kohm from 10 kHz to 1 MHz) dipping under Rg2's kick current, turned into `inp - ref` by the thermopile's input divider and amplified by 1056 (entry 32); stage 2's feedback on 40 kohm units with Cf2 at 10 um, the point where stage 2 keeps its margin; a larger follower current made it worse (entry 31) | run P: 4.02 us to 4.46 us at the corners (was 4.62 us to 4.81 us), stage 2's margin 92.5 deg worst (was 90.9 deg); the 3.5 us aim is met only with Cf2 near 7 um at 11 degrees of margin, so it is not met; @R22Q@ |
-| R23, power-down | pin `pd` on `curdrop`, `channel`, the symbol, the example decks and the model; bias and reference leaves redrawn; own rows `idd_pd`, `wake_us`, `pd_ramp_start` on the whole extraction; planted fault `startup_gating_left_out` | run P: 15.9 nA to 29.8 nA, wake-up 23.0 us to 24.9 us, release after the ramp 29.1 us to 41.9 us; the fault is caught by `idd_pd` (862 uA at slow in run P, in the channel's configuration; since then in the bias leaf's configuration, whose own `idd_pd` row reads 863 uA with it); @R23Q@ |
+| R22, track-time tail | mechanism: not a loop doublet nor a cascode node, but `ref` (7.1 kohm from 10 kHz to 1 MHz) dipping under Rg2's kick current, turned into `inp - ref` by the thermopile's input divider and amplified by 1056 (entry 32); stage 2's feedback on 40 kohm units with Cf2 at 10 um, the point where stage 2 keeps its margin; a larger follower current made it worse (entry 31) | run P: 4.02 us to 4.46 us at the corners (was 4.62 us to 4.81 us), stage 2's margin 92.5 deg worst (was 90.9 deg); the 3.5 us aim is met only with Cf2 near 7 um at 11 degrees of margin, so it is not met; crossings 3.17 us to 5.52 us (runs Q and Q2), over 5 us at ss 3.0 V 85 C (5.18 us) and at ff with slow passives (5.52 us) |
+| R23, power-down | pin `pd` on `curdrop`, `channel`, the symbol, the example decks and the model; bias and reference leaves redrawn; own rows `idd_pd`, `wake_us`, `pd_ramp_start` on the whole extraction; planted fault `startup_gating_left_out` | run P: 15.9 nA to 29.8 nA, wake-up 23.0 us to 24.9 us, release after the ramp 29.1 us to 41.9 us; the fault is caught by `idd_pd` (862 uA at slow in run P, in the channel's configuration; since then in the bias leaf's configuration, whose own `idd_pd` row reads 863 uA with it); crossings (run Q2, partial): `idd_pd` 15.7 nA to 30.4 nA, `pd_ramp_start` 39.2 us at ss 3.0 V 85 C, `wake_us` 24.4 us at ff 3.0 V 85 C |
 
 ![Droplet step](doc/droplet.png)
 
@@ -395,7 +412,22 @@ in `signoff/`, all side by side. It prints each configuration's log and
 time, `signoff/pending` and its own time, and fails unless every part
 passed. The specification aims at 30 minutes and the project's bar is 45.
 
-@CIRUN@
+Run I1 was `.ci/run` on a clean clone of commit f1bf511 in the project's
+working folder, where `signoff` compares the lock, with an empty `HOME`
+(2026-12-26): green, every configuration SIGNOFF PASS, 246 tests passed,
+but 3328 s, over the 45 minutes (doc/failures.rst, entry 34). Run I2 was
+the same job on commit d8a1808, with `signoff/curdrop.toml` on 12 workers
+and `signoff/channel.toml` on the mid-scale loop deck: it had not finished when the session ended: every leaf configuration, `make test` and `make rules` and `signoff/channel.toml` had passed (bias 77 s, reference 40 s, stage2 68 s, trim_dac 261 s, stage1 528 s, channel 990 s, against 1648 s in run I1), and `signoff/curdrop.toml` had met its rows and was in its faults after 52 minutes, so the job is again over the 45 minutes. The CI bar of the issue is not met; the next step is to shorten the channel's rows themselves (the offset search's operating points and the stability bench's sweeps take most of the time).
+
+| Configuration | Time in run I1 | Time in run I2 | Verdict in run I2 |
+|---|---|---|---|
+| `signoff/curdrop.toml` | 3198 s, SIGNOFF PASS | not finished at the end of the session, rows met, in its faults after 52 minutes | |
+| `signoff/channel.toml` | 1648 s | 990 s | SIGNOFF PASS |
+| `signoff/stage1.toml` | 449 s | 528 s | SIGNOFF PASS |
+| `signoff/trim_dac.toml` | 255 s | 261 s | SIGNOFF PASS |
+| `signoff/bias.toml` | 84 s | 77 s | SIGNOFF PASS |
+| `signoff/stage2.toml` | 69 s | 68 s | SIGNOFF PASS |
+| `signoff/reference.toml` | 37 s | 40 s | SIGNOFF PASS |
 
 The channel's rows set the job's length. Their longest single runs are the
 span bench (about 10 minutes at ss, -40 C, one ngspice session through
@@ -406,7 +438,7 @@ corners.
 Run P, below, is the release run: `signoff run --release` on each
 configuration, all side by side, in the project's working folder on commit
 d47160c, with `make -j 5 crossings` (run Q) running beside it at the
-lowest priority. Commits after d47160c change only the documents.
+lowest priority. After d47160c, commit f1bf511 moved the start-up gating fault (below) and commit d8a1808 gave `signoff/curdrop.toml` 12 workers in CI and `signoff/channel.toml` its mid-scale loop deck; `signoff/channel.toml` was not rerun with `--release` after that change. Later commits change only the documents and a comment of `spice/example.sp`.
 
 | Configuration | Checks | Run P verdict (`--release`, 2026-12-26, commit d47160c) |
 |---|---|---|
