@@ -577,7 +577,6 @@ fault gets 6, and ``signoff/channel.toml`` takes its row, the worst margin
 at mid-scale, from ``benches/channel_loop.sp``, which gives the same figure
 (78.96 degrees at typical in both) without the DC sweeps and edge levels.
 Run I2 (the same job on commit d8a1808) brought the drawn channel's
-configuration from 1648 s to 990 s, but the channel's rows still ran
-past 45 minutes: at the end of the session it was in its faults after 52
-minutes. Not fixed yet: the offset samples and the stability bench need to
-cost less.
+configuration from 1648 s to 990 s, but the job was green in 3105 s,
+still over 45 minutes (the channel's configuration 2959 s). Not fixed yet:
+the offset samples and the stability bench need to cost less.
