@@ -414,7 +414,7 @@ passed. The specification aims at 30 minutes and the project's bar is 45.
 
 Run I1 was `.ci/run` on a clean clone of commit f1bf511 in the project's
 working folder, where `signoff` compares the lock, with an empty `HOME`
-(2026-12-26): green, every configuration SIGNOFF PASS, 246 tests passed,
+(2026-12-26): green, every configuration SIGNOFF PASS, 247 tests passed,
 but 3328 s, over the 45 minutes (doc/failures.rst, entry 34). Run I2 was
 the same job on commit d8a1808, with `signoff/curdrop.toml` on 12 workers
 and `signoff/channel.toml` on the mid-scale loop deck: green, every configuration SIGNOFF PASS, but 3105 s, again over the 45 minutes. `signoff/channel.toml` fell from 1648 s to 990 s, while the channel's rows and faults in `signoff/curdrop.toml` took 2959 s. The CI bar of the issue is not met; the next step is to shorten the channel's rows themselves (the offset search's operating points and the stability bench's sweeps take most of the time).
