@@ -499,7 +499,7 @@ benches are those of d47160c. ``doc/crossings.rst`` is still run Y's.
        93.2 and 91.2), since the PMOS half of Cc1 is a little smaller than
        the NMOS half it replaced; the THD at the fast corner went from
        -96.1 dB to -95.7 dB; the gain's distance to its upper limit fell to
-       0.42 dB (R22). The issue keeps the attempt only where no row loses
+       0.42 dB (R22). The project keeps a repair only where no row loses
        margin; it is kept with the 1 degree stated here, against 26 dB
        more rejection, and not resized. Run Q gives the crossings
        (doc/crossings.rst).
@@ -524,7 +524,7 @@ benches are those of d47160c. ``doc/crossings.rst`` is still run Y's.
        margin 95.4, 98.7 and 92.5 degrees (run R: 92.1 to 90.9), its edge
        margins at least 94.2 degrees. At the crossings: 3.17 us to 5.52 us: 3.93 us at ff 3.0 V 85 C (run Q), 3.38 us at ff 3.6 V -40 C, 3.17 us at ss with fast passives, 5.18 us at ss 3.0 V 85 C and 5.52 us at ff with slow passives (run Q2); the last two are still over the 5 us row, which binds at the three corners only (5.55 us and 5.96 us in run Y). The
        3.5 us aim is missed: it needs Cf2 near 7 um, which costs stage 2
-       about 11 degrees (doc/failures.rst, entry 32), so by the issue's
+       about 11 degrees (doc/failures.rst, entry 32), so by the project's
        rule it is not taken. The gain rose by 0.08 dB to 60.05 dB to
        60.08 dB, because stage 2's lighter feedback load raises its loop
        gain; it stays 0.42 dB inside its upper limit.

@@ -537,7 +537,7 @@ The 40 kohm units' distributed capacitance (about 0.5 pF along 2.56 Mohm)
 takes phase from stage 2's loop, which a larger lead gives back, while the
 lead's charge on a kick lands in ``ref`` through Rg2. 3.5 us is reached
 only with Cf2 near 7 um, which costs stage 2 about 11 degrees of margin, so
-by the issue's rule (kept only where no row loses margin) the kept point is
+by the project's rule that a repair is kept only where no row loses margin, the kept point is
 Cf2 at 10 um by 10 um: stage 2's margin rises by 3 degrees and the track
 time falls by about 0.5 us at each corner. The 3.5 us aim is not met; the
 figures at the corners and crossings are in doc/design_review.rst, R22.

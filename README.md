@@ -206,7 +206,7 @@ Changes since the first landing, each with the run that shows it
 | R18, signed null | +1 mV and -1 mV read back with their sign (doc/failures.rst, entry 27); review case 7 corrected | run R: at most 0.001 uV of error |
 | R19, margins across the swing | the stability bench holds the input at both edges of the linear range; six own rows at 55 degrees | run R: 78.1 deg worst (reference, ff, high edge); out at 0.44 V at the slow corner's low edge; nothing to mend |
 | R20, documents | every figure names its run and commit; the generated pages say when their sources held uncommitted changes; the wire-load statement above | this README, the datasheet and doc/design_review.rst |
-| R21, supply rejection at 1 kHz | mechanism: stage 1's MOS load Cc1 on vss while `out1` follows vdd/2, so the OTA needed an input error of w Cc1 / (2 Gm1), 20 dB a decade; half of Cc1 now a PMOS capacitor on vdd, so the halves' currents cancel (doc/failures.rst, entry 30); the reference and its filter unchanged | run P: `out - ref` at least 46.9 dB at 100 Hz and 46.7 dB at 1 kHz over the corners (was 39.6 dB and 20.2 dB); stage 1's margin fell by 1.0 degree (90.2 deg worst, was 91.2 deg), which is kept and stated, not met to the letter of the issue's rule; the THD at the fast corner moved from -96.1 dB to -95.7 dB |
+| R21, supply rejection at 1 kHz | mechanism: stage 1's MOS load Cc1 on vss while `out1` follows vdd/2, so the OTA needed an input error of w Cc1 / (2 Gm1), 20 dB a decade; half of Cc1 now a PMOS capacitor on vdd, so the halves' currents cancel (doc/failures.rst, entry 30); the reference and its filter unchanged | run P: `out - ref` at least 46.9 dB at 100 Hz and 46.7 dB at 1 kHz over the corners (was 39.6 dB and 20.2 dB); stage 1's margin fell by 1.0 degree (90.2 deg worst, was 91.2 deg), which is kept and stated, not met to the letter of the rule that a repair is kept only where no row loses margin; the THD at the fast corner moved from -96.1 dB to -95.7 dB |
 | R22, track-time tail | mechanism: not a loop doublet nor a cascode node, but `ref` (7.1 kohm from 10 kHz to 1 MHz) dipping under Rg2's kick current, turned into `inp - ref` by the thermopile's input divider and amplified by 1056 (entry 32); stage 2's feedback on 40 kohm units with Cf2 at 10 um, the point where stage 2 keeps its margin; a larger follower current made it worse (entry 31) | run P: 4.02 us to 4.46 us at the corners (was 4.62 us to 4.81 us), stage 2's margin 92.5 deg worst (was 90.9 deg); the 3.5 us aim is met only with Cf2 near 7 um at 11 degrees of margin, so it is not met; crossings 3.17 us to 5.52 us (runs Q and Q2), over 5 us at ss 3.0 V 85 C (5.18 us) and at ff with slow passives (5.52 us) |
 | R23, power-down | pin `pd` on `curdrop`, `channel`, the symbol, the example decks and the model; bias and reference leaves redrawn; own rows `idd_pd`, `wake_us`, `pd_ramp_start` on the whole extraction; planted fault `startup_gating_left_out` | run P: 15.9 nA to 29.8 nA, wake-up 23.0 us to 24.9 us, release after the ramp 29.1 us to 41.9 us; the fault is caught by `idd_pd` (862 uA at slow in run P, in the channel's configuration; since then in the bias leaf's configuration, whose own `idd_pd` row reads 863 uA with it); crossings (run Q2, partial): `idd_pd` 15.7 nA to 30.4 nA, `pd_ramp_start` 39.2 us at ss 3.0 V 85 C, `wake_us` 24.4 us at ff 3.0 V 85 C |
 
@@ -417,7 +417,7 @@ working folder, where `signoff` compares the lock, with an empty `HOME`
 (2026-12-26): green, every configuration SIGNOFF PASS, 247 tests passed,
 but 3328 s, over the 45 minutes (doc/failures.rst, entry 34). Run I2 was
 the same job on commit d8a1808, with `signoff/curdrop.toml` on 12 workers
-and `signoff/channel.toml` on the mid-scale loop deck: green, every configuration SIGNOFF PASS, but 3105 s, again over the 45 minutes. `signoff/channel.toml` fell from 1648 s to 990 s, while the channel's rows and faults in `signoff/curdrop.toml` took 2959 s. The CI bar of the issue is not met; the next step is to shorten the channel's rows themselves (the offset search's operating points and the stability bench's sweeps take most of the time).
+and `signoff/channel.toml` on the mid-scale loop deck: green, every configuration SIGNOFF PASS, but 3105 s, again over the 45 minutes. `signoff/channel.toml` fell from 1648 s to 990 s, while the channel's rows and faults in `signoff/curdrop.toml` took 2959 s. The project's 45-minute CI bar is not met; the next step is to shorten the channel's rows themselves (the offset search's operating points and the stability bench's sweeps take most of the time).
 
 | Configuration | Time in run I1 | Time in run I2 | Verdict in run I2 |
 |---|---|---|---|
