@@ -47,6 +47,14 @@ let out_error = abs(difference - final)
 meas tran bias_settled when bias_error = 0.02 fall = last from = 30.1u to = 230u
 meas tran out_settled when out_error = 1m fall = last from = 30.1u to = 230u
 let pd_ramp_start_us = (max(bias_settled, out_settled) - 30.1u) * 1e6
+* The final values are the run's end, so a channel still drifting there
+* would pass: a drift of over 1 mV or 2 % in the last 30 us reads as the
+* whole 200 us window.
+meas tran out_early avg difference from = 190u to = 200u
+meas tran ibias_early find ibias at = 200u
+if abs(out_early - final) > 1m | abs(ibias_early / ibias_final - 1) > 0.02
+  let pd_ramp_start_us = 200
+end
 print pd_ramp_start_us
 .endc
 .end
