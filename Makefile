@@ -173,7 +173,7 @@ mismatch: netlists venv
 # built layout (outside CI). The five crossings are independent, so
 # make -j 5 crossings runs them side by side, two ngspice runs each.
 SOURCES          := xschem spice layout benches curdrop model signoff Makefile
-CROSSING_BENCHES := gain stability noise dcstart power droplet psrr swing sample_hold span thd model powerdown pd_ramp idd_pd
+CROSSING_BENCHES := gain stability stability_low stability_high noise dcstart power droplet psrr swing sample_hold span thd model powerdown pd_ramp idd_pd
 CROSSING         := signoff sim -j 2 --out build/crossings
 CROSSING_RUNS    := ss_3v0_85c ff_3v6_m40c ff_3v0_85c ss_fast_passives ff_slow_passives
 CROSSING_AT_ss_3v0_85c       := signoff/curdrop.toml $(CROSSING_BENCHES) --corner slow_cold --at temp=85

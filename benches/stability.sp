@@ -1,167 +1,15 @@
-Curdrop loop stability by Tian's double injection at the split pins
+Curdrop loop stability at mid-scale by Tian's double injection at the split pins
 * ----------------------------------------------------------------------------
-* stability.sp    Phase margin of the three loops across the swing
+* stability.sp    Phase margin of the three loops at mid-scale
 * ----------------------------------------------------------------------------
-* Each loop has a probe between its OTA output (o1, o2, o3) and its
-* feedback input (f1, out, ref). A probe with both sources at zero is a
-* closed loop, so only the loop under test is opened.
-
-* supply and mid-code trim
-vdd  vdd 0 {vdd}
-vss  vss 0 0
-xdut vdd 0 inp ref out vss vss vss vss vss vdd o1 f1 o2 o3 vss channel
-
-* probes
-vs1 o1 m1  dc 0
-vi1 m1 f1  dc 0 ac 0
-ii1 0  m1  dc 0 ac 0
-vs2 o2 m2  dc 0
-vi2 m2 out dc 0 ac 0
-ii2 0  m2  dc 0 ac 0
-vs3 o3 m3  dc 0
-vi3 m3 ref dc 0 ac 0
-ii3 0  m3  dc 0 ac 0
-
-* thermopile and load
-vterm tp  ref dc 0
-rtp   tp  inp 20k
-ctp   inp ref 50p
-rload out 0   10meg
-cload out 0   12p
+* The circuit, probes and analyses are in benches/loops.inc. Prints
+* pm_stage1_deg, pm_stage2_deg, pm_reference_deg and their worst, pm_deg,
+* with each loop's gain at 100 Hz and crossover.
 
 .control
-op
-
-* bias alive, current from the drop on the 27 kohm beta-multiplier resistor
-let ibias_ua      = v(xdut.xbias.rtop) / 27k * 1e6
-let ref_offset_mv = (v(ref) - v(vdd) / 2) * 1e3
-print ibias_ua ref_offset_mv
-if ibias_ua < 1 | abs(ref_offset_mv) > 100
-  echo error: bias or reference is dead
-  quit 1
-end
-
-* ----------------------------------------------------------------------------
-* Edges of the linear range
-* ----------------------------------------------------------------------------
-* Found as in the swing bench: each side is swept outward from zero, because
-* a sweep that starts on a clipped output fails to converge when cold. A
-* failed measure keeps its old value, so each edge starts at zero and a zero
-* left over stops the run.
-
-dc vterm 0 1.6m 20u
-let difference = v(out) - v(ref)
-let slope = deriv(difference)
-meas dc slope_zero find slope at = 20u
-let error = abs(slope / slope_zero - 1)
-let high = 0
-meas dc high when error = 0.01 rise = 1
-meas dc difference_high find difference at = high
-let difference_zero = difference[0]
-set high_value = "$&high"
-set difference_high_value = "$&difference_high"
-set difference_zero_value = "$&difference_zero"
-
-dc vterm 0 -1.6m -20u
-let difference = v(out) - v(ref)
-let slope = deriv(difference)
-meas dc slope_zero find slope at = -20u
-let error = abs(slope / slope_zero - 1)
-let low = 0
-meas dc low when error = 0.01 rise = 1
-meas dc difference_low find difference at = low
-set low_value = "$&low"
-set difference_low_value = "$&difference_low"
-
-if low >= 0 | $high_value <= 0
-  echo error: an edge of the linear range was not found
-  quit 1
-end
-
-* ----------------------------------------------------------------------------
-* Loop gain at mid-scale and at each edge
-* ----------------------------------------------------------------------------
-* T = (Tv Ti - 1) / (Tv + Ti + 2), Tv = -v(o)/v(f), Ti = -i(vs)/i(vi). The
-* operating point at each level must land on the swept transfer, because a
-* failed one silently falls back to a transient.
-
-set names       = ( stage1 stage2 reference )
-set feedbacks   = ( f1 out ref )
-set levels      = ( mid low high )
-set suffixes    = ( _deg _low_deg _high_deg )
-set inputs      = ( 0 $low_value $high_value )
-set differences = ( $difference_zero_value $difference_low_value $difference_high_value )
-set pm_worst    = 1000
-
-foreach level 1 2 3
-  set level_name = $levels[$level]
-  alter vterm dc = $inputs[$level]
-  op
-  let input_mv   = $inputs[$level] * 1e3
-  let out_ref_v  = v(out) - v(ref)
-  let out_v      = v(out)
-  let misplaced  = abs(out_ref_v - $differences[$level])
-  echo input_{$level_name}_mv = $&input_mv
-  echo out_ref_{$level_name}_v = $&out_ref_v
-  echo out_{$level_name}_v = $&out_v
-  if misplaced > 0.01
-    echo error: operating point at $level_name is off the swept transfer
-    quit 1
-  end
-
-  foreach loop 1 2 3
-    set name     = $names[$loop]
-    set feedback = $feedbacks[$loop]
-    set worst    = 1000
-    foreach load 10p 12p
-      alter cload = $load
-
-      alter vi$loop ac = 1
-      ac dec 20 10 100meg
-      let tv = -v(o$loop) / v($feedback)
-      set voltage_plot = $curplot
-      alter vi$loop ac = 0
-
-      alter ii$loop ac = 1
-      ac dec 20 10 100meg
-      let ti = -i(vs$loop) / i(vi$loop)
-      alter ii$loop ac = 0
-
-      let tv = {$voltage_plot}.tv
-      let t = (tv * ti - 1) / (tv + ti + 2)
-      let tdb = db(t)
-      let tph = 180 / pi * cph(t)
-      let crossover = 0
-      meas ac crossover when tdb = 0
-      if crossover <= 0
-        echo error: loop $loop at $level_name has no crossover
-        quit 1
-      end
-      meas ac phase find tph at = crossover
-      meas ac gain100 find tdb at = 100
-      let pm = 180 + phase
-      let lg = 10^(gain100 / 20)
-      echo loop $loop $level_name load $load: crossover $&crossover Hz, margin $&pm deg, loop gain $&lg at 100 Hz
-      if pm < $worst
-        set worst = "$&pm"
-        set worst_gain = "$&lg"
-        set worst_crossover = "$&crossover"
-      end
-    end
-    echo pm_{$name}$suffixes[$level] = $worst
-
-    if $level = 1
-      echo loop_gain_{$name} = $worst_gain
-      echo crossover_{$name}_hz = $worst_crossover
-      if $worst < $pm_worst
-        set pm_worst = $worst
-      end
-    end
-  end
-
-  if $level = 1
-    echo pm_deg = $pm_worst
-  end
-end
+set level = mid
+set side  = 0
 .endc
+
+.include $ROOT/benches/loops.inc
 .end

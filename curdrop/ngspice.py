@@ -7,6 +7,8 @@
     session.command("alter vterm dc = 1e-4")
     session.op()
     session.value("out")
+    session.sweep("vterm", -1e-4, 1e-4, 1e-5)
+    session.vector("out")
 """
 
 import ctypes
@@ -116,11 +118,20 @@ class Session:
         self.command("destroy all")
         self.command("op")
 
-    def value(self, name):
+    def sweep(self, source, start, stop, step):
+        """DC sweep of source: one operating point, then continuation."""
+        self.command("destroy all")
+        self.command(f"dc {source} {start!r} {stop!r} {step!r}")
+
+    def vector(self, name):
+        """Every value of a real vector of the current plot."""
         vector = self._lib.ngGet_Vec_Info(name.encode())
-        if not vector or vector.contents.length < 1:
+        if not vector or vector.contents.length < 1 or not vector.contents.real:
             raise SimulationError(f"no vector {name}")
-        number = vector.contents.real[0]
-        if not math.isfinite(number):
-            raise SimulationError(f"vector {name} is {number}")
-        return number
+        numbers = vector.contents.real[:vector.contents.length]
+        if not all(math.isfinite(number) for number in numbers):
+            raise SimulationError(f"vector {name} holds {[n for n in numbers if not math.isfinite(n)][0]}")
+        return numbers
+
+    def value(self, name):
+        return self.vector(name)[0]

@@ -17,11 +17,15 @@ With --leaves DIR, each DIR/*.spice whose subcircuit the netlist lacks is
 added, so that a configuration listing one drawn leaf runs the other leaves
 as their schematics.
 
-The terminal source is a plain DC source, and the null is found by secant
-steps on it from Python, so each operating point is the open channel with a
-fixed input, as in the deck benches. (A servo source driven from out - ref
-put a loop gain of 10400 round the whole channel; on the extracted stage 1
-its operating points failed and its transient fallback rang.)
+The terminal source is a plain DC source, and the null is found from Python
+by DC sweeps of it, so each point is the open channel with a fixed input, as
+in the deck benches. (A servo source driven from out - ref put a loop gain
+of 10400 round the whole channel; on the extracted stage 1 its operating
+points failed and its transient fallback rang.) A sweep costs one operating
+point, started with gmin stepping as every operating point here is, and its
+other points continue from their neighbours in a few Newton steps each; a
+lone operating point costs the whole gmin ladder again (about 1900 Newton
+steps on the extracted channel at ss, -40 C), which is why the nulls sweep.
 """
 
 import argparse
@@ -38,7 +42,9 @@ BITS = 6
 MID_CODE = 32
 NOMINAL_GAIN = 1040.0
 NULL_TOLERANCE = 10e-6
-NULL_STEPS = 12
+NULL_HALF_WINDOW = 0.5e-3
+NULL_POINTS = 101
+NULL_SWEEPS = 8
 LINEAR_SWING = 1.0
 NOMINAL_LSB = 140e-6
 ROOM, COLD, HOT = 27.0, -40.0, 85.0
@@ -47,7 +53,9 @@ DEAD_BIAS_UA = 1.0
 BIAS_RESISTOR = 27e3
 DEAD_REF_MV = 100.0
 
-# The null holds out within NULL_TOLERANCE of ref, 0.01 uV at the input.
+# The null is read between two points of a sweep 10 uV apart at the input,
+# and the sweep's curvature bounds the error of that reading to
+# NULL_TOLERANCE at out, 0.01 uV at the input.
 FIXTURE = """
 vdd   vdd 0 dc {vdd}
 xdut  vdd 0 inp ref out trim0 trim1 trim2 trim3 trim4 trim5 0 curdrop
@@ -63,29 +71,85 @@ cload out 0   12p
 # Null
 # ----------------------------------------------------------------------------
 
-def solve_null(error_at, guess, slope=NOMINAL_GAIN, tolerance=NULL_TOLERANCE, steps=NULL_STEPS):
-    """Terminal source x where error_at(x) = out - ref is within tolerance of 0.
+def interpolate_null(xs, errors, index):
+    """Zero of out - ref between points index and index + 1 of a sweep.
 
-    Secant steps from guess, starting with the nominal slope. A step from a
-    railed output (beyond LINEAR_SWING), or one whose secant slope is not
-    positive and at least a tenth of the nominal one, uses the nominal
-    slope. Returns (x, error, slope); raises NullError after steps
-    operating points.
+    Linear interpolation, whose error at out is at most (x1 - x0)^2 / 8
+    times the second derivative. That derivative is taken from the divided
+    difference of each three neighbouring points that hold the bracket and
+    lie in the linear range, the larger where there are two; with none the
+    bound is infinite. Returns (x, bound, slope).
     """
-    x, error = guess, error_at(guess)
-    for _ in range(steps):
-        if abs(error) <= tolerance:
-            return x, error, slope
-        step = -error / slope
-        x_next = x + step
-        error_next = error_at(x_next)
-        secant = (error_next - error) / step
-        linear = abs(error) < LINEAR_SWING and abs(error_next) < LINEAR_SWING
-        slope = secant if linear and secant >= NOMINAL_GAIN / 10 else NOMINAL_GAIN
-        x, error = x_next, error_next
-    if abs(error) <= tolerance:
-        return x, error, slope
-    raise trim.NullError(f"out - ref still {error * 1e3:.4g} mV after {steps} steps, at {x * 1e6:.4g} uV")
+    x0, x1, e0, e1 = xs[index], xs[index + 1], errors[index], errors[index + 1]
+    slope = (e1 - e0) / (x1 - x0)
+    x = x0 if e0 == 0 else x0 - e0 / slope
+    curvatures = []
+    for first in (index - 1, index):
+        points = range(first, first + 3)
+        if first < 0 or first + 2 >= len(xs) or any(abs(errors[k]) >= LINEAR_SWING for k in points):
+            continue
+        a, b, c = points
+        left = (errors[b] - errors[a]) / (xs[b] - xs[a])
+        right = (errors[c] - errors[b]) / (xs[c] - xs[b])
+        curvatures.append(abs(2 * (right - left) / (xs[c] - xs[a])))
+    bound = max(curvatures) * (x1 - x0) ** 2 / 8 if curvatures else math.inf
+    return x, bound, slope
+
+
+def bracket(errors):
+    """First index whose point and the next hold out - ref on both sides of zero, in the linear range, or None."""
+    for index in range(len(errors) - 1):
+        e0, e1 = errors[index], errors[index + 1]
+        if abs(e0) < LINEAR_SWING and abs(e1) < LINEAR_SWING and (e0 <= 0 <= e1 or e1 <= 0 <= e0) and e0 != e1:
+            return index
+    return None
+
+
+def sweep_null(sweep, guess, slope=NOMINAL_GAIN, tolerance=NULL_TOLERANCE, half=NULL_HALF_WINDOW,
+               points=NULL_POINTS, sweeps=NULL_SWEEPS):
+    """Terminal source x where out - ref crosses zero, from sweeps of the source.
+
+    sweep(start, stop, points) returns the swept sources and out - ref at
+    each. The first sweep spans guess plus or minus half. A sweep that holds
+    the crossing gives it by interpolation; where the bound on that reading
+    exceeds tolerance, the next sweep spans a tenth of the width about it. A
+    sweep that misses the crossing moves to where the slope from its linear
+    points (or, with fewer than two or a slope under a tenth of the nominal
+    one, the given slope) puts it, or where its near end starts there when
+    every point is railed. Returns (x, bound, slope); raises
+    NullError on a falling crossing, a sweep that cannot move, or after
+    sweeps sweeps.
+    """
+    center = guess
+    for _ in range(sweeps):
+        xs, errors = sweep(center - half, center + half, points)
+        if len(xs) != len(errors) or len(xs) < 2:
+            raise trim.NullError(f"a sweep gave {len(xs)} sources and {len(errors)} readings")
+        index = bracket(errors)
+        if index is not None:
+            x, bound, local = interpolate_null(xs, errors, index)
+            if local < 0:
+                raise trim.NullError(f"out - ref falls through zero at {x * 1e6:.4g} uV, slope {local:.4g}")
+            if local >= NOMINAL_GAIN / 10:
+                slope = local
+            if bound <= tolerance:
+                return x, bound, slope
+            center, half = x, half / 10
+            continue
+        linear = [(x, e) for x, e in zip(xs, errors) if abs(e) < LINEAR_SWING]
+        if len(linear) >= 2:
+            local = (linear[-1][1] - linear[0][1]) / (linear[-1][0] - linear[0][0])
+            if local >= NOMINAL_GAIN / 10:
+                slope = local
+        x_near, e_near = min(zip(xs, errors), key=lambda point: abs(point[1]))
+        moved = x_near - e_near / slope
+        if abs(e_near) >= LINEAR_SWING:
+            # a railed reading understates the distance, so the next sweep starts there
+            moved += math.copysign(half, moved - x_near)
+        if moved == center:
+            raise trim.NullError(f"out - ref {e_near * 1e3:.4g} mV at {x_near * 1e6:.4g} uV, and the sweep cannot move")
+        center = moved
+    raise trim.NullError(f"no crossing of out - ref within {tolerance * 1e6:.3g} uV after {sweeps} sweeps, last about {center * 1e6:.4g} uV")
 
 
 # ----------------------------------------------------------------------------
@@ -223,6 +287,8 @@ class Channel:
         self.source = 0.0
         self.slope = NOMINAL_GAIN
         self.nulls = {}
+        self.swept = {}
+        self.at_null = {}
         self.temperature = None
         self.set_temperature(float(os.environ.get("SIGNOFF_TEMP", ROOM)))
 
@@ -246,21 +312,49 @@ class Channel:
         self.session.note(f"vterm {source!r} V: out - ref {error!r} V")
         return error
 
-    def null(self, guess=None):
-        """Terminal source that holds out at ref, and out - ref there.
+    def sweep_errors(self, start, stop, points):
+        """Terminal sources of a DC sweep from start to stop, and out - ref at each.
 
-        The search starts from guess, or else from the source of the last
-        operating point.
+        The nets that the bench reads are kept for the reading at the null.
+        """
+        self.session.sweep("vterm", start, stop, (stop - start) / (points - 1))
+        sources = self.session.vector("v-sweep")
+        self.swept = {name: self.session.vector(name) for name in ("out", "ref", self.form.rtop)}
+        errors = [out - ref for out, ref in zip(self.swept["out"], self.swept["ref"])]
+        self.swept["sources"] = sources
+        self.session.note(f"vterm {start!r} V to {stop!r} V, {len(sources)} points: out - ref {errors[0]!r} V to {errors[-1]!r} V")
+        return sources, errors
+
+    def reading(self, source, name):
+        """Net name at source, interpolated in the last sweep."""
+        if "sources" not in self.swept:
+            raise SimulationError("no sweep to read")
+        sources, values = self.swept["sources"], self.swept[name]
+        for index in range(len(sources) - 1):
+            x0, x1 = sources[index], sources[index + 1]
+            if x0 <= source <= x1:
+                return values[index] + (values[index + 1] - values[index]) * (source - x0) / (x1 - x0)
+        raise SimulationError(f"{source!r} V lies outside the last sweep")
+
+    def null(self, guess=None):
+        """Terminal source that holds out at ref, and the bound on that reading.
+
+        The search starts from guess, or else from the last source. The
+        nets read at the null are kept in at_null, and the null in nulls.
         """
         start = self.source if guess is None else guess
-        source, error, self.slope = solve_null(self.error_at, start, self.slope)
-        return source, error
+        source, bound, self.slope = sweep_null(self.sweep_errors, start, self.slope)
+        self.source = source
+        self.at_null = {name: self.reading(source, name) for name in ("ref", self.form.rtop)}
+        self.nulls.setdefault(self.temperature, {})[self.code] = source
+        self.session.note(f"null at vterm {source!r} V, reading within {bound!r} V at out")
+        return source, bound
 
     def alive(self, label=""):
-        """Bias current in uA and ref - vdd/2 in mV, printed; a dead channel raises."""
-        self.null()
-        ibias_ua = self.session.value(self.form.rtop) / BIAS_RESISTOR * 1e6
-        ref_offset_mv = (self.session.value("ref") - self.vdd / 2) * 1e3
+        """Bias current in uA and ref - vdd/2 in mV at the null, printed; a dead channel raises."""
+        self.null(self.guess(self.code))
+        ibias_ua = self.at_null[self.form.rtop] / BIAS_RESISTOR * 1e6
+        ref_offset_mv = (self.at_null["ref"] - self.vdd / 2) * 1e3
         print(f"ibias{label}_ua = {ibias_ua:.4g}")
         print(f"ref_offset{label}_mv = {ref_offset_mv:.4g}")
         if ibias_ua < DEAD_BIAS_UA or abs(ref_offset_mv) > DEAD_REF_MV:
@@ -300,7 +394,6 @@ class Channel:
             return -known[code]
         self.set_code(code)
         source, _ = self.null(self.guess(code))
-        self.nulls.setdefault(self.temperature, {})[code] = source
         return -source
 
     def sign(self, code):

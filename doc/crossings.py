@@ -27,7 +27,7 @@ CROSSINGS = [
     ("ff_slow_passives", "ff", "wcs", "3.6 V", "85 C"),
 ]
 
-BENCHES = ["gain", "stability", "noise", "dcstart", "power", "droplet", "psrr", "swing", "sample_hold",
+BENCHES = ["gain", "stability", "stability_low", "stability_high", "noise", "dcstart", "power", "droplet", "psrr", "swing", "sample_hold",
            "span", "thd", "model", "powerdown", "pd_ramp", "idd_pd"]
 
 # span bench figures that are not rows of their own
@@ -73,10 +73,10 @@ def run_source(runs):
 
 
 def sweep_reach(folder, bench):
-    """How far the bench's DC sweep of the terminal source reached, as written in its deck."""
+    """How far the bench's DC sweep of the terminal source reached, as written in its deck (edge_reach)."""
     for root, _, files in os.walk(os.path.join(folder, "spec", bench)):
         if "run.sp" in files:
-            match = re.search(r"^dc vterm 0 -([\d.]+)m ", open(os.path.join(root, "run.sp")).read(), re.M)
+            match = re.search(r"^ *let edge_reach *= *([\d.]+)m$", open(os.path.join(root, "run.sp")).read(), re.M)
             if match:
                 return f"{match[1]} mV"
     raise SystemExit(f"crossings.py: no DC sweep found in the {bench} deck of {folder}")
@@ -234,12 +234,12 @@ def main(argv=None):
         unique = sorted(set(missing), key=lambda item: (order.index(item[0]), missing.index(item)))
         lines += table(["Crossing", "Bench"], [list(item) for item in unique], [40, 60])
         lines.append("")
-        edges = [folder for folder, bench in unique if bench in ("stability", "swing")
+        edges = [folder for folder, bench in unique if bench in ("stability_low", "swing")
                  and "linear range was not found" in log_text(os.path.join(args.runs, folder), bench)]
         if edges:
-            reach = sweep_reach(os.path.join(args.runs, sorted(edges)[0]), "stability")
-            lines += ["The stability and swing benches find the edges of the linear range by DC",
-                      f"sweeps out to plus and minus {reach} in these runs. At",
+            reach = sweep_reach(os.path.join(args.runs, sorted(edges)[0]), "stability_low")
+            lines += ["The low-edge stability bench and the swing bench find the edges of the",
+                      f"linear range by DC sweeps out to plus and minus {reach} in these runs. At",
                       " and ".join(sorted(set(edges))) + " the gain still held within 1 % at",
                       f"-{reach}, so the low edge was not found and both benches stopped with an",
                       "error (doc/failures.rst, entry 29).", ""]

@@ -84,9 +84,12 @@ of them changes the architecture: they change sizes, bias drops and benches.
    * - 7
      - Offset read as (out - ref) / G clips beyond 0.73 mV at 3.0 V.
      - process
-     - Offset by nulling. The bench steps the terminal source by secant
-       steps until ``out - ref`` is within 10 uV, starting each code from
-       the nulls already found, so ``out`` stays near ``ref``. Bisection was
+     - Offset by nulling. The bench sweeps the terminal source over
+       plus or minus 0.5 mV about a guess from the nulls already found, in
+       10 uV steps, and reads the null between the two points either side
+       of ``out = ref``; the sweep's curvature bounds that reading within
+       10 uV at ``out`` (design failure 35, which replaced secant steps of
+       lone operating points). Bisection was
        dropped because railed operating points failed to converge at the
        slow corner (design failure 5), and a DC servo in the netlist was
        dropped because its transient fallback rang on the extracted stage 1
@@ -221,7 +224,8 @@ benches are those of d47160c. ``doc/crossings.rst`` is still run Y's.
        operating point now starts with gmin stepping (``noopiter``), and the
        1 ms fallback stays as the last resort. The offset search on the
        extracted stage 1 failed at some codes until its servo was replaced
-       by secant steps from Python (entry 10).
+       by secant steps from Python (entry 10), and those by DC sweeps of the
+       same plain source (entry 35).
      - ``tests/cases/cold_op.cir``. On the schematic, 30 points from -40 C to
        85 C converge without the fallback, within 1e-8 dB and 0.13 uV of the
        Newton solutions. sim: no deck bench falls back on the extracted

@@ -580,3 +580,46 @@ Run I2 (the same job on commit d8a1808) brought the drawn channel's
 configuration from 1648 s to 990 s, but the job was green in 3105 s,
 still over 45 minutes (the channel's configuration 2959 s). Not fixed yet:
 the offset samples and the stability bench need to cost less.
+
+35. Every operating point paid the whole gmin ladder
+----------------------------------------------------
+
+Entry 34 left the CI job over 45 minutes, with the offset samples and the
+stability bench taking most of it. Timing one operating point of the
+extracted channel (``rusage`` in a hand copy of the stability deck at ss,
+3.0 V, -40 C, 2026-12-26) showed where: about 1900 Newton steps and 11 s
+to 12 s each time, because every analysis starts from the zero state with
+dynamic gmin stepping (entry 9), even with the previous solution at hand.
+A DC sweep pays that once and continues from each point to the next in a
+few steps: 81 points cost 0.6 s more than one operating point. A lone
+Newton start from the last solution did not help: the analysis still
+begins in the junction-initialising mode, and it took as many steps as the
+ladder. Source stepping or a fixed gmin ladder failed, and their transient
+fallback landed 2 mV off in ``out``. Fixes:
+
+- The offset and span benches null the terminal source by DC sweeps of it,
+  plus or minus 0.5 mV about the guess in 10 uV steps, and read the null
+  between the two points either side of ``out = ref``; the divided
+  differences of the neighbouring points bound that linear reading, and a
+  sweep whose bound exceeds 10 uV at ``out`` is repeated at a tenth of the
+  width (``curdrop.offset.sweep_null``). Run W1, ``signoff sim
+  signoff/curdrop.toml offset --corner typical --samples 2 --seed 3``,
+  took 5 min 10 s with the secant steps (26 operating points a sample) and
+  2 min 10 s with the sweeps (8 sweeps a sample), both including the
+  extraction, with the same codes and residuals to 0.001 uV (trimmed 3.723
+  uV and 48.721 uV, untrimmed 286.863 uV and 190.404 uV); the reading
+  bounds were 1 nV to 4 nV at ``out``. Run W2, the span bench at
+  slow_cold, took 7 min 35 s (about 10 minutes before) with the same
+  figures (span margin 233.46 uV, worst carry 0.995 LSB, planted error
+  0.001 uV).
+- The stability bench's 36 AC sweeps each start with their own operating
+  point, so ``benches/loops.inc`` solves them with KLU, which took about
+  two thirds of Sparse 1.3's time in run W3 (hand copies of the deck at
+  ss, 3.0 V, -40 C, one thread each, side by side: 7 min 12 s against 12 min 15 s),
+  with every margin within 0.005 degrees. Its three levels now run as
+  three decks side by side (``benches/stability.sp`` at mid-scale for the
+  locked rows, ``benches/stability_low.sp`` and
+  ``benches/stability_high.sp`` for the edge rows), 13 to 15 operating
+  points each instead of 42 in one run, and ``signoff/channel.toml`` takes
+  its mid-scale row from ``benches/stability.sp``, so the copy of the loop
+  block in ``benches/channel_loop.sp`` is gone.

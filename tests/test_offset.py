@@ -156,53 +156,100 @@ def test_leaves_from_an_empty_folder_fail(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Null by secant steps on the terminal source
+# Null by sweeps of the terminal source
 # ----------------------------------------------------------------------------
 
-def channel(offset_volts, gain=1040.0, rail=1.6):
-    """out - ref of an ideal channel with an input offset, clipped at its rails."""
-    calls = []
+def channel(offset_volts, gain=1040.0, rail=1.6, curvature=0.0):
+    """Sweeps of out - ref of a channel with an input offset, clipped at its rails.
+
+    curvature adds curvature * (source + offset)^2 at out.
+    """
+    sweeps = []
 
     def error_at(source):
-        calls.append(source)
-        return max(-rail, min(rail, gain * (source + offset_volts)))
+        x = source + offset_volts
+        return max(-rail, min(rail, gain * x + curvature * x * x))
 
-    return error_at, calls
+    def sweep(start, stop, points):
+        sources = [start + (stop - start) * k / (points - 1) for k in range(points)]
+        sweeps.append((start, stop))
+        return sources, [error_at(source) for source in sources]
+
+    return sweep, sweeps
 
 
 @pytest.mark.parametrize("offset_volts", [-4.2e-3, -137e-6, 0.0, 61e-6, 3.9e-3])
 def test_null_finds_minus_the_offset(offset_volts):
-    error_at, calls = channel(offset_volts)
-    source, error, slope = offset.solve_null(error_at, 0.0)
-    assert abs(source + offset_volts) < 0.02e-6
-    assert abs(error) <= offset.NULL_TOLERANCE
+    sweep, sweeps = channel(offset_volts)
+    source, bound, slope = offset.sweep_null(sweep, 0.0)
+    assert abs(source + offset_volts) < 0.01e-6
+    assert bound <= offset.NULL_TOLERANCE
     assert abs(slope - 1040.0) < 1.0
-    assert len(calls) <= 8
+    assert len(sweeps) <= 4
+
+
+def test_null_inside_the_first_sweep_takes_one():
+    sweep, sweeps = channel(-137e-6)
+    offset.sweep_null(sweep, 100e-6)
+    assert len(sweeps) == 1
 
 
 def test_null_from_a_railed_guess_with_half_the_gain():
-    error_at, calls = channel(250e-6, gain=520.0)
-    source, _, slope = offset.solve_null(error_at, 5e-3)
-    assert abs(source + 250e-6) < 0.05e-6
+    sweep, _ = channel(250e-6, gain=520.0)
+    source, _, slope = offset.sweep_null(sweep, 5e-3)
+    assert abs(source + 250e-6) < 0.01e-6
     assert abs(slope - 520.0) < 1.0
 
 
-def test_null_that_never_settles_fails_after_its_steps():
-    calls = []
+def test_curved_transfer_narrows_the_sweep_until_its_bound_holds():
+    # 6e5 V/V^2 bounds the reading between points 10 uV apart by 15 uV at
+    # out, and keeps out - ref rising over the first sweep
+    sweep, sweeps = channel(33e-6, curvature=6e5)
+    source, bound, _ = offset.sweep_null(sweep, 0.0)
+    assert len(sweeps) == 2
+    assert sweeps[1][1] - sweeps[1][0] == pytest.approx(0.1e-3)
+    assert bound <= offset.NULL_TOLERANCE
+    assert abs(source + 33e-6) < 0.01e-6
 
-    def error_at(source):
-        calls.append(source)
-        return 1.0 if len(calls) % 2 else -1.0
 
-    with pytest.raises(offset.trim.NullError, match="after 5 steps"):
-        offset.solve_null(error_at, 0.0, steps=5)
-    assert len(calls) == 6
+def test_bound_is_the_curvature_over_the_step():
+    xs = [0.0, 1e-5, 2e-5, 3e-5]
+    errors = [-0.015, -0.005, 0.006, 0.018]
+    x, bound, slope = offset.interpolate_null(xs, errors, 1)
+    assert slope == pytest.approx(1100.0)
+    assert x == pytest.approx(1e-5 + 0.005 / 1100.0)
+    # second divided differences: 0.001 / (1e-5)^2 / 2 and 0.001 / (1e-5)^2 / 2, times 2
+    assert bound == pytest.approx(2 * 0.001 / 2e-10 * 1e-10 / 8)
+
+
+def test_bracket_without_neighbours_has_no_bound():
+    _, bound, _ = offset.interpolate_null([0.0, 1e-5], [-0.005, 0.005], 0)
+    assert bound == math.inf
+
+
+def test_null_that_never_settles_fails_after_its_sweeps():
+    sweeps = []
+
+    def sweep(start, stop, points):
+        sweeps.append(start)
+        sources = [start + (stop - start) * k / (points - 1) for k in range(points)]
+        return sources, [1.0 if len(sweeps) % 2 else -1.0] * points
+
+    with pytest.raises(offset.trim.NullError, match="after 5 sweeps"):
+        offset.sweep_null(sweep, 0.0, sweeps=5)
+    assert len(sweeps) == 5
 
 
 def test_null_with_a_falling_output_fails():
-    # a channel wired the other way round runs away from its null
-    with pytest.raises(offset.trim.NullError):
-        offset.solve_null(lambda source: -1040.0 * (source - 1e-4), 0.0)
+    # a channel wired the other way round crosses zero falling
+    sweep, _ = channel(-1e-4, gain=-1040.0)
+    with pytest.raises(offset.trim.NullError, match="falls"):
+        offset.sweep_null(sweep, 0.0)
+
+
+def test_sweep_that_returns_too_few_points_fails():
+    with pytest.raises(offset.trim.NullError, match="a sweep gave"):
+        offset.sweep_null(lambda start, stop, points: ([start], [0.1]), 0.0)
 
 
 # ----------------------------------------------------------------------------

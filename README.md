@@ -183,7 +183,7 @@ Changes since the first landing, each with the run that shows it
 | Item | Change | Run and result |
 |---|---|---|
 | R1, netlists a user can include | leaves netlisted as real subcircuits; `spice/example.sp` places `curdrop` in a plain deck | `make test` runs the example deck at typical: bias 4.98 uA, `ref` 0.38 mV from mid-supply, 59.97 dB |
-| R2, operating point when cold | Newton's first step threw rppd units into the card's velocity saturation; every operating point starts with gmin stepping (doc/failures.rst, entry 9), and the offset search takes secant steps on a plain terminal source (entry 10) | `tests/cases/cold_op.cir` shows the flat branch; run A: no bench falls back to the transient operating point, and the offset search on the extracted stage 1 completes all 20 samples |
+| R2, operating point when cold | Newton's first step threw rppd units into the card's velocity saturation; every operating point starts with gmin stepping (doc/failures.rst, entry 9), and the offset search nulls a plain terminal source from Python, by secant steps (entry 10) and now by DC sweeps of it (entry 35) | `tests/cases/cold_op.cir` shows the flat branch; run A: no bench falls back to the transient operating point, and the offset search on the extracted stage 1 completes all 20 samples |
 | R3, mismatch beyond 20 seeds | `make mismatch`, 200 seeds, and a run with mismatch on the stage-1 mirrors only | doc/mismatch.rst, commit a0b29fc: over 200 seeds, trimmed at most 71.3 uV, held 103.1 uV cold and 126.4 uV hot; the mirrors give about half the drift sigma |
 | R4, gain centring | stage 2's ratio of whole units, now 64 over 2 (ideal gain 33, channel 1056), offsets the two loop gains | run A: 59.97 dB to 60.00 dB at 100 Hz, 59.93 dB to 59.95 dB on the droplet step |
 | R5, stretch noise | three attempts recorded, the third kept: 20 kohm stage-1 units, one more Rf2 unit, a pair of 12 units a side (doc/failures.rst, entry 12) | run A: 1.36 uV typical, 1.47 uV fast; no current, 11781 um2 of area |
