@@ -588,8 +588,11 @@ vss for 1 us, then connects it to ``out`` through 500 ohm for 20 us, at
 pulls ``out`` down by 105 mV to 122 mV over the corners. The least track
 time after which the held value stays within 1 mV of the settled ``out``
 (1 uV at the input) is 4.02 us to 4.46 us over the corners (own row, at
-most 5 us, run P). At the crossing corners it reads 3.17 us to 5.52 us: 3.93 us at ff 3.0 V 85 C (run Q), 3.38 us at ff 3.6 V -40 C, 3.17 us at ss with fast passives, 5.18 us at ss 3.0 V 85 C and 5.52 us at ff with slow passives (run Q2); the last two are still over the 5 us row, which binds at the three corners only (5.55 us and 5.96 us in run Y) (runs Q
-and Q2). The settling ends in a tail set by ``ref``: the kick reaches
+most 5 us, run P). At the crossing corners (run Z2) it reads 3.17 us at
+ss with fast passives, 3.38 us at ff 3.6 V -40 C, 3.93 us at ff 3.0 V
+85 C, 5.18 us at ss 3.0 V 85 C and 5.52 us at ff with slow passives; the
+last two are over the 5 us row, which binds at the three corners only
+(5.55 us and 5.96 us in run Y, before R22). The settling ends in a tail set by ``ref``: the kick reaches
 ``ref`` through stage 2's gain resistor, and the thermopile's 20 kohm and
 50 pF turn the dip of ``ref`` into a differential input (design review,
 R22). A thermopile with more capacitance from ``inp`` to the rails, or a
@@ -619,7 +622,7 @@ measured DAC weights, and the supply current is drawn from ``vdd``. Section
 The supply current is 372 uA at typical and rises with the bias at the
 fast process and when hot. It reaches 495 uA at ff, 3.6 V, 85 C, close to
 the specification's 500 uA, which binds at typical (run P), and 484 uA at
-ff, 3.0 V, 85 C (run Q).
+ff, 3.0 V, 85 C (run Z2).
 A cut of stage 2's mirror ratio that brings every corner under 450 uA was
 tried and not kept, because it put the track time above 5 us (design
 review, R13). Supply ripple reaches ``out - ref`` attenuated by at least
@@ -856,10 +859,10 @@ below.
 --------
 
 The figures above come from the runs below. Runs A to D were made on
-2026-12-25 and runs R, Y, P and Q on 2026-12-26, with one thread per
-ngspice run. Runs R and Y are of the channel before the power-down pin
+2026-12-25 and runs R, Y, P, Q, Z and Z2 on 2026-12-26, with one thread
+per ngspice run. Runs R and Y are of the channel before the power-down pin
 (R23), the split MOS load of stage 1 (R21) and stage 2's 40 kohm feedback
-(R22); runs P and Q are of the channel as it is.
+(R22); runs P, Q, Z and Z2 are of the channel as it is.
 
 .. list-table::
    :header-rows: 1
@@ -909,5 +912,14 @@ ngspice run. Runs R and Y are of the channel before the power-down pin
        PASS, every row met and every planted fault caught, the start-up
        gating slip included.
    * - Q
-     - ``make -j 5 crossings`` on commit d47160c, on the whole extraction
-       (``doc/crossings.rst`` gives every command and figure).
+     - ``make -j 5 crossings`` on commit d47160c, on the whole extraction,
+       stopped before it finished.
+   * - Z
+     - ``signoff run --release`` on every configuration of ``signoff/`` on
+       commit 0ebaf0d, all side by side, with the offset and span benches
+       nulling by DC sweeps and the loop margins in three decks (the
+       circuit of run P). Every configuration ended in SIGNOFF PASS, and
+       the channel's rows gave run P's figures to the rounding shown here.
+   * - Z2
+     - ``make -j 5 crossings`` on commit 0ebaf0d beside run Z, on the whole
+       extraction (``doc/crossings.rst`` gives every command and figure).

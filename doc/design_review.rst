@@ -199,7 +199,12 @@ only, swing at ss 3.0 V 85 C and ff with slow passives, the model bench at
 ss 3.0 V 85 C and ff 3.0 V 85 C, and span and the power-down benches
 nowhere; run Q2 is ``signoff sim`` of the ``sample_hold`` and power-down
 benches at the other crossings on commit d8a1808, whose circuit and
-benches are those of d47160c. ``doc/crossings.rst`` is still run Y's.
+benches are those of d47160c; run Z is ``signoff run --release`` on every
+configuration on commit 0ebaf0d, the same circuit with the offset search
+by DC sweeps and the loop margins in three decks (doc/failures.rst, entry
+35), which gave run P's figures; run Z2 is ``make -j 5 crossings`` on
+commit 0ebaf0d beside run Z, every bench at every crossing, and
+``doc/crossings.rst`` is its page.
 
 .. list-table::
    :header-rows: 1
@@ -505,8 +510,9 @@ benches are those of d47160c. ``doc/crossings.rst`` is still run Y's.
        -96.1 dB to -95.7 dB; the gain's distance to its upper limit fell to
        0.42 dB (R22). The project keeps a repair only where no row loses
        margin; it is kept with the 1 degree stated here, against 26 dB
-       more rejection, and not resized. Run Q gives the crossings
-       (doc/crossings.rst).
+       more rejection, and not resized. At the five crossings (run Z2,
+       doc/crossings.rst) ``out - ref`` rejects the supply by at least
+       43.6 dB at 100 Hz and 44.7 dB at 1 kHz.
    * - R22
      - The switched 2 pF settled within 1 mV in 4.62 us to 4.81 us at the
        corners and 5.55 us and 5.96 us at two crossings, ending in a
@@ -526,7 +532,7 @@ benches are those of d47160c. ``doc/crossings.rst`` is still run Y's.
      - Run P: 4.36 us, 4.46 us and 4.02 us at typical, slow and fast
        (run R: 4.62 us to 4.81 us); stage 2's
        margin 95.4, 98.7 and 92.5 degrees (run R: 92.1 to 90.9), its edge
-       margins at least 94.2 degrees. At the crossings: 3.17 us to 5.52 us: 3.93 us at ff 3.0 V 85 C (run Q), 3.38 us at ff 3.6 V -40 C, 3.17 us at ss with fast passives, 5.18 us at ss 3.0 V 85 C and 5.52 us at ff with slow passives (run Q2); the last two are still over the 5 us row, which binds at the three corners only (5.55 us and 5.96 us in run Y). The
+       margins at least 94.2 degrees. At the crossings (run Z2): 3.17 us at ss with fast passives, 3.38 us at ff 3.6 V -40 C, 3.93 us at ff 3.0 V 85 C, 5.18 us at ss 3.0 V 85 C and 5.52 us at ff with slow passives; the last two are still over the 5 us row, which binds at the three corners only (5.55 us and 5.96 us in run Y). The
        3.5 us aim is missed: it needs Cf2 near 7 um, which costs stage 2
        about 11 degrees (doc/failures.rst, entry 32), so by the project's
        rule it is not taken. The gain rose by 0.08 dB to 60.05 dB to
@@ -560,8 +566,10 @@ benches are those of d47160c. ``doc/crossings.rst`` is still run Y's.
        (8.3 nA to 23.9 nA without the slip, 863 uA at slow with it,
        ``signoff run signoff/bias.toml``, 2026-12-26), so that the channel's
        two remaining faults keep four cores each and the CI job stays under
-       45 minutes. Leaving out only the stack's switch was not planted. Run Q gives the three rows at
-       the crossings (doc/crossings.rst).
+       45 minutes. Leaving out only the stack's switch was not planted. At
+       the five crossings (run Z2, doc/crossings.rst) ``idd_pd`` reads
+       15.7 nA to 30.4 nA, ``wake_us`` 13.9 us to 30.9 us and
+       ``pd_ramp_start`` 28.4 us to 39.2 us.
 
 3. Model
 --------

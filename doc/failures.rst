@@ -578,8 +578,8 @@ at mid-scale, from ``benches/channel_loop.sp``, which gives the same figure
 (78.96 degrees at typical in both) without the DC sweeps and edge levels.
 Run I2 (the same job on commit d8a1808) brought the drawn channel's
 configuration from 1648 s to 990 s, but the job was green in 3105 s,
-still over 45 minutes (the channel's configuration 2959 s). Not fixed yet:
-the offset samples and the stability bench need to cost less.
+still over 45 minutes (the channel's configuration 2959 s). The offset
+samples and the stability bench needed to cost less, which entry 35 did.
 
 35. Every operating point paid the whole gmin ladder
 ----------------------------------------------------
@@ -623,3 +623,13 @@ fallback landed 2 mV off in ``out``. Fixes:
   points each instead of 42 in one run, and ``signoff/channel.toml`` takes
   its mid-scale row from ``benches/stability.sp``, so the copy of the loop
   block in ``benches/channel_loop.sp`` is gone.
+
+Run I3, ``.ci/run`` on a clean clone of commit 46edc02 with an empty
+``HOME`` in the project's working folder (2026-12-26), was green in 2080 s,
+under the 45 minutes though not the 30 that the specification aims at:
+every configuration SIGNOFF PASS, 252 tests passed, the channel's
+configuration 1954 s (2959 s in run I2) and the drawn channel's 757 s (990
+s). Every figure of the channel's rows came out as in run P to the
+rounding that the README gives (offsets after trim at most 71.3 uV, held
+112.6 uV and 114.1 uV, the loop margins 90.2, 92.5 and 78.6 degrees at
+worst).

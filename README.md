@@ -73,7 +73,8 @@ The table below gives each row at the typical corner (tt, 3.3 V, 27 C) and
 as the worst of the three corners of the specification (typical, ss 3.0 V
 -40 C, ff 3.6 V 85 C). The drawn columns are the product's figures. They
 come from run P, `signoff run --release` on every configuration on commit
-d47160c (2026-12-26, section 6), where every closed-loop bench places the
+d47160c (2026-12-26); run Z, the release on the present benches (commit
+0ebaf0d, section 6), gave the same figures. In both, every closed-loop bench places the
 extraction of the whole drawn `curdrop`, the stability bench that of the
 drawn `channel`, the offset and span benches the flat `curdrop`, the
 model bench's block benches the five extracted leaves and its transistor
@@ -125,24 +126,23 @@ whole extraction include it.
 Every row is met on the drawn channel, and so are both stretch rows: THD
 with 25.7 dB to spare, noise by 0.03 uV at the fast corner. The supply
 current is given for the fast corner, although the row binds only at
-typical. `doc/crossings.rst` gives every bench with a row at five crossing corners
-for the channel before R21 to R23 (run Y). For the channel as it is, run Q
-(`make -j 5 crossings` on commit d47160c) was stopped before it finished,
-to leave the machine to the CI job (section 6), and `doc/crossings.rst` was
-not regenerated. At all five crossings run Q gives the gain at 100 Hz at
-60.01 dB to 60.12 dB and on the droplet step at 59.97 dB to 60.08 dB, the
-THD at -89.1 dB at worst (ff, 3.6 V, -40 C), the noise at 1.11 uV to
-1.60 uV (the 2 uV row met, the 1.5 uV stretch row missed at ss 3.0 V 85 C
-and at ff with slow passives, as in run Y), the supply current up to
-484 uA (ff, 3.0 V, 85 C), the start-up at most 18.4 us, and the three loop
-margins at mid-scale at least 78.9 deg. The stability bench's edge levels
-finished at ff 3.0 V 85 C only (every edge margin at least 79.8 deg), the
-swing bench at ss 3.0 V 85 C (-0.98 mV to +0.75 mV) and at ff with slow
-passives (-1.29 mV to +0.98 mV), and the model bench at ss 3.0 V 85 C and
-ff 3.0 V 85 C (model against transistors 0.22 dB and 1.02 dB). Run Q2 ran
-the track-time and power-down benches at the crossings that run Q had not
-reached: the track time reads 3.38 us at ff 3.6 V -40 C, 3.17 us at ss with fast passives, 5.18 us at ss 3.0 V 85 C and 5.52 us at ff with slow passives (the last two over the 5 us row, which binds at the corners only; 5.55 us and 5.96 us in run Y), and the power-down benches that finished give `idd_pd` at 15.7 nA to 30.4 nA at four crossings, `pd_ramp_start` at 39.2 us at ss 3.0 V 85 C and `wake_us` at 24.4 us at ff 3.0 V 85 C; the rest of run Q2 had not finished when the session ended. The span bench was not run at the crossings for this
-circuit. `doc/datasheet.rst` gives the error budget by block and
+typical. `doc/crossings.rst` gives every bench with a row at five crossing
+corners for the channel as it is (run Z2, `make -j 5 crossings` on commit
+0ebaf0d). Every bound row holds at every crossing except the track time,
+5.18 us at ss 3.0 V 85 C and 5.52 us at ff with slow passives, over its
+5 us row, which binds at the three corners only (R22). At the crossings the
+gain at 100 Hz reads 60.01 dB to 60.12 dB and on the droplet step 59.97 dB
+to 60.08 dB, the THD -89.1 dB at worst (ff, 3.6 V, -40 C), the noise 1.11
+uV to 1.60 uV (the 1.5 uV stretch row missed at ss 3.0 V 85 C and at ff
+with slow passives), the supply current up to 484 uA (ff, 3.0 V, 85 C),
+the loop margins at least 89.9, 92.5 and 78.9 degrees at mid-scale and
+89.9, 94.1 and 78.2 degrees at the edges of the linear range, which both
+edges bound everywhere (-0.94 mV to -1.35 mV and +0.70 mV to +1.10 mV),
+the trim span at least 204 uV beyond 3 mV, `out - ref`'s supply rejection
+at least 43.6 dB at 100 Hz and 44.7 dB at 1 kHz, `idd_pd` 15.7 nA to
+30.4 nA, `wake_us` 13.9 us to 30.9 us and `pd_ramp_start` 28.4 us to
+39.2 us. Run Q (on commit d47160c) was stopped before it finished and run
+Q2 filled some of its gaps; run Z2 replaces both. circuit. `doc/datasheet.rst` gives the error budget by block and
 the typical curves, and `doc/sweeps.rst` the SNDR and dynamic range on the
 model.
 
@@ -201,14 +201,14 @@ Changes since the first landing, each with the run that shows it
 | Model | Verilog-A model fitted by the model bench at each corner, rail terms past its fitted swing (doc/failures.rst, entries 13 and 14) | run D: model THD within 0.13 dB of the transistors at every corner, and the model's defaults are its typical fit; doc/sweeps.rst (run B, stage 1 alone extracted) |
 | Channel drawn | `layout/channel.tcl` joins the five leaves into the drawn `channel` and `curdrop`, checked by DRC and LVS in `signoff/channel.toml`; every channel row on the whole extraction; a route fault, Rg2's return on the vss track | run R: both cells DRC-clean and LVS-matched, pm_channel 78.6 deg worst, every row met, all faults caught |
 | R15, degeneration array | each unit as two 19 um halves, every net's halves mirrored about the array centre (doc/failures.rst, entry 25); DC sweeps then need `rshunt` (entry 28) | every net's centroid on the centre; run O: offsets over 20 seeds stay in range (trimmed 71.6 uV before, 57.9 uV after) |
-| R16, crossings | `make -j 5 crossings` runs every bench with a row at all corners, `sample_hold` included, on the whole extraction | run Y, doc/crossings.rst: two misses, the track time at ss 3.0 V 85 C (5.55 us) and at ff with slow passives (5.96 us), over its 5 us row; the stability and swing benches gave no value at ff 3.6 V -40 C and ff with slow passives, where the linear range reached past their 1.3 mV sweep, now 1.6 mV (run V at ff 3.6 V -40 C: -1.35 mV to +1.10 mV, margins at least 78.3 deg; doc/failures.rst, entry 29); every other bound row holds |
+| R16, crossings | `make -j 5 crossings` runs every bench with a row at all corners, `sample_hold` included, on the whole extraction | run Y, doc/crossings.rst: two misses, the track time at ss 3.0 V 85 C (5.55 us) and at ff with slow passives (5.96 us), over its 5 us row; the stability and swing benches gave no value at ff 3.6 V -40 C and ff with slow passives, where the linear range reached past their 1.3 mV sweep, now 1.6 mV (run V at ff 3.6 V -40 C: -1.35 mV to +1.10 mV, margins at least 78.3 deg; doc/failures.rst, entry 29); every other bound row holds; run Z2, the channel as it is: both edges found at every crossing, and the track time the only miss (5.18 us and 5.52 us) |
 | R17, carry steps | own row `carry_step`, every carry within 0.5 LSB to 1.5 LSB (doc/failures.rst, entry 26) | run R: 0.995 LSB to 0.996 LSB; run B, the bit swap on a copy: 4.991 LSB, a miss |
 | R18, signed null | +1 mV and -1 mV read back with their sign (doc/failures.rst, entry 27); review case 7 corrected | run R: at most 0.001 uV of error |
 | R19, margins across the swing | the stability bench holds the input at both edges of the linear range; six own rows at 55 degrees | run R: 78.1 deg worst (reference, ff, high edge); out at 0.44 V at the slow corner's low edge; nothing to mend |
 | R20, documents | every figure names its run and commit; the generated pages say when their sources held uncommitted changes; the wire-load statement above | this README, the datasheet and doc/design_review.rst |
-| R21, supply rejection at 1 kHz | mechanism: stage 1's MOS load Cc1 on vss while `out1` follows vdd/2, so the OTA needed an input error of w Cc1 / (2 Gm1), 20 dB a decade; half of Cc1 now a PMOS capacitor on vdd, so the halves' currents cancel (doc/failures.rst, entry 30); the reference and its filter unchanged | run P: `out - ref` at least 46.9 dB at 100 Hz and 46.7 dB at 1 kHz over the corners (was 39.6 dB and 20.2 dB); stage 1's margin fell by 1.0 degree (90.2 deg worst, was 91.2 deg), which is kept and stated, not met to the letter of the rule that a repair is kept only where no row loses margin; the THD at the fast corner moved from -96.1 dB to -95.7 dB |
-| R22, track-time tail | mechanism: not a loop doublet nor a cascode node, but `ref` (7.1 kohm from 10 kHz to 1 MHz) dipping under Rg2's kick current, turned into `inp - ref` by the thermopile's input divider and amplified by 1056 (entry 32); stage 2's feedback on 40 kohm units with Cf2 at 10 um, the point where stage 2 keeps its margin; a larger follower current made it worse (entry 31) | run P: 4.02 us to 4.46 us at the corners (was 4.62 us to 4.81 us), stage 2's margin 92.5 deg worst (was 90.9 deg); the 3.5 us aim is met only with Cf2 near 7 um at 11 degrees of margin, so it is not met; crossings 3.17 us to 5.52 us (runs Q and Q2), over 5 us at ss 3.0 V 85 C (5.18 us) and at ff with slow passives (5.52 us) |
-| R23, power-down | pin `pd` on `curdrop`, `channel`, the symbol, the example decks and the model; bias and reference leaves redrawn; own rows `idd_pd`, `wake_us`, `pd_ramp_start` on the whole extraction; planted fault `startup_gating_left_out` | run P: 15.9 nA to 29.8 nA, wake-up 23.0 us to 24.9 us, release after the ramp 29.1 us to 41.9 us; the fault is caught by `idd_pd` (862 uA at slow in run P, in the channel's configuration; since then in the bias leaf's configuration, whose own `idd_pd` row reads 863 uA with it); crossings (run Q2, partial): `idd_pd` 15.7 nA to 30.4 nA, `pd_ramp_start` 39.2 us at ss 3.0 V 85 C, `wake_us` 24.4 us at ff 3.0 V 85 C |
+| R21, supply rejection at 1 kHz | mechanism: stage 1's MOS load Cc1 on vss while `out1` follows vdd/2, so the OTA needed an input error of w Cc1 / (2 Gm1), 20 dB a decade; half of Cc1 now a PMOS capacitor on vdd, so the halves' currents cancel (doc/failures.rst, entry 30); the reference and its filter unchanged | run P: `out - ref` at least 46.9 dB at 100 Hz and 46.7 dB at 1 kHz over the corners (was 39.6 dB and 20.2 dB); stage 1's margin fell by 1.0 degree (90.2 deg worst, was 91.2 deg), which is kept and stated, not met to the letter of the rule that a repair is kept only where no row loses margin; the THD at the fast corner moved from -96.1 dB to -95.7 dB; crossings (run Z2): at least 43.6 dB at 100 Hz and 44.7 dB at 1 kHz |
+| R22, track-time tail | mechanism: not a loop doublet nor a cascode node, but `ref` (7.1 kohm from 10 kHz to 1 MHz) dipping under Rg2's kick current, turned into `inp - ref` by the thermopile's input divider and amplified by 1056 (entry 32); stage 2's feedback on 40 kohm units with Cf2 at 10 um, the point where stage 2 keeps its margin; a larger follower current made it worse (entry 31) | run P: 4.02 us to 4.46 us at the corners (was 4.62 us to 4.81 us), stage 2's margin 92.5 deg worst (was 90.9 deg); the 3.5 us aim is met only with Cf2 near 7 um at 11 degrees of margin, so it is not met; crossings 3.17 us to 5.52 us (run Z2), over 5 us at ss 3.0 V 85 C (5.18 us) and at ff with slow passives (5.52 us) |
+| R23, power-down | pin `pd` on `curdrop`, `channel`, the symbol, the example decks and the model; bias and reference leaves redrawn; own rows `idd_pd`, `wake_us`, `pd_ramp_start` on the whole extraction; planted fault `startup_gating_left_out` | run P: 15.9 nA to 29.8 nA, wake-up 23.0 us to 24.9 us, release after the ramp 29.1 us to 41.9 us; the fault is caught by `idd_pd` (862 uA at slow in run P, in the channel's configuration; since then in the bias leaf's configuration, whose own `idd_pd` row reads 863 uA with it); crossings (run Z2): `idd_pd` 15.7 nA to 30.4 nA, `wake_us` 13.9 us to 30.9 us, `pd_ramp_start` 28.4 us to 39.2 us |
 
 ![Droplet step](doc/droplet.png)
 
@@ -417,56 +417,70 @@ working folder, where `signoff` compares the lock, with an empty `HOME`
 (2026-12-26): green, every configuration SIGNOFF PASS, 247 tests passed,
 but 3328 s, over the 45 minutes (doc/failures.rst, entry 34). Run I2 was
 the same job on commit d8a1808, with `signoff/curdrop.toml` on 12 workers
-and `signoff/channel.toml` on the mid-scale loop deck: green, every configuration SIGNOFF PASS, but 3105 s, again over the 45 minutes. `signoff/channel.toml` fell from 1648 s to 990 s, while the channel's rows and faults in `signoff/curdrop.toml` took 2959 s. The project's 45-minute CI bar is not met; the next step is to shorten the channel's rows themselves (the offset search's operating points and the stability bench's sweeps take most of the time).
+and `signoff/channel.toml` on a mid-scale loop deck: green, but 3105 s,
+again over. Every operating point of the extracted channel starts with
+the whole gmin ladder, about 1900 Newton steps, and the offset search and
+the stability bench were made of lone operating points. Since commit
+46edc02 the offset and span benches null the terminal source by DC sweeps
+(one operating point a sweep, the other points continuing from their
+neighbours), and the loop margins run as three decks side by side on KLU
+(doc/failures.rst, entry 35). Run I3, the same job on commit 46edc02, was
+green in 2080 s: every configuration SIGNOFF PASS, 252 tests passed, every
+figure of the channel's rows as in run P to the rounding of section 3.
+That meets the project's 45 minutes, not the specification's 30.
 
-| Configuration | Time in run I1 | Time in run I2 | Verdict in run I2 |
-|---|---|---|---|
-| `signoff/curdrop.toml` | 3198 s | 2959 s | SIGNOFF PASS |
-| `signoff/channel.toml` | 1648 s | 990 s | SIGNOFF PASS |
-| `signoff/stage1.toml` | 449 s | 528 s | SIGNOFF PASS |
-| `signoff/trim_dac.toml` | 255 s | 261 s | SIGNOFF PASS |
-| `signoff/bias.toml` | 84 s | 77 s | SIGNOFF PASS |
-| `signoff/stage2.toml` | 69 s | 68 s | SIGNOFF PASS |
-| `signoff/reference.toml` | 37 s | 40 s | SIGNOFF PASS |
+| Configuration | Run I1 (f1bf511) | Run I2 (d8a1808) | Run I3 (46edc02) | Verdict in run I3 |
+|---|---|---|---|---|
+| `signoff/curdrop.toml` | 3198 s | 2959 s | 1954 s | SIGNOFF PASS |
+| `signoff/channel.toml` | 1648 s | 990 s | 757 s | SIGNOFF PASS |
+| `signoff/stage1.toml` | 449 s | 528 s | 489 s | SIGNOFF PASS |
+| `signoff/trim_dac.toml` | 255 s | 261 s | 197 s | SIGNOFF PASS |
+| `signoff/bias.toml` | 84 s | 77 s | 93 s | SIGNOFF PASS |
+| `signoff/stage2.toml` | 69 s | 68 s | 67 s | SIGNOFF PASS |
+| `signoff/reference.toml` | 37 s | 40 s | 37 s | SIGNOFF PASS |
+| whole job | 3328 s | 3105 s | 2080 s | green |
 
-The channel's rows set the job's length. Their longest single runs are the
-span bench (about 10 minutes at ss, -40 C, one ngspice session through
-about 80 operating points), which the own rows now start first, and the
-20 offset samples; the RCN fault reruns the model bench at the three
-corners.
+The channel's configuration sets the job's length. In run I3 its rows took
+24 minutes: the locked rows' benches first (the offset samples from about
+9 minutes in, the three loop decks from 11), then the own rows', of which
+the span and model benches ran longest (11 minutes each, from 12 and 13
+minutes in). Its two faults, each rebuilding the whole layout, took the
+last 8.5 minutes; the RCN fault reruns the model bench at the three
+corners. (Times from the run folders' time stamps.)
 
-Run P, below, is the release run: `signoff run --release` on each
-configuration, all side by side, in the project's working folder on commit
-d47160c, with `make -j 5 crossings` (run Q) running beside it at the
-lowest priority. After d47160c, commit f1bf511 moved the start-up gating fault (below) and commit d8a1808 gave `signoff/curdrop.toml` 12 workers in CI and `signoff/channel.toml` its mid-scale loop deck; `signoff/channel.toml` was not rerun with `--release` after that change. Later commits change only the documents and a comment of `spice/example.sp`.
+Run Z, below, is the release run on the sources as they are:
+`signoff run --release` on each configuration, all side by side, in the
+project's working folder on commit 0ebaf0d (2026-12-26), with `make -j 5
+crossings` (run Z2) running beside it at the lowest priority. Every
+configuration ended in SIGNOFF PASS. The channel's table of rows came out
+the same as run I3's, figure for figure, and the same as run P's (the
+release on commit d47160c, whose circuit it is) to the rounding of
+section 3, where run P's figures stand. Later commits change only the
+documents.
 
-| Configuration | Checks | Run P verdict (`--release`, 2026-12-26, commit d47160c) |
+| Configuration | Checks | Run Z verdict (`--release`, 2026-12-26, commit 0ebaf0d) |
 |---|---|---|
-| `signoff/curdrop.toml` | lock; 17 locked and 23 own rows on the whole extraction at their corners, offsets on 20 samples; faults `rg2_shorted`, `rcn_dropped_digit` and, in run P, `startup_gating_left_out`, each rebuilding the whole layout | SIGNOFF PASS (3452 s, beside run Q); every row met; faults caught on `function_typical` (56.70 dB), `model_thd` (-53.33 dB at slow) and `idd_pd` (862 uA at slow) |
-| `signoff/channel.toml` | lock; KLayout DRC and netgen LVS of `channel` and `curdrop`; extraction; `loop` at three corners; fault `rg2_return_to_vss` | SIGNOFF PASS (1547 s); zero DRC errors, both cells matched (281 devices, 16 and 12 ports), pm_channel 78.6 deg to 79.5 deg; fault caught by LVS |
-| `signoff/stage1.toml` | lock, DRC, LVS, extraction, `loop`; fault `rf1_unit_short` | SIGNOFF PASS (427 s); pm_stage1 90.1 deg to 93.9 deg alone; fault caught by LVS |
-| `signoff/stage2.toml` | lock, DRC, LVS, extraction, `loop` | SIGNOFF PASS (60 s); pm_stage2 91.9 deg to 98.1 deg alone |
-| `signoff/reference.toml` | lock, DRC, LVS, extraction, `loop` | SIGNOFF PASS (36 s); pm_reference 82.8 deg to 83.5 deg alone |
-| `signoff/bias.toml` | lock, DRC, LVS, extraction, `startup` | SIGNOFF PASS (37 s); start-up 16.2 us to 17.0 us alone |
-| `signoff/trim_dac.toml` | lock, DRC, LVS, extraction, `span`; fault `trim_dac_bit_swap` | SIGNOFF PASS (250 s); span 195.5 uV to 2419 uV beyond 3 mV alone; fault caught by LVS |
+| `signoff/curdrop.toml` | lock; 17 locked and 23 own rows on the whole extraction at their corners, offsets on 20 samples; faults `rg2_shorted` and `rcn_dropped_digit`, each rebuilding the whole layout | SIGNOFF PASS (1766 s, beside run Z2); every row met; faults caught on `function_typical` (56.70 dB) and `model_thd` (-53.33 dB at slow) |
+| `signoff/channel.toml` | lock; KLayout DRC and netgen LVS of `channel` and `curdrop`; extraction; `loop` (the mid-scale loop deck) at three corners; fault `rg2_return_to_vss` | SIGNOFF PASS (714 s); zero DRC errors, both cells matched, pm_channel 78.6 deg to 79.5 deg; fault caught by LVS |
+| `signoff/stage1.toml` | lock, DRC, LVS, extraction, `loop`; fault `rf1_unit_short` | SIGNOFF PASS (438 s); pm_stage1 90.1 deg to 93.9 deg alone; fault caught by LVS |
+| `signoff/stage2.toml` | lock, DRC, LVS, extraction, `loop` | SIGNOFF PASS (61 s); pm_stage2 91.9 deg to 98.1 deg alone |
+| `signoff/reference.toml` | lock, DRC, LVS, extraction, `loop` | SIGNOFF PASS (38 s); pm_reference 82.8 deg to 83.5 deg alone |
+| `signoff/bias.toml` | lock, DRC, LVS, extraction, `startup`, `idd_pd`; fault `startup_gating_left_out` | SIGNOFF PASS (73 s); start-up 16.2 us to 17.0 us and `idd_pd` 8.3 nA to 23.9 nA alone; fault caught by `idd_pd` (863 uA at slow) |
+| `signoff/trim_dac.toml` | lock, DRC, LVS, extraction, `span`; fault `trim_dac_bit_swap` | SIGNOFF PASS (179 s); span 195.5 uV to 2419 uV beyond 3 mV alone; fault caught by LVS |
 
-Since run P, commit f1bf511 moved the start-up gating fault from
-`signoff/curdrop.toml` to `signoff/bias.toml`, which gained a bench and an
-own row `idd_pd` (the drawn bias among the other leaves' schematics), so
-that the channel's two other faults keep four cores each and the CI job
-stays under 45 minutes. `signoff run signoff/bias.toml --release` on
-commit f1bf511 (2026-12-26) ended in SIGNOFF PASS: `idd_pd` 8.3 nA to
-23.9 nA, the fault caught by it at 863 uA (slow). The channel's own rows
-and its other two faults are as in run P; its configuration was not rerun
-with `--release` after the move, and the CI run above ran it on commit
-f1bf511.
+The start-up gating fault sat in the channel's configuration in run P
+(caught there on `idd_pd`, 862 uA at slow). Commit f1bf511 moved it to
+`signoff/bias.toml`, which gained a bench and an own row `idd_pd` (the
+drawn bias among the other leaves' schematics), so that the channel's two
+other faults keep more cores each.
 
 `signoff/pending` is empty. Run D, which the earlier repairs quote, was the
 same job on commit db0e792 with the configurations one after another and
 every channel bench on the five leaves extracted one by one (3805 s, 2026-12-25).
 Of the runs outside CI named above, run S is given in section 3, run X is
 `make crossings` on commit da20129 with the five leaves extracted, run Y is
-`make -j 5 crossings` started on commit 7d0c8cd on the whole extraction, run T is
+`make -j 5 crossings` started on commit 7d0c8cd on the whole extraction, run P is
+`signoff run --release` on each configuration on commit d47160c (2026-12-26), run T is
 `make thd-solver` on commit da20129, run O and run B are defined in
 doc/design_review.rst, section 2.
 
@@ -477,7 +491,7 @@ doc/design_review.rst, section 2.
 | `xschem/` | device lists, the schematics typed from them, `draw.py`, the `curdrop` symbol and its example |
 | `spice/` | top cell, open-loop core and the example deck |
 | `layout/` | one Magic Tcl script a leaf, `channel.tcl` that joins them into `channel` and `curdrop`, their shared drawing helpers, the plot and the kit-rule script |
-| `benches/` | ngspice testbenches, and the crossing corners' configuration |
+| `benches/` | ngspice testbenches, the two `.inc` files that several of them include (the loop probes and analyses, the power-down current run), and the crossing corners' configuration |
 | `curdrop/` | Python package: raw-file reader, THD by FFT, noise split, trim search, offset, drift and model benches |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
