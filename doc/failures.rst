@@ -633,3 +633,6 @@ s). Every figure of the channel's rows came out as in run P to the
 rounding that the README gives (offsets after trim at most 71.3 uV, held
 112.6 uV and 114.1 uV, the loop margins 90.2, 92.5 and 78.6 degrees at
 worst).
+Run I4, the same job on commit dfcee76 (the same benches, with the
+documents of the release), was green in 1861 s with the channel's table
+of rows unchanged.

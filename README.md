@@ -427,18 +427,22 @@ neighbours), and the loop margins run as three decks side by side on KLU
 (doc/failures.rst, entry 35). Run I3, the same job on commit 46edc02, was
 green in 2080 s: every configuration SIGNOFF PASS, 252 tests passed, every
 figure of the channel's rows as in run P to the rounding of section 3.
-That meets the project's 45 minutes, not the specification's 30.
+Run I4, the same job on commit dfcee76 (the benches of run Z, section 6,
+and the documents of the release), was green in 1861 s: every
+configuration SIGNOFF PASS, 252 tests passed, the channel's table of rows
+the same as run Z's, figure for figure. That meets the project's 45
+minutes, and comes within 31 seconds of the specification's 30.
 
-| Configuration | Run I1 (f1bf511) | Run I2 (d8a1808) | Run I3 (46edc02) | Verdict in run I3 |
-|---|---|---|---|---|
-| `signoff/curdrop.toml` | 3198 s | 2959 s | 1954 s | SIGNOFF PASS |
-| `signoff/channel.toml` | 1648 s | 990 s | 757 s | SIGNOFF PASS |
-| `signoff/stage1.toml` | 449 s | 528 s | 489 s | SIGNOFF PASS |
-| `signoff/trim_dac.toml` | 255 s | 261 s | 197 s | SIGNOFF PASS |
-| `signoff/bias.toml` | 84 s | 77 s | 93 s | SIGNOFF PASS |
-| `signoff/stage2.toml` | 69 s | 68 s | 67 s | SIGNOFF PASS |
-| `signoff/reference.toml` | 37 s | 40 s | 37 s | SIGNOFF PASS |
-| whole job | 3328 s | 3105 s | 2080 s | green |
+| Configuration | Run I1 (f1bf511) | Run I2 (d8a1808) | Run I3 (46edc02) | Run I4 (dfcee76) | Verdict in run I4 |
+|---|---|---|---|---|---|
+| `signoff/curdrop.toml` | 3198 s | 2959 s | 1954 s | 1750 s | SIGNOFF PASS |
+| `signoff/channel.toml` | 1648 s | 990 s | 757 s | 688 s | SIGNOFF PASS |
+| `signoff/stage1.toml` | 449 s | 528 s | 489 s | 424 s | SIGNOFF PASS |
+| `signoff/trim_dac.toml` | 255 s | 261 s | 197 s | 164 s | SIGNOFF PASS |
+| `signoff/bias.toml` | 84 s | 77 s | 93 s | 66 s | SIGNOFF PASS |
+| `signoff/stage2.toml` | 69 s | 68 s | 67 s | 52 s | SIGNOFF PASS |
+| `signoff/reference.toml` | 37 s | 40 s | 37 s | 31 s | SIGNOFF PASS |
+| whole job | 3328 s | 3105 s | 2080 s | 1861 s | green |
 
 The channel's configuration sets the job's length. In run I3 its rows took
 24 minutes: the locked rows' benches first (the offset samples from about
