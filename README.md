@@ -431,7 +431,7 @@ Run I4, the same job on commit dfcee76 (the benches of run Z, section 6,
 and the documents of the release), was green in 1861 s: every
 configuration SIGNOFF PASS, 252 tests passed, the channel's table of rows
 the same as run Z's, figure for figure. That meets the project's 45
-minutes, and comes within 31 seconds of the specification's 30.
+minutes; it is 61 s over the 30 minutes that the specification aims at.
 
 | Configuration | Run I1 (f1bf511) | Run I2 (d8a1808) | Run I3 (46edc02) | Run I4 (dfcee76) | Verdict in run I4 |
 |---|---|---|---|---|---|
