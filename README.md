@@ -450,7 +450,10 @@ The channel's configuration sets the job's length. In run I3 its rows took
 the span and model benches ran longest (11 minutes each, from 12 and 13
 minutes in). Its two faults, each rebuilding the whole layout, took the
 last 8.5 minutes; the RCN fault reruns the model bench at the three
-corners. (Times from the run folders' time stamps.)
+corners. (Times from the run folders' time stamps.) The next step toward
+the 30 minutes is the model bench, which runs stage 1's block deck and
+then its tone deck one after another (7 and 3.5 minutes at the slow
+corner in run I3), before stage 2's; they do not depend on each other.
 
 Run Z, below, is the release run on the sources as they are:
 `signoff run --release` on each configuration, all side by side, in the
