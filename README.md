@@ -453,7 +453,8 @@ last 8.5 minutes; the RCN fault reruns the model bench at the three
 corners. (Times from the run folders' time stamps.) The next step toward
 the 30 minutes is the model bench, which runs stage 1's block deck and
 then its tone deck one after another (7 and 3.5 minutes at the slow
-corner in run I3), before stage 2's; they do not depend on each other.
+corner in run I3), although neither needs the other's results; stage
+2's decks follow them, because they are driven at stage 1's level.
 
 Run Z, below, is the release run on the sources as they are:
 `signoff run --release` on each configuration, all side by side, in the
