@@ -432,6 +432,10 @@ and the documents of the release), was green in 1861 s: every
 configuration SIGNOFF PASS, 252 tests passed, the channel's table of rows
 the same as run Z's, figure for figure. That meets the project's 45
 minutes; it is 61 s over the 30 minutes that the specification aims at.
+Run I5, the same job on commit 2ce8071 (only documents changed since
+dfcee76), was green in 1952 s, every configuration SIGNOFF PASS and 252
+tests passed (the channel's configuration 1832 s, against 1750 s in run
+I4, on the same sources).
 
 | Configuration | Run I1 (f1bf511) | Run I2 (d8a1808) | Run I3 (46edc02) | Run I4 (dfcee76) | Verdict in run I4 |
 |---|---|---|---|---|---|
