@@ -38,7 +38,7 @@ cload out 0   12p
 * Every AC sweep starts with its own operating point (the channel is not
 * linear), about 1900 Newton steps of dynamic gmin stepping on the extracted
 * channel, and those set this bench's length. KLU solves the same steps in
-* about two thirds of the time that Sparse 1.3 takes here; the margins of
+* about three fifths of the time that Sparse 1.3 takes here; the margins of
 * the three levels at ss, 3.0 V, -40 C agreed within 0.005 degrees.
 .option klu
 
@@ -62,7 +62,9 @@ end
 * fails to converge when cold. A failed measure keeps its old value, so the
 * edge starts at zero and a zero left over stops the run. The operating
 * point at the edge must land on the swept transfer, because a failed one
-* silently falls back to a transient. Each analysis starts a plot of its
+* silently falls back to a transient. At mid-scale the level is the first
+* operating point, which only the bias test above checks; every AC sweep
+* then solves its own operating point, which nothing here compares. Each analysis starts a plot of its
 * own, so what crosses from one to the next is held in variables.
 
 if $side = 0

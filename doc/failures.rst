@@ -182,8 +182,8 @@ row. Rg1 gave 0.78 uV and the pair 1.02 uV, mostly flicker. Halving the
 stage-1 unit to 20 kohm brought Rg1 to 0.55 uV but halved stage 1's loop
 gain, which took 0.15 dB from the gain, and one more Rf2 unit won it back.
 The fast corner still read 1.60 uV, so the pair grew to 12 units of 500 um a
-side, drawn in four rows of six. Cf1 doubled to 19.8 um a side to keep the
-lead. The channel now reads 1.36 uV at typical and 1.47 uV fast, with stage 1
+side, drawn in four rows of six. Cf1 doubled to 19.8 um a side to keep its
+feedback zero in place. The channel now reads 1.36 uV at typical and 1.47 uV fast, with stage 1
 extracted, at no cost in current and 11781 um2 more area.
 
 13. Model distortion and the output's DC level
@@ -493,7 +493,7 @@ of stage 2's loop: with ``ref`` held by an ideal source, ``out`` settled as
 one pole of 0.7 us and entered the band at 3.54 us, and the cascode gates
 ``ncas`` and ``pcas``, kicked by 10 mV, recovered within 0.5 us. The tail
 came from ``ref``. The kick on ``out`` reaches ``ref`` as the current of
-Rg2, most of it the lead capacitor Cf2's charge, and ``ref`` is 7.1 kohm
+Rg2, most of it the charge of Cf2 (across Rf2), and ``ref`` is 7.1 kohm
 from 10 kHz to 1 MHz (the follower's 1/gm), so it dipped by 0.69 mV. The
 thermopile holds ``inp`` to ``ref`` through 50 pF against about 2 pF from
 ``inp`` to the rails, so ``inp - ref`` read +29 uV and then -1.9 uV, which
@@ -501,7 +501,7 @@ decays with the thermopile's 20 kohm and 50 pF and is amplified by 1056
 through stage 1's 1.2 us closed-loop response. The attempt at 3.5 us put
 stage 2's feedback on 40 kohm units (Rf2 64 units, Rg2 2 units, the same
 ratio), so that Rg2 carries half the current into ``ref``, and then sized
-the lead capacitor Cf2. On the schematic at typical (same deck), with Cf2
+Cf2, the capacitor across Rf2. On the schematic at typical (same deck), with Cf2
 at half its old area: 2.65 us. On the whole extraction the track time and
 stage 2's margin went together (typical; the first row is run R, the
 second run K, the channel's configuration on commit 7395991, the others
@@ -534,8 +534,8 @@ tree of commit 6eadd1b with only Cf2 changed, 2026-12-26):
      - 106.9 deg (115.1 and 108.2 deg)
 
 The 40 kohm units' distributed capacitance (about 0.5 pF along 2.56 Mohm)
-takes phase from stage 2's loop, which a larger lead gives back, while the
-lead's charge on a kick lands in ``ref`` through Rg2. 3.5 us is reached
+takes phase from stage 2's loop, which a larger Cf2 gives back, while
+Cf2's charge on a kick lands in ``ref`` through Rg2. 3.5 us is reached
 only with Cf2 near 7 um, which costs stage 2 about 11 degrees of margin, so
 by the project's rule that a repair is kept only where no row loses margin, the kept point is
 Cf2 at 10 um by 10 um: stage 2's margin rises by 3 degrees and the track
@@ -608,13 +608,14 @@ fallback landed 2 mV off in ``out``. Fixes:
   2 min 10 s with the sweeps (8 sweeps a sample), both including the
   extraction, with the same codes and residuals to 0.001 uV (trimmed 3.723
   uV and 48.721 uV, untrimmed 286.863 uV and 190.404 uV); the reading
-  bounds were 1 nV to 4 nV at ``out``. Run W2, the span bench at
-  slow_cold, took 7 min 35 s (about 10 minutes before) with the same
+  bounds were 1 nV to 4 nV at ``out``. Run W2, ``signoff sim
+  signoff/curdrop.toml span --corner slow_cold``, took 7 min 35 s (the
+  README gave about 10 minutes for the secant search) with the same
   figures (span margin 233.46 uV, worst carry 0.995 LSB, planted error
   0.001 uV).
 - The stability bench's 36 AC sweeps each start with their own operating
   point, so ``benches/loops.inc`` solves them with KLU, which took about
-  two thirds of Sparse 1.3's time in run W3 (hand copies of the deck at
+  three fifths of Sparse 1.3's time in run W3 (hand copies of the deck at
   ss, 3.0 V, -40 C, one thread each, side by side: 7 min 12 s against 12 min 15 s),
   with every margin within 0.005 degrees. Its three levels now run as
   three decks side by side (``benches/stability.sp`` at mid-scale for the
