@@ -468,7 +468,7 @@ configuration ended in SIGNOFF PASS. The channel's table of rows came out
 the same as run I3's, figure for figure, and the same as run P's (the
 release on commit d47160c, whose circuit it is) to the rounding of
 section 3, where run P's figures stand. Later commits change only the
-documents and two comment lines of `benches/loops.inc`.
+documents and comments of `benches/loops.inc`.
 
 | Configuration | Checks | Run Z verdict (`--release`, 2026-12-26, commit 0ebaf0d) |
 |---|---|---|
