@@ -24,6 +24,9 @@ DC-coupled thermopile readout channel, 60 dB, IHP SG13G2 (sg13_hv devices)
 - Drawn and extracted as one block of 1424.5 um by 316.3 um, Verilog-A
   model for system simulation
 
+Figures are for a thermopile whose capacitance lies across its terminals
+(section 7.1).
+
 2. Description
 --------------
 
@@ -108,7 +111,8 @@ are the worst of 20 mismatch samples at typical. The gain, noise and offset
 rows are figures of ``out - ref`` and assume an ADC referred to ``ref``
 (section 7.1). The linear range and full swing are simulated on a channel
 without mismatch at mid-code, which has the near-zero offset of a trimmed
-part; an untrimmed part's offset shifts them (section 7.2).
+part; an untrimmed part's offset shifts them (section 7.2). Every bench
+places the thermopile's 50 pF across its terminals (section 7.1).
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +208,8 @@ part; an untrimmed part's offset shifts them (section 7.2).
      - 90.5, 94.2 and 78.4 deg
      - 55 deg each
      - drawn, run P
-   * - Start-up from the start of a 10 us supply ramp
+   * - Start-up from the start of a 10 us supply ramp, bias current and
+       ``ref`` within 2 % (``out - ref`` settles later)
      - 17.0 us
      - 17.3 us
      - 50 us
@@ -530,7 +535,13 @@ Response to a 40 uV droplet step through the thermopile's 5 ms lag
 The thermopile floats between ``inp`` and ``ref``, with no other DC path to
 either. ``ref`` is the thermopile's low end and holds it at mid-supply, so
 the signal is referred to ``ref`` and not to ground. The channel was
-characterised with a 20 kohm, 50 pF thermopile. A larger source resistance
+characterised with a 20 kohm thermopile whose 50 pF lies across its
+terminals, from ``inp`` to ``ref``. Capacitance from ``inp`` to the
+substrate or a rail turns every movement of ``ref`` (half the supply ripple,
+its return after power-down, the kick of a sampling capacitor) into an input
+signal. With the 50 pF from ``inp`` to vss, the supply rejection of
+``out - ref`` is lost, and the wake-up, the start-up after ``pd`` and the
+track time fail their rows. A larger source resistance
 adds its own thermal noise (0.58 uV for 20 kohm over 1 Hz to 1 kHz) and lowers
 the input pole, and a cable screen belongs on ``ref``.
 

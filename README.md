@@ -93,7 +93,8 @@ on the channel's decks.
 A drawn leaf's schematic carries no wire loads. LVS takes the schematic,
 which cannot hold ideal capacitors, so the schematic column and each leaf
 configuration's other leaves see no wiring at all, and only the rows on the
-whole extraction include it.
+whole extraction include it. Every bench places the thermopile's 50 pF
+across its terminals (datasheet, section 7.1).
 
 | Row | Schematic, worst (run S, before R21 to R23) | Five leaves, worst (run D, before R21 to R23) | Drawn, typical (run P) | Drawn, worst (run P) | Model, typical (run P) | Limit |
 |---|---|---|---|---|---|---|
@@ -109,7 +110,7 @@ whole extraction include it.
 | Phase margin, stage 2, 10 pF and 12 pF | 90.2 deg | 90.8 deg | 95.4 deg | 92.5 deg |  | at least 55 deg |
 | Phase margin, reference | 86.0 deg | 78.5 deg | 79.0 deg | 78.6 deg |  | at least 55 deg |
 | Phase margins at the edges of the linear range, stage 1 / stage 2 / reference (own rows) |  |  | 92.2 / 97.1 / 78.6 deg | 90.5 / 94.2 / 78.4 deg |  | at least 55 deg |
-| Start-up from the ramp start | 17.1 us | 17.4 us | 17.0 us | 17.3 us |  | at most 50 us |
+| Start-up from the start of a 10 us supply ramp, bias current and `ref` within 2 % (`out - ref` settles later) | 17.1 us | 17.4 us | 17.0 us | 17.3 us |  | at most 50 us |
 | Supply current, mid-code | 499 uA (fast) | 495 uA (fast) | 372 uA | 495 uA (fast) | 372 uA | at most 500 uA at typical |
 | Model THD against the transistors |  | 0.13 dB |  |  | 0.08 dB | at most 3 dB at typical |
 | Trim span beyond plus or minus 3 mV (own row) |  | 230 uV | 1409 uV | 233 uV |  | at least 0 |
