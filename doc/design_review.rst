@@ -571,11 +571,12 @@ commit 0ebaf0d beside run Z, every bench at every crossing, and
        15.7 nA to 30.4 nA, ``wake_us`` 13.9 us to 30.9 us and
        ``pd_ramp_start`` 28.4 us to 39.2 us.
    * - R24
-     - The datasheet did not place the thermopile's 50 pF, nor name the
-       start-up row's criterion.
-     - Datasheet, section 7.1, places it across ``inp`` and ``ref`` and says
-       what fails otherwise; the start-up row names its criterion.
-     - None; documents only.
+     - Datasheet: the thermopile's 50 pF unplaced, start-up criterion
+       unnamed.
+     - Datasheet, section 7.1, places it across ``inp`` and ``ref``; the
+       start-up row names its criterion.
+     - Power deck by hand, typical, commit 8a20d78: ``out - ref`` within
+       1 mV at 36.8 us.
 
 3. Model
 --------
